@@ -1,0 +1,34 @@
+"""iv_inv_1: Y = !A, drive 1, three sites."""
+
+from .. import devices, template
+from ..devices import Gate
+from . import common
+
+NAME = "iv_inv_1"
+SITES = 3
+GATE_X = 810
+CONTACT_X = 720                 # left of the gate, so Y can rise through the channel beside it
+
+# Both lengths are set so that the output stays within 10% of its rail with the supply
+# sagged to 0.15 V at tt and 25 C and at ss and 100 C. At 0.15 um the pfet leaks the output
+# high at ss; a pfet long enough for ss alone (0.30 um) cannot pull high at tt.
+N_WIDTH, N_LENGTH = 555, 200
+P_WIDTH, P_LENGTH = 755, 220
+
+
+def build(root=common.ROOT):
+    subckt = common.load_netlist(NAME, root)
+    cell = template.new_cell(NAME, SITES)
+    template.body_ports(cell)
+    template.npc_band(cell)
+
+    n = devices.diffusion_run("n", "sky130_fd_pr__nfet_01v8", N_WIDTH, [Gate(GATE_X, "A", N_LENGTH)],
+                              ["VGND", "Y"], name="N")
+    p = devices.diffusion_run("p", "sky130_fd_pr__pfet_01v8", P_WIDTH, [Gate(GATE_X, "A", P_LENGTH)],
+                              ["VPWR", "Y"], name="P")
+    cell.add(*n.shapes, *p.shapes)
+    gates, contacts = devices.gate_column(GATE_X, "A", n.shapes[1], p.shapes[1], contact_x=CONTACT_X)
+    cell.add(*gates)
+
+    common.finish(cell, subckt, [n, p], n.terminals + p.terminals + contacts, {"A": "INPUT", "Y": "OUTPUT"})
+    return cell

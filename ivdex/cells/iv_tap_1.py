@@ -1,0 +1,22 @@
+"""iv_tap_1: well and substrate taps, one site."""
+
+from .. import devices, netlist, router, template
+from . import common
+
+NAME = "iv_tap_1"
+SITES = 1
+PTAP = (320, 760)
+NTAP = (1420, 2065)
+
+
+def build(root=common.ROOT):
+    subckt = common.load_netlist(NAME, root)
+    if subckt.devices or sorted(subckt.ports) != ["VGND", "VPWR"]:
+        raise netlist.NetlistError(f"{NAME}: the tap netlist must have ports VGND and VPWR and no devices")
+    cell = template.new_cell(NAME, SITES, kind="tap")
+    x = template.TRACK_X0
+    ptap, bottom = devices.tap("ptap", x, *PTAP, "VGND")
+    ntap, top = devices.tap("ntap", x, *NTAP, "VPWR")
+    cell.add(*ptap, *ntap)
+    router.route(cell, [bottom, top], [])
+    return cell

@@ -1,0 +1,235 @@
+"""Transistor rows, gate contacts and well taps on the row template.
+
+A diffusion run is one strip of diffusion in the n or p band, crossed by gates.
+Between two gates, and at both ends, lies a source/drain region that is either
+contacted (it carries a net and a licon column) or shared without contact (the
+inner node of a series stack). Fingers of one device are gates with the same net.
+"""
+
+from dataclasses import dataclass, field
+
+from . import tech, template
+from .layout import Rect
+
+DEVICE_KINDS = {
+    "n": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8"),
+    "p": ("sky130_fd_pr__pfet_01v8",),
+}
+
+
+class DeviceError(ValueError):
+    pass
+
+
+@dataclass
+class Gate:
+    x: int                      # centre of the poly line
+    net: str
+    length: int = 150
+
+
+@dataclass
+class Terminal:
+    net: str
+    where: str                  # "n", "p" or "channel"
+    li: Rect
+    x: int
+
+
+@dataclass
+class Run:
+    band: str
+    kind: str
+    width: int
+    gates: list
+    nets: list                  # len(gates) + 1 source/drain nets; None for an uncontacted node
+    name: str = ""
+    shapes: list = field(default_factory=list)
+    terminals: list = field(default_factory=list)
+    diffusion: Rect = None
+
+    def transistors(self):
+        """(name, drain, gate, source, kind, w, l) for every gate, left to right."""
+        rows = []
+        for index, gate in enumerate(self.gates):
+            rows.append((f"{self.name}{index}", self.nets[index + 1], gate.net, self.nets[index],
+                         self.kind, self.width, gate.length))
+        return rows
+
+
+def check_device(band, kind, width, length):
+    """Refuse a device that has no model or breaks the width and length rules."""
+    if band not in DEVICE_KINDS:
+        raise DeviceError(f"unknown band {band!r}")
+    if kind not in DEVICE_KINDS[band]:
+        raise DeviceError(f"{kind} cannot be drawn in the {band} band")
+    if length < tech.rule("poly.1a"):
+        raise DeviceError(f"{kind}: L = {tech.um(length)} um is below poly.1a ({tech.RULES['poly.1a'][0]} um)")
+    full = tech.rule("difftap.2")
+    narrow = tech.rule("difftap.2.sc")
+    if band == "p" and width < full:
+        raise DeviceError(f"{kind}: W = {tech.um(width)} um is below {tech.um(full)} um; "
+                          "pfet_01v8 has no model there (difftap.2)")
+    if band == "n":
+        if width < narrow:
+            raise DeviceError(f"{kind}: W = {tech.um(width)} um is below {tech.um(narrow)} um (difftap.2 in areaid.standardc)")
+        if width < full and kind != "sky130_fd_pr__special_nfet_01v8":
+            raise DeviceError(f"{kind}: W = {tech.um(width)} um needs sky130_fd_pr__special_nfet_01v8 below {tech.um(full)} um")
+        if width >= full and kind == "sky130_fd_pr__special_nfet_01v8":
+            raise DeviceError(f"special_nfet_01v8 is only for W below {tech.um(full)} um")
+    low, high = template.NBAND if band == "n" else template.PBAND
+    if width > high - low:
+        raise DeviceError(f"{kind}: W = {tech.um(width)} um does not fit the {tech.um(high - low)} um band")
+
+
+def _licon_column(y0, y1):
+    """Licon y ranges for a diffusion column spanning y0..y1, centred and on grid."""
+    size, space, enclosure = tech.rule("licon.1"), tech.rule("licon.2"), tech.rule("licon.5a")
+    room = y1 - y0 - 2 * enclosure
+    count = (room + space) // (size + space)
+    if count < 1:
+        raise DeviceError(f"diffusion {tech.um(y1 - y0)} um wide cannot hold a licon (licon.5a)")
+    used = count * size + (count - 1) * space
+    start = y0 + enclosure + ((room - used) // 2 // tech.GRID_NM) * tech.GRID_NM
+    return [(start + i * (size + space), start + i * (size + space) + size) for i in range(count)]
+
+
+def diffusion_run(band, kind, width, gates, nets, name=""):
+    """Draw one diffusion run. Returns the Run with its shapes and terminals."""
+    if len(nets) != len(gates) + 1:
+        raise DeviceError(f"{name}: {len(gates)} gates need {len(gates) + 1} source/drain nets")
+    if not gates:
+        raise DeviceError(f"{name}: a diffusion run needs a gate")
+    if nets[0] is None or nets[-1] is None:
+        raise DeviceError(f"{name}: both ends of a diffusion run must be contacted")
+    for gate in gates:
+        check_device(band, kind, width, gate.length)
+
+    size = tech.rule("licon.1")
+    to_gate = tech.rule("licon.11")
+    enclosure = tech.rule("licon.5a")
+    half = size // 2
+    if band == "n":
+        y0 = template.NBAND[0]
+        y1 = y0 + width
+    else:
+        y1 = template.PBAND[1]
+        y0 = y1 - width
+
+    run = Run(band, kind, width, gates, nets, name)
+    columns = []                # licon x centres
+    for index, net in enumerate(nets):
+        left = gates[index - 1] if index > 0 else None
+        right = gates[index] if index < len(gates) else None
+        if left and right:
+            gap = (right.x - right.length // 2) - (left.x + left.length // 2)
+            if net is None:
+                if gap < tech.rule("poly.2"):
+                    raise DeviceError(f"{name}: gates at {tech.um(left.x)} and {tech.um(right.x)} um break poly.2")
+                continue
+            if gap < 2 * to_gate + size:
+                raise DeviceError(f"{name}: no room for a contact between gates at {tech.um(left.x)} "
+                                  f"and {tech.um(right.x)} um (licon.11)")
+            x = (left.x + left.length // 2 + right.x - right.length // 2) // 2
+            x -= x % tech.GRID_NM
+        elif right:
+            x = right.x - right.length // 2 - to_gate - half
+        else:
+            x = left.x + left.length // 2 + to_gate + half
+        columns.append((index, net, x))
+
+    diff_x0 = columns[0][2] - half - enclosure
+    diff_x1 = columns[-1][2] + half + enclosure
+    if gates[0].x - gates[0].length // 2 - diff_x0 < tech.rule("poly.7") or \
+            diff_x1 - (gates[-1].x + gates[-1].length // 2) < tech.rule("poly.7"):
+        raise DeviceError(f"{name}: diffusion ends closer to the gate than poly.7")
+    run.diffusion = Rect("diff", diff_x0, y0, diff_x1, y1)
+    run.shapes.append(run.diffusion)
+
+    endcap = tech.rule("poly.8")
+    for gate in gates:
+        run.shapes.append(Rect("poly", gate.x - gate.length // 2, y0 - endcap,
+                               gate.x + gate.length // 2, y1 + endcap, gate.net))
+
+    li_over = tech.rule("li.5")
+    for index, net, x in columns:
+        spans = _licon_column(y0, y1)
+        for low, high in spans:
+            run.shapes.append(Rect("licon1", x - half, low, x + half, high, net))
+        li = Rect("li1", x - half, spans[0][0] - li_over, x + half, spans[-1][1] + li_over, net)
+        run.shapes.append(li)
+        run.terminals.append(Terminal(net, band, li, x))
+    return run
+
+
+def gate_contact(x, net):
+    """Poly pad, licon, npc-ready position and li1 pad in the gate channel, centred on x."""
+    size = tech.rule("licon.1")
+    half = size // 2
+    y0, y1 = template.GATE_CONTACT_Y0, template.GATE_CONTACT_Y1
+    along, across = tech.rule("licon.8a"), tech.rule("licon.8")
+    licon = Rect("licon1", x - half, y0, x + half, y1, net)
+    pad = Rect("poly", x - half - along, y0 - across, x + half + along, y1 + across, net)
+    # li1 overhangs the licon left and right only: top and bottom are opposite sides (li.5)
+    li = Rect("li1", x - half - tech.rule("li.5"), y0, x + half + tech.rule("li.5"), y1, net)
+    if pad.y0 - template.CHANNEL[0] < tech.rule("poly.4") or template.CHANNEL[1] - pad.y1 < tech.rule("poly.4"):
+        raise DeviceError("poly contact pad is closer to diffusion than poly.4")
+    return [pad, licon, li], Terminal(net, "channel", li, x)
+
+
+def check_gate_contact(licon):
+    """Refuse a poly licon that breaks licon.14 against either band or licon.9 against psdm."""
+    if licon.y0 - template.NBAND[1] < tech.rule("licon.14"):
+        raise DeviceError(f"poly licon at y = {tech.um(licon.y0)} um is closer than licon.14 to n-diffusion")
+    if template.PBAND[0] - licon.y1 < tech.rule("licon.14"):
+        raise DeviceError(f"poly licon at y = {tech.um(licon.y1)} um is closer than licon.14 to p-diffusion")
+    if template.PSDM_BOTTOM - licon.y1 < tech.rule("licon.9"):
+        raise DeviceError(f"poly licon top at y = {tech.um(licon.y1)} um is closer than licon.9 to psdm "
+                          f"(p-diffusion less psdm.5a)")
+    if licon.width != tech.rule("licon.1") or licon.height != tech.rule("licon.1"):
+        raise DeviceError("licon must be exactly licon.1 square")
+
+
+def gate_column(x, net, n_gate=None, p_gate=None, contact_x=None):
+    """Join the n and p poly of one gate column through the channel, with an optional contact."""
+    shapes, terminals = [], []
+    pad = None
+    if contact_x is not None:
+        contact, terminal = gate_contact(contact_x, net)
+        check_gate_contact(contact[1])
+        shapes += contact
+        terminals.append(terminal)
+        pad = contact[0]
+    if n_gate is not None and (p_gate is not None or pad is not None):
+        top = pad.y0 if pad is not None else p_gate.y0
+        shapes.append(Rect("poly", n_gate.x0, n_gate.y1 - tech.GRID_NM, n_gate.x1, top + tech.GRID_NM, net))
+    if p_gate is not None and (n_gate is not None or pad is not None):
+        bottom = pad.y1 if pad is not None else n_gate.y1
+        shapes.append(Rect("poly", p_gate.x0, bottom - tech.GRID_NM, p_gate.x1, p_gate.y0 + tech.GRID_NM, net))
+    if pad is not None:
+        for gate in (n_gate, p_gate):
+            if gate is not None and (gate.x1 <= pad.x0 or gate.x0 >= pad.x1):
+                raise DeviceError(f"gate at {tech.um(gate.x0)} um does not reach its contact pad")
+    return shapes, terminals
+
+
+def tap(kind, x, y0, y1, net):
+    """A well or substrate tap: tap diffusion, a licon column and li1 (licon.7 at both ends)."""
+    size = tech.rule("licon.1")
+    half = size // 2
+    over = tech.rule("licon.7")
+    room = y1 - y0 - 2 * over
+    if room < size:
+        raise DeviceError(f"{kind} tap of {tech.um(y1 - y0)} um cannot hold a licon with licon.7")
+    if size * (y1 - y0) < tech.rule("tap.area"):
+        raise DeviceError(f"{kind} tap is below the minimum tap area")
+    count = (room + tech.rule("licon.2")) // (size + tech.rule("licon.2"))
+    used = count * size + (count - 1) * tech.rule("licon.2")
+    start = y0 + over + ((room - used) // 2 // tech.GRID_NM) * tech.GRID_NM
+    shapes = [Rect("tap", x - half, y0, x + half, y1, net)]
+    for i in range(count):
+        low = start + i * (size + tech.rule("licon.2"))
+        shapes.append(Rect("licon1", x - half, low, x + half, low + size, net))
+    li = Rect("li1", x - half, start - tech.rule("li.5"), x + half, start + used + tech.rule("li.5"), net)
+    shapes.append(li)
+    return shapes, Terminal(net, "n" if kind == "ptap" else "p", li, x)

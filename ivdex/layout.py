@@ -1,0 +1,118 @@
+"""Rectangles with nets, and the cell that holds them."""
+
+import datetime
+import math
+from dataclasses import dataclass, field
+
+import gdstk
+
+from . import tech
+
+EPOCH = datetime.datetime(2020, 1, 1)
+
+
+@dataclass(frozen=True, order=True)
+class Rect:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    net: str = None
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise ValueError(f"empty rectangle on {self.layer}: {self.x0},{self.y0} {self.x1},{self.y1}")
+        for value in (self.x0, self.y0, self.x1, self.y1):
+            if value % tech.GRID_NM:
+                raise ValueError(f"{self.layer} edge {value} nm is off the {tech.GRID_NM} nm grid")
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def area(self):
+        return self.width * self.height
+
+    def moved(self, dx=0, dy=0):
+        return Rect(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy, self.net)
+
+    def grown(self, by):
+        return Rect(self.layer, self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by, self.net)
+
+    def on(self, layer, net=None):
+        return Rect(layer, self.x0, self.y0, self.x1, self.y1, net if net is not None else self.net)
+
+    def contains(self, other):
+        return self.x0 <= other.x0 and self.y0 <= other.y0 and self.x1 >= other.x1 and self.y1 >= other.y1
+
+    def overlaps(self, other):
+        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
+
+    def touches(self, other):
+        return self.x0 <= other.x1 and other.x0 <= self.x1 and self.y0 <= other.y1 and other.y0 <= self.y1
+
+    def distance(self, other):
+        """Euclidean distance between the two rectangles (0 where they touch)."""
+        dx = max(other.x0 - self.x1, self.x0 - other.x1, 0)
+        dy = max(other.y0 - self.y1, self.y0 - other.y1, 0)
+        return math.hypot(dx, dy)
+
+
+def hull(rects, layer=None, net=None):
+    rects = list(rects)
+    return Rect(layer or rects[0].layer, min(r.x0 for r in rects), min(r.y0 for r in rects),
+                max(r.x1 for r in rects), max(r.y1 for r in rects), net if net is not None else rects[0].net)
+
+
+@dataclass
+class Label:
+    layer: str
+    x: int
+    y: int
+    text: str
+
+
+@dataclass
+class Port:
+    name: str
+    direction: str
+    use: str
+
+
+@dataclass
+class Cell:
+    name: str
+    width: int
+    height: int
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
+
+    def add(self, *rects):
+        self.shapes.extend(rects)
+
+    def on(self, layer, net=None):
+        return [r for r in self.shapes if r.layer == layer and (net is None or r.net == net)]
+
+    def nets(self, layer):
+        return sorted({r.net for r in self.shapes if r.layer == layer and r.net})
+
+    def write_gds(self, path):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        top = library.new_cell(self.name)
+        for rect in sorted(self.shapes):
+            gds_layer, datatype = tech.layer(rect.layer)
+            top.add(gdstk.rectangle((tech.um(rect.x0), tech.um(rect.y0)), (tech.um(rect.x1), tech.um(rect.y1)),
+                                    layer=gds_layer, datatype=datatype))
+        for label in self.labels:
+            gds_layer, texttype = tech.layer(label.layer)
+            top.add(gdstk.Label(label.text, (tech.um(label.x), tech.um(label.y)), layer=gds_layer, texttype=texttype))
+        # fixed timestamp so that a rebuilt GDS equals the last one
+        library.write_gds(str(path), timestamp=EPOCH)
+

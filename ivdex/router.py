@@ -1,0 +1,285 @@
+"""Channel router for cells on the ivdex row.
+
+Nets are wired on li1 over the diffusion columns and across the gate channel,
+and on the inner met1 tracks where li1 cannot pass. Every candidate wire is
+checked against the shapes already placed (spacing to other nets and to
+separate pieces of its own net, and the keep-out at the cell's sides) before it
+is committed, so a net that cannot be wired cleanly is refused, not drawn.
+"""
+
+from dataclasses import dataclass, field
+
+from . import tech, template
+from .layout import Rect, hull
+
+SUPPLIES = {"VGND": "n", "VPWR": "p"}
+BODIES = ("VPB", "VNB")
+
+
+class RoutingError(ValueError):
+    pass
+
+
+@dataclass
+class AccessPoint:
+    net: str
+    x: int
+    y: int
+
+
+@dataclass
+class Router:
+    cell: object
+    terminals: list
+    ports: list                 # signal ports that need block access
+    log: list = field(default_factory=list)
+
+    # SHAPE DATABASE
+
+    def spacing(self, layer):
+        return {"li1": tech.rule("li.3"), "met1": tech.rule("m1.2"), "mcon": tech.rule("ct.2")}[layer]
+
+    def conflicts(self, rect):
+        """Reasons why rect cannot be added; empty when it fits."""
+        found = []
+        keep = template.EDGE_KEEP.get(rect.layer)
+        if keep is not None and rect.net not in SUPPLIES:
+            if rect.x0 < keep or rect.x1 > self.cell.width - keep:
+                found.append(f"{rect.layer} {rect.net} within {tech.um(keep)} um of the cell side")
+        space = self.spacing(rect.layer)
+        for other in self.cell.on(rect.layer):
+            if other.net == rect.net and rect.touches(other):
+                continue
+            if other.net != rect.net and rect.touches(other):
+                found.append(f"{rect.layer} {rect.net} shorts {other.net}")
+                continue
+            if rect.distance(other) < space:
+                found.append(f"{rect.layer} {rect.net} is {tech.um(rect.distance(other)):.3f} um from "
+                             f"{other.net or 'unnamed'} ({tech.um(space)} um needed)")
+        return found
+
+    def fits(self, rects):
+        placed = []
+        try:
+            for rect in rects:
+                if self.conflicts(rect):
+                    return False
+                self.cell.add(rect)
+                placed.append(rect)
+        finally:
+            for rect in placed:
+                self.cell.shapes.remove(rect)
+        return True
+
+    def commit(self, rects, why):
+        problems = []
+        for rect in rects:
+            problems += self.conflicts(rect)
+            self.cell.add(rect)
+        if problems:
+            raise RoutingError(f"{why}: " + "; ".join(problems))
+        self.log.append(why)
+
+    # NETS
+
+    def nets(self):
+        found = {}
+        for terminal in self.terminals:
+            found.setdefault(terminal.net, []).append(terminal)
+        return found
+
+    def route(self):
+        nets = self.nets()
+        for net in BODIES:
+            if net in nets:
+                raise RoutingError(f"{net} is a body net and cannot be wired on li1")
+        for net, band in SUPPLIES.items():
+            for terminal in nets.pop(net, []):
+                self.route_supply(terminal, band)
+        pending = sorted(nets.items(), key=lambda item: (self.span(item[1]), item[0]))
+        for net, terminals in pending:
+            if len(terminals) == 1 and net not in self.ports:
+                raise RoutingError(f"net {net} has a single terminal and is not a port")
+            if len(terminals) > 1 and not self.route_channel(net, terminals):
+                self.route_met1(net, terminals)
+        for net in self.ports:
+            if net not in nets:
+                raise RoutingError(f"port {net} has no terminal in the layout")
+            self.ensure_access(net)
+        return self
+
+    @staticmethod
+    def span(terminals):
+        return max(t.li.x1 for t in terminals) - min(t.li.x0 for t in terminals)
+
+    def route_supply(self, terminal, band):
+        if terminal.where != band:
+            raise RoutingError(f"{terminal.net} terminal at x = {tech.um(terminal.x)} um is not in the {band} band")
+        li = terminal.li
+        if band == "n":
+            strap = Rect("li1", li.x0, -template.LI_RAIL_HALF, li.x1, li.y1, terminal.net)
+        else:
+            strap = Rect("li1", li.x0, li.y0, li.x1, self.cell.height + template.LI_RAIL_HALF, terminal.net)
+        self.commit([strap], f"{terminal.net} strap at x = {tech.um(terminal.x)}")
+
+    def risers(self, net, terminals, y0, y1):
+        """li1 from each terminal into the channel rows y0..y1."""
+        rects = []
+        for terminal in terminals:
+            li = terminal.li
+            if terminal.where == "n":
+                rects.append(Rect("li1", li.x0, li.y0, li.x1, max(li.y1, y1), net))
+            elif terminal.where == "p":
+                rects.append(Rect("li1", li.x0, min(li.y0, y0), li.x1, li.y1, net))
+        return rects
+
+    def route_channel(self, net, terminals):
+        """One li1 trunk across the gate channel, with risers from the bands."""
+        y0, y1 = template.GATE_CONTACT_Y0, template.GATE_CONTACT_Y1
+        rects = self.risers(net, terminals, y0, y1)
+        trunk = Rect("li1", min(t.li.x0 for t in terminals), y0, max(t.li.x1 for t in terminals), y1, net)
+        bands = {t.where for t in terminals}
+        if bands == {"n", "p"} and len(terminals) == 2:
+            riser = self.straight_riser(net, *sorted(terminals, key=lambda t: t.where))
+            if riser is not None:
+                self.commit([riser], f"{net} straight across the channel")
+                return True
+        candidate = rects + [trunk]
+        if self.fits(candidate):
+            self.commit(candidate, f"{net} on the channel trunk")
+            return True
+        return False
+
+    def straight_riser(self, net, low, high):
+        """A drain pair facing across the channel: one li1 strip that overlaps both columns."""
+        width = tech.rule("li.1")
+        first = max(low.li.x0, high.li.x0) - width + tech.GRID_NM
+        last = min(low.li.x1, high.li.x1) - tech.GRID_NM
+        if last < first:
+            return None
+        centre = (max(low.li.x0, high.li.x0) + min(low.li.x1, high.li.x1)) // 2 - width // 2
+        on_track = {x - width // 2 for x in template.track_xs(self.cell.width)}
+        order = sorted(range(first, last + 1, tech.GRID_NM), key=lambda x: (x not in on_track, abs(x - centre), x))
+        for x0 in order:
+            riser = Rect("li1", x0, low.li.y0, x0 + width, high.li.y1, net)
+            if self.fits([riser]):
+                return riser
+        return None
+
+    def route_met1(self, net, terminals):
+        """Join the terminals with a met1 wire on the first inner track that is free."""
+        half = tech.rule("ct.1") // 2
+        along, across = tech.rule("m1.5"), tech.rule("m1.4")
+        for y in self.track_order(terminals):
+            rects = []
+            for terminal in terminals:
+                li = terminal.li
+                stub = Rect("li1", li.x0, min(li.y0, y - half), li.x1, max(li.y1, y + half), net)
+                if stub != li:
+                    rects.append(stub)
+                rects.append(Rect("mcon", terminal.x - half, y - half, terminal.x + half, y + half, net))
+            xs = [t.x for t in terminals]
+            rects.append(Rect("met1", min(xs) - half - along, y - half - across,
+                              max(xs) + half + along, y + half + across, net))
+            if self.fits(rects):
+                self.commit(rects, f"{net} on met1 at y = {tech.um(y)}")
+                return
+        raise RoutingError(f"net {net} fits neither the channel nor any inner met1 track")
+
+    @staticmethod
+    def track_order(terminals):
+        centre = sum((t.li.y0 + t.li.y1) // 2 for t in terminals) / len(terminals)
+        return sorted(template.MET1_TRACKS, key=lambda y: (abs(y - centre), y))
+
+    # PIN ACCESS
+
+    def access_points(self, net):
+        """Met1 access points of a pin on the block's track grid."""
+        half = tech.rule("ct.1") // 2
+        pad_x, pad_y = half + tech.rule("m1.5"), half + tech.rule("m1.4")
+        shapes = self.cell.on("li1", net)
+        points = []
+        for x in template.track_xs(self.cell.width):
+            for y in template.MET1_TRACKS:
+                square = Rect("li1", x - half, y - half, x + half, y + half, net)
+                if not covered(square, shapes):
+                    continue
+                pad = Rect("met1", x - pad_x, y - pad_y, x + pad_x, y + pad_y, net)
+                if any(pad.distance(other) < tech.rule("m1.2") for other in self.cell.on("met1")
+                       if other.net != net):
+                    continue
+                points.append(AccessPoint(net, x, y))
+        return points
+
+    def ensure_access(self, net, need=2):
+        if len(self.access_points(net)) >= need:
+            return
+        half = tech.rule("ct.1") // 2
+        best = None
+        for piece in sorted(self.cell.on("li1", net)):
+            for x in template.track_xs(self.cell.width):
+                for low in range(len(template.MET1_TRACKS)):
+                    for high in range(low + need - 1, len(template.MET1_TRACKS)):
+                        ys = template.MET1_TRACKS[low:high + 1]
+                        strip = Rect("li1", x - half, min(ys[0] - half, piece.y0), x + half,
+                                     max(ys[-1] + half, piece.y1), net)
+                        rects = [strip]
+                        if not strip.overlaps(piece):
+                            rects.append(Rect("li1", min(strip.x0, piece.x0), piece.y0,
+                                              max(strip.x1, piece.x1), piece.y1, net))
+                        if not self.fits(rects):
+                            continue
+                        added = sum(r.area for r in rects)
+                        if best is None or added < best[0]:
+                            best = (added, rects)
+        if best is None:
+            raise RoutingError(f"pin {net} has {len(self.access_points(net))} met1 access points "
+                               f"and no clean li1 stub gives it {need}")
+        self.commit(best[1], f"{net} access stub")
+        if len(self.access_points(net)) < need:
+            raise RoutingError(f"pin {net} keeps fewer than {need} met1 access points")
+
+
+def covered(square, shapes):
+    """True when the union of shapes covers square."""
+    pieces = [square]
+    for shape in shapes:
+        remaining = []
+        for piece in pieces:
+            remaining += subtract(piece, shape)
+        pieces = remaining
+        if not pieces:
+            return True
+    return not pieces
+
+
+def subtract(piece, shape):
+    if not piece.overlaps(shape):
+        return [piece]
+    out = []
+    if piece.x0 < shape.x0:
+        out.append(Rect(piece.layer, piece.x0, piece.y0, shape.x0, piece.y1, piece.net))
+    if shape.x1 < piece.x1:
+        out.append(Rect(piece.layer, shape.x1, piece.y0, piece.x1, piece.y1, piece.net))
+    x0, x1 = max(piece.x0, shape.x0), min(piece.x1, shape.x1)
+    if piece.y0 < shape.y0:
+        out.append(Rect(piece.layer, x0, piece.y0, x1, shape.y0, piece.net))
+    if shape.y1 < piece.y1:
+        out.append(Rect(piece.layer, x0, shape.y1, x1, piece.y1, piece.net))
+    return out
+
+
+def check_access(cell, ports, need=2):
+    """Refuse a layout in which a pin has fewer than need met1 access points."""
+    router = Router(cell, [], ports)
+    for net in ports:
+        count = len(router.access_points(net))
+        if count < need:
+            raise RoutingError(f"pin {net} has {count} met1 access points; {need} are needed")
+
+
+def route(cell, terminals, ports):
+    return Router(cell, terminals, ports).route()
+
+
+__all__ = ["Router", "RoutingError", "route", "check_access", "covered", "hull"]

@@ -1,0 +1,113 @@
+"""The 2.38 um row: rails, wells, implants, marker and boundary."""
+
+from . import tech
+from .layout import Cell, Label, Port, Rect
+
+ROW_HEIGHT = 2380
+SITE_WIDTH = 460
+SITE_NAME = "unitiv"
+
+RAIL_HALF = 240                 # met1 rails 0.48 um wide, centred on the cell edges
+LI_RAIL_HALF = 85
+NWELL_Y0 = 1190
+WELL_OVERHANG = 190
+
+NBAND = (235, 790)
+PBAND = (1390, 2145)
+CHANNEL = (NBAND[1], PBAND[0])
+
+MET1_TRACKS = (510, 850, 1190, 1530, 1870)
+TRACK_X0 = 230                  # li1 and met2 x tracks of the block lie on site centres
+TRACK_PITCH_X = 460
+EDGE_KEEP = {"li1": 85, "met1": 70}   # half the spacing rule, so abutted cells stay clean
+
+# poly contacts sit 0.19 um above the n band (licon.14) and 0.11 um below psdm (licon.9)
+GATE_CONTACT_Y0 = NBAND[1] + tech.rule("licon.14")
+GATE_CONTACT_Y1 = GATE_CONTACT_Y0 + tech.rule("licon.1")
+
+# IMPLANTS
+# Logic cells carry nsdm up to NSDM_TOP and psdm from PSDM_BOTTOM. The tap cell keeps its
+# opposite implants a full nsdm.1 / psdm.1 spacing away from those edges, so any two cells abut.
+NSDM_TOP = NBAND[1] + tech.rule("nsdm.5a")
+PSDM_BOTTOM = PBAND[0] - tech.rule("psdm.5a")
+RAIL_IMPLANT_HALF = 190
+TAP_PSDM_TOP = PSDM_BOTTOM - tech.rule("psdm.1")
+TAP_NSDM_BOTTOM = NSDM_TOP + tech.rule("nsdm.1")
+
+NPC_BAND = (GATE_CONTACT_Y0 - tech.rule("npc.5"), GATE_CONTACT_Y1 + tech.rule("npc.5"))
+
+
+class TemplateError(ValueError):
+    pass
+
+
+def _check_template():
+    if GATE_CONTACT_Y1 + tech.rule("licon.9") > PSDM_BOTTOM:
+        raise TemplateError("the gate channel cannot hold a poly contact (licon.14, licon.9, psdm.5a)")
+    if ROW_HEIGHT % 340:
+        raise TemplateError("row height is not a whole number of met1 tracks")
+
+
+_check_template()
+
+
+def new_cell(name, sites, kind="logic"):
+    if sites < 1 or int(sites) != sites:
+        raise TemplateError(f"{name}: width must be a whole number of sites, not {sites}")
+    width = sites * SITE_WIDTH
+    cell = Cell(name, width, ROW_HEIGHT)
+    _rails(cell)
+    _wells(cell)
+    _implants(cell, kind)
+    cell.add(Rect("areaid.standardc", 0, 0, width, ROW_HEIGHT),
+             Rect("prBoundary", 0, 0, width, ROW_HEIGHT))
+    return cell
+
+
+def track_xs(width):
+    return list(range(TRACK_X0, width, TRACK_PITCH_X))
+
+
+def _rails(cell):
+    width, top = cell.width, cell.height
+    for net, y in (("VGND", 0), ("VPWR", top)):
+        cell.add(Rect("met1", 0, y - RAIL_HALF, width, y + RAIL_HALF, net),
+                 Rect("li1", 0, y - LI_RAIL_HALF, width, y + LI_RAIL_HALF, net),
+                 Rect("met1.pin", 0, y - RAIL_HALF, width, y + RAIL_HALF, net))
+        half = tech.rule("ct.1") // 2
+        for x in track_xs(width):
+            cell.add(Rect("mcon", x - half, y - half, x + half, y + half, net))
+        cell.labels.append(Label("met1.label", width // 2, y, net))
+    cell.ports += [Port("VGND", "INOUT", "GROUND"), Port("VPWR", "INOUT", "POWER")]
+
+
+def _wells(cell):
+    cell.add(Rect("nwell", -WELL_OVERHANG, NWELL_Y0, cell.width + WELL_OVERHANG, cell.height + WELL_OVERHANG, "VPB"))
+
+
+def _implants(cell, kind):
+    width, top = cell.width, cell.height
+    if kind == "logic":
+        cell.add(Rect("nsdm", 0, -RAIL_IMPLANT_HALF, width, NSDM_TOP),
+                 Rect("psdm", 0, PSDM_BOTTOM, width, top + RAIL_IMPLANT_HALF))
+    elif kind == "tap":
+        cell.add(Rect("nsdm", 0, -RAIL_IMPLANT_HALF, width, RAIL_IMPLANT_HALF),
+                 Rect("psdm", 0, RAIL_IMPLANT_HALF, width, TAP_PSDM_TOP),
+                 Rect("nsdm", 0, TAP_NSDM_BOTTOM, width, top - RAIL_IMPLANT_HALF),
+                 Rect("psdm", 0, top - RAIL_IMPLANT_HALF, width, top + RAIL_IMPLANT_HALF))
+    else:
+        raise TemplateError(f"unknown cell kind {kind!r}")
+
+
+def body_ports(cell):
+    """Label the well and substrate as VPB and VNB, as the kit's cells do."""
+    x = TRACK_X0
+    cell.labels += [Label("nwell.label", x, cell.height, "VPB"), Label("pwell.label", x, 0, "VNB")]
+    half = tech.rule("ct.1") // 2
+    cell.add(Rect("nwell.pin", x - half, cell.height - half, x + half, cell.height + half, "VPB"),
+             Rect("pwell.pin", x - half, -half, x + half, half, "VNB"))
+    cell.ports += [Port("VNB", "INOUT", "GROUND"), Port("VPB", "INOUT", "POWER")]
+
+
+def npc_band(cell):
+    cell.add(Rect("npc", 0, NPC_BAND[0], cell.width, NPC_BAND[1]))

@@ -1,0 +1,17 @@
+// Inverter, drive 1.
+`timescale 1ns / 1ps
+`celldefine
+module iv_inv_1 (
+    output Y,
+    input  A
+`ifdef USE_POWER_PINS
+    ,
+    inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
+`endif
+);
+  not (Y, A);
+endmodule
+`endcelldefine
