@@ -233,3 +233,40 @@ def tap(kind, x, y0, y1, net):
     li = Rect("li1", x - half, start - tech.rule("li.5"), x + half, start + used + tech.rule("li.5"), net)
     shapes.append(li)
     return shapes, Terminal(net, "n" if kind == "ptap" else "p", li, x)
+
+
+def check_spacing(shapes, width):
+    """Refuse diffusion or poly that breaks difftap.3 or poly.2, within the cell or across its sides."""
+    rules = (("difftap.3", ("diff", "tap")), ("poly.2", ("poly",)))
+    for name, layers in rules:
+        space = tech.rule(name)
+        found = [s for s in shapes if s.layer in layers]
+        for shape in found:
+            if shape.x0 < space // 2 or shape.x1 > width - space // 2:
+                raise DeviceError(f"{shape.layer} at x = {tech.um(shape.x0)} to {tech.um(shape.x1)} um is within "
+                                  f"half of {name} of the cell side")
+        groups = _connected(found)
+        for index, first in enumerate(found):
+            for second in found[index + 1:]:
+                if groups[id(first)] == groups[id(second)]:
+                    continue
+                if first.distance(second) < space:
+                    raise DeviceError(f"{first.layer} at x = {tech.um(first.x0)} and {second.layer} at "
+                                      f"x = {tech.um(second.x0)} um break {name}")
+
+
+def _connected(shapes):
+    """Map each shape to a label shared by every shape that it touches, directly or not."""
+    parent = list(range(len(shapes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for i, first in enumerate(shapes):
+        for j in range(i + 1, len(shapes)):
+            if first.touches(shapes[j]):
+                parent[root(i)] = root(j)
+    return {id(shape): root(i) for i, shape in enumerate(shapes)}

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from .. import netlist, router, template
+from .. import devices, netlist, router
 from ..layout import Label, Port, Rect
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,6 +28,7 @@ def signal_ports(subckt):
 def finish(cell, subckt, runs, terminals, directions):
     """Check the devices against the netlist, route, and label the signal pins."""
     netlist.compare(subckt, drawn_transistors(runs))
+    devices.check_spacing(cell.shapes, cell.width)
     ports = signal_ports(subckt)
     if sorted(ports) != sorted(directions):
         raise netlist.NetlistError(f"{cell.name}: netlist ports {ports} differ from the generator's {sorted(directions)}")

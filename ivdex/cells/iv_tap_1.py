@@ -18,5 +18,6 @@ def build(root=common.ROOT):
     ptap, bottom = devices.tap("ptap", x, *PTAP, "VGND")
     ntap, top = devices.tap("ntap", x, *NTAP, "VPWR")
     cell.add(*ptap, *ntap)
+    devices.check_spacing(cell.shapes, cell.width)
     router.route(cell, [bottom, top], [])
     return cell

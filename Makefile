@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CELLS := iv_inv_1 iv_tap_1
+CONFIG := signoff/ivdex.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(wildcard ivdex/*.py ivdex/cells/*.py) $(wildcard cells/*.cdl)
+
+.PHONY: all cells views unit signoff test clean
+
+all: cells
+
+cells: $(GDS) build/lef/.done
+
+build/gds/%.gds: $(SOURCES)
+	$(PYTHON) -m ivdex gds --out build/gds $*
+
+build/lef/.done: $(SOURCES)
+	$(PYTHON) -m ivdex lef --out build/lef
+	touch $@
+
+# Copy the LEF just built over the committed views; signoff's rebuilt check holds them equal.
+views: build/lef/.done
+	cp build/lef/*.lef build/lef/ivdex.tracks lef/
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build
