@@ -19,7 +19,7 @@ def main(argv=None):
     parser.add_argument("what", choices=("gds", "lef"))
     parser.add_argument("names", nargs="*", help="cells to build (default: every drawn cell)")
     parser.add_argument("--out", required=True, type=Path)
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
     names = args.names or list(cells.CELLS)
     args.out.mkdir(parents=True, exist_ok=True)
     try:

@@ -40,3 +40,9 @@ def test_committed_site_and_tracks_are_current():
 def test_unknown_cell_fails_with_a_message(capsys, tmp_path):
     assert cli.main(["gds", "iv_nokit_1", "--out", str(tmp_path)]) == 1
     assert "no generator for cell" in capsys.readouterr().err
+
+
+def test_cli_builds_named_cells(tmp_path):
+    assert cli.main(["gds", "--out", str(tmp_path), "iv_inv_1"]) == 0
+    assert cli.main(["gds", "iv_tap_1", "--out", str(tmp_path)]) == 0
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["iv_inv_1.gds", "iv_tap_1.gds"]
