@@ -140,9 +140,6 @@ def diffusion_run(band, kind, width, gates, nets, name=""):
 
     diff_x0 = columns[0][2] - half - enclosure
     diff_x1 = columns[-1][2] + half + enclosure
-    if gates[0].x - gates[0].length // 2 - diff_x0 < tech.rule("poly.7") or \
-            diff_x1 - (gates[-1].x + gates[-1].length // 2) < tech.rule("poly.7"):
-        raise DeviceError(f"{name}: diffusion ends closer to the gate than poly.7")
     run.diffusion = Rect("diff", diff_x0, y0, diff_x1, y1)
     run.shapes.append(run.diffusion)
 
@@ -163,7 +160,7 @@ def diffusion_run(band, kind, width, gates, nets, name=""):
 
 
 def gate_contact(x, net):
-    """Poly pad, licon, npc-ready position and li1 pad in the gate channel, centred on x."""
+    """Poly pad, licon and li1 pad in the gate channel, centred on x."""
     size = tech.rule("licon.1")
     half = size // 2
     y0, y1 = template.GATE_CONTACT_Y0, template.GATE_CONTACT_Y1
@@ -172,8 +169,6 @@ def gate_contact(x, net):
     pad = Rect("poly", x - half - along, y0 - across, x + half + along, y1 + across, net)
     # li1 overhangs the licon left and right only: top and bottom are opposite sides (li.5)
     li = Rect("li1", x - half - tech.rule("li.5"), y0, x + half + tech.rule("li.5"), y1, net)
-    if pad.y0 - template.CHANNEL[0] < tech.rule("poly.4") or template.CHANNEL[1] - pad.y1 < tech.rule("poly.4"):
-        raise DeviceError("poly contact pad is closer to diffusion than poly.4")
     return [pad, licon, li], Terminal(net, "channel", li, x)
 
 

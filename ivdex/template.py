@@ -41,14 +41,16 @@ class TemplateError(ValueError):
     pass
 
 
-def _check_template():
-    if GATE_CONTACT_Y1 + tech.rule("licon.9") > PSDM_BOTTOM:
-        raise TemplateError("the gate channel cannot hold a poly contact (licon.14, licon.9, psdm.5a)")
-    if ROW_HEIGHT % 340:
-        raise TemplateError("row height is not a whole number of met1 tracks")
+def channel_holds_contact(n_top, p_bottom):
+    """A poly contact between the bands needs licon.14 + licon.1 + licon.9 + psdm.5a."""
+    need = tech.rule("licon.14") + tech.rule("licon.1") + tech.rule("licon.9") + tech.rule("psdm.5a")
+    return p_bottom - n_top >= need
 
 
-_check_template()
+if not channel_holds_contact(*CHANNEL):
+    raise TemplateError("the gate channel cannot hold a poly contact (licon.14, licon.9, psdm.5a)")
+if ROW_HEIGHT % 340:
+    raise TemplateError("row height is not a whole number of met1 tracks")
 
 
 def new_cell(name, sites, kind="logic"):

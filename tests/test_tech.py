@@ -51,3 +51,18 @@ def test_width_must_be_whole_sites():
 def test_tap_implants_keep_their_spacing_to_logic_implants():
     assert template.TAP_NSDM_BOTTOM - template.NSDM_TOP == tech.rule("nsdm.1")
     assert template.PSDM_BOTTOM - template.TAP_PSDM_TOP == tech.rule("psdm.1")
+
+
+def test_channel_width_limit_for_a_poly_contact():
+    # 0.19 (licon.14) + 0.17 + 0.11 (licon.9) + 0.125 (psdm.5a) = 0.595 um
+    assert template.channel_holds_contact(790, 1385)
+    assert not template.channel_holds_contact(790, 1380)
+    assert not template.channel_holds_contact(850, 1370)   # the first plan's 0.52 um channel
+
+
+def test_gate_contact_pad_clears_both_bands():
+    from ivdex import devices
+    shapes, _ = devices.gate_contact(600, "A")
+    pad = shapes[0]
+    assert pad.y0 - template.CHANNEL[0] >= tech.rule("poly.4")
+    assert template.CHANNEL[1] - pad.y1 >= tech.rule("poly.4")
