@@ -28,7 +28,8 @@ unit:
 signoff: cells
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
+	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: unit signoff
 
