@@ -64,12 +64,6 @@ class Rect:
         return math.hypot(dx, dy)
 
 
-def hull(rects, layer=None, net=None):
-    rects = list(rects)
-    return Rect(layer or rects[0].layer, min(r.x0 for r in rects), min(r.y0 for r in rects),
-                max(r.x1 for r in rects), max(r.y1 for r in rects), net if net is not None else rects[0].net)
-
-
 @dataclass
 class Label:
     layer: str

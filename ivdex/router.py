@@ -10,7 +10,7 @@ is committed, so a net that cannot be wired cleanly is refused, not drawn.
 from dataclasses import dataclass, field
 
 from . import tech, template
-from .layout import Rect, hull
+from .layout import Rect
 
 SUPPLIES = {"VGND": "n", "VPWR": "p"}
 BODIES = ("VPB", "VNB")
@@ -281,5 +281,3 @@ def check_access(cell, ports, need=2):
 def route(cell, terminals, ports):
     return Router(cell, terminals, ports).route()
 
-
-__all__ = ["Router", "RoutingError", "route", "check_access", "covered", "hull"]

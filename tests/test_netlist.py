@@ -29,6 +29,7 @@ def test_continuation_units_and_short_model_names():
     ("no_ends.cdl", "has no .ENDS"),
     ("unknown_model.cdl", "unknown device model"),
     ("stray_text.cdl", "cannot read"),
+    ("off_grid.cdl", "off the 5 nm grid"),
 ])
 def test_garbled_netlist_fails(case, message):
     with pytest.raises(NetlistError, match=message):

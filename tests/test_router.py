@@ -55,8 +55,8 @@ def test_layout_with_blocked_access_is_refused():
 
 def test_router_refuses_a_pin_it_cannot_reach():
     cell = blank(1)
-    _, terminal = devices.gate_contact(230, "A")[0], devices.gate_contact(230, "A")[1]
-    cell.add(*devices.gate_contact(230, "A")[0])
+    shapes, terminal = devices.gate_contact(230, "A")
+    cell.add(*shapes)
     # other nets fill every column that a stub could use
     cell.add(Rect("li1", 85, 255, 375, 810, "B"), Rect("li1", 85, 1320, 375, 2125, "C"))
     with pytest.raises(RoutingError, match="pin A"):
@@ -72,6 +72,17 @@ def test_access_stub_is_the_smaller_one_in_both_orders():
         routed = router.route(cell, [terminal], ["A"])
         xs = {p.x for p in routed.access_points("A")}
         assert xs == {track}
+
+
+def test_drain_riser_takes_the_nearer_track_in_both_orders():
+    for n_x, p_x, track in ((1025, 1100, 1150), (355, 280, 230)):
+        cell = blank(3)
+        low = Terminal("Y", "n", Rect("li1", n_x - 85, 345, n_x + 85, 675, "Y"), n_x)
+        high = Terminal("Y", "p", Rect("li1", p_x - 85, 1430, p_x + 85, 2100, "Y"), p_x)
+        cell.add(low.li, high.li)
+        routed = router.route(cell, [low, high], ["Y"])
+        assert {p.x for p in routed.access_points("Y")} == {track}
+        assert any("straight across" in line for line in routed.log)
 
 
 def test_single_terminal_net_that_is_no_port_is_refused():

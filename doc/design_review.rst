@@ -1,0 +1,167 @@
+Design review table
+===================
+
+Each finding of the plan's design review, and each case of the second review that held, is
+listed with its severity, what we did about it and the test or run that covers it. A row whose
+part is not built yet names the test that will cover it and is marked open.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, status
+   * - R1
+     - A 0.52 um gate channel cannot hold a poly contact, which needs 0.19 um (licon.14) +
+       0.17 um + 0.235 um (licon.9 with psdm.5a), so an inverter fails DRC.
+     - high
+     - Bands at 0.235 to 0.79 um and 1.39 to 2.145 um leave a 0.60 um channel. The rule values
+       live in ``ivdex.tech`` under their manual names, and ``devices.check_gate_contact``
+       refuses a contact that breaks them.
+     - ``tests/test_devices.py`` (contact accepted, 0.01 um closer to either band refused),
+       ``tests/test_tech.py::test_channel_width_limit_for_a_poly_contact``, and ``signoff run``
+       drc on ``iv_inv_1`` in CI. Closed.
+   * - R2
+     - pfet_01v8 has no ngspice model below 0.42 um, yet Magic extracts a 0.36 um pfet cleanly,
+       so the cell passes DRC and LVS and then stops every simulation.
+     - medium
+     - ``devices.check_device`` refuses pfets under 0.42 um, nfets under 0.36 um, and nfet_01v8
+       between them, which must be special_nfet_01v8.
+     - ``tests/test_devices.py::test_narrow_pfet_is_refused`` (0.36 and 0.41 um) and the nfet
+       width cases. Closed.
+   * - R3
+     - The channel holds a gate contact or one horizontal li1 wire at any x, so CK, CKB and D
+       cannot all run on li1.
+     - medium
+     - The router puts a net that finds the channel taken on an inner met1 track (y = 0.51 to
+       1.87 um), and refuses a layout that leaves a pin fewer than two met1 access points.
+     - ``tests/test_router.py`` (blocked access refused, a channel-blocked net moved to met1).
+       Two nets that swap between the bands are a listed miss
+       (``test_crossing_nets``). Open until the router runs on the dual-edge cell's nets and
+       the block's ``routed`` check passes.
+   * - R4
+     - With met1 rails alone, the routed block's VPWR splits into one net per pair of rows and
+       LVS reports opens.
+     - medium
+     - The block's grid joins the rails with vertical met4 straps to block pins.
+     - ``signoff run`` routed on a block of three or more rows. Open: no block yet.
+   * - R5
+     - A gap of one to three sites leaves the cells' n-wells 0.08 to 1.0 um apart, below
+       nwell.2a.
+     - medium
+     - Every gap is filled, with ``iv_tap_1`` until ``iv_fill_1`` exists, and every cell's GDS
+       is built before the block.
+     - ``signoff run`` routed drc. Open: no block yet.
+   * - R6
+     - The constraint bench's "fails 30% short" has no meaning for negative or near-zero
+       constraints.
+     - medium
+     - The short point moves toward the edge by the larger of 30% and 10 ps; disturbed means a
+       wrong value, a half-swing glitch or more than 10% push-out.
+     - Constraint bench unit cases with a negative setup and a near-zero hold. Open: the bench
+       comes with the first flip-flop.
+   * - R7
+     - At ss and 100 C a minimum inverter with 0.15 um pfets leaks its output high at a deep
+       sag, so a latch of such inverters loses a stored 0.
+     - high
+     - Longer devices in the storage loops, the input and feedback gates, the local clock
+       buffer, and every cell that may drive a clock (see C1). The retention bench sags D and
+       CLK with the supply.
+     - Retention bench at ss on the extracted netlist and ``signoff run`` spec row retention.
+       Open: no flip-flop yet. For ``iv_inv_1`` the sag rows below are closed.
+   * - R8
+     - A halved feedback nfet is caught only at ss, and only for N2 between about 0.7 and
+       1.1 um.
+     - medium
+     - N2 is drawn as two equal fingers inside that window, with 30 mV of margin on each side
+       at ss.
+     - Hysteresis bench at both corners, drawn and halved, and the fault entries. Open.
+   * - R9
+     - A fault whose build runs ``signoff extract`` or the characteriser fails to build on a
+       layout that breaks LVS, which counts as no catch.
+     - medium
+     - Each fault's build reruns only its cell's generator.
+     - ``signoff run`` faults with each of the three patches. Open: no fault yet.
+   * - R10
+     - The plan's budget scaled to two cores is about 180 minutes.
+     - medium
+     - The budget is set for two cores (55 minutes) and measured under ``taskset -c 0,1``.
+     - ``.ci/run`` on a clean clone timed with all cores and with two, in each closing note;
+       ``make signoff`` prints the time of ``signoff run``. Open for as long as the library
+       grows.
+   * - R11
+     - With CKB from one inverter and CK from a second, the first device to turn on in the
+       multiplexer swaps with the edge, giving 31 ps (tt) and 44 ps (ss) of skew.
+     - high
+     - Both gates of each multiplexer transmission gate are driven by clock phases of equal
+       depth; the topology is chosen on the schematic first.
+     - Skew bench printing all four edge and direction delays at tt and ss, 2 fF and 10 fF.
+       Open.
+   * - R12
+     - The first topology uses 0.62 of the kit flop's clock energy per bit against a bound of
+       0.60, and the two-bit cell needs about 54 sites against 45.
+     - high
+     - Topology study before drawing, counted in columns and sites, on extracted netlists of
+       both cells.
+     - Clock-energy bench with the kit's flop in the same deck, and the ``lvs`` area figures.
+       Open.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, status
+   * - C1
+     - A clock driver whose supply sags flips its output and clocks the flip-flops. With both
+       lengths at 0.15 um, an inverter with its input high puts out 0.94 of a 0.15 V supply at
+       tt and 0.98 at ss, and 0.94 of 0.2 V at ss (``tests/cases/review2/inv_sag_lengths_tt.sp``
+       and ``_ss.sp``, schematic). A longer pfet alone is not enough: with a 0.30 um pfet the
+       output with its input low is only 0.65 of 0.15 V at tt.
+     - high
+     - ``iv_inv_1`` uses L = 0.20 um for the nfet and 0.22 um for the pfet, which keeps both
+       outputs within 10% of their rails at 0.15, 0.2 and 0.3 V at both corners. ``iv_inv_2``
+       and ``iv_buf_2`` must do the same.
+     - Spec rows ``sag_low_iv_inv_1`` and ``sag_high_iv_inv_1`` (bench
+       ``benches/sag_iv_inv_1.sp``) on the extracted netlist in every ``signoff run``. Closed
+       for ``iv_inv_1``. Open: the other clock-capable cells, and the retention run with CLK
+       driven by each of them.
+   * - C2
+     - The Liberty model of a dual-edge cell reads, to a tool that ignores
+       ``clocked_on_also``, as a rising-edge flop. Yosys's ``dfflibmap`` maps
+       ``always @(posedge clk)`` onto such a cell as a direct match.
+     - high
+     - Every dual-edge cell carries ``dont_use : true`` in both Liberty files, and its
+       datasheet says that it is placed by name only. With ``dont_use`` Yosys leaves the cell
+       alone.
+     - ``tests/test_review_cases.py`` (both mappings). Open until the dual-edge Liberty exists.
+   * - C3
+     - Integrating v times i of an ideal clock source over whole cycles counts a capacitive
+       pin as free, because the source takes the charge back. Into 4.8 fF at 1.8 V, two cycles
+       give 0.06 fJ this way against 31.1 fJ from a real driver.
+     - high
+     - The clock-energy benches charge the clock driver the supply voltage times the charge
+       that it sends into CLK on rising edges, with no credit for charge returned.
+     - ``tests/test_review_cases.py::test_ideal_clock_source_hides_the_pin_energy``
+       (``tests/cases/review2/clock_charge.sp``). Open until the clock-energy benches exist.
+   * - C4
+     - A clock pulse too short to write a latch through its input gate loads stale data at the
+       next edge while setup and hold are met. Found by reading the plan, not simulated: no
+       flip-flop exists yet.
+     - high
+     - Characterise the least high and low CLK pulse of each flip-flop, with D stable and
+       opposite to the latch's old value, write both to Liberty and check them in the
+       constraint bench.
+     - Constraint bench pulse-width cases. Open.

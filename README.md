@@ -1,0 +1,44 @@
+# ivdex
+
+ivdex is a small SKY130 standard-cell library built around a dual-edge flip-flop whose storage loops use a six-transistor Schmitt-trigger inverter. It is meant for a sensor-interface register row that keeps its state while the supply sags, and that halves clock power by capturing on both clock edges with matched clock-to-Q delays.
+
+Every cell is drawn by our own Python generators on a 2.38 um row of `unitiv` sites (0.46 um), checked by `signoff`, and characterised by our own ngspice runs on the extracted netlist.
+
+## Cells
+
+| cell | function | size | status |
+|---|---|---|---|
+| `iv_inv_1` | Y = !A | 3 sites, 3.28 um2 | drawn, DRC, LVS and LEF clean |
+| `iv_tap_1` | well and substrate taps | 1 site | drawn, DRC, LVS and LEF clean |
+
+`signoff/pending` lists every cell, specification row, check and fault of the plan that is not built or met yet.
+
+## Setting up and running
+
+The EDA tools (`signoff`, Magic, Netgen, KLayout, ngspice) and the SKY130 kit in `$PDK_ROOT` must be installed. On a fresh machine:
+
+```
+python3 -m pip install -r requirements.txt
+make test
+```
+
+`make` builds every drawn cell's GDS under `build/gds/` and its LEF under `build/lef/`. `make views` copies that LEF over the committed files in `lef/`, and `signoff`'s `rebuilt` check holds the two equal. `make test` runs the unit tests, builds the cells and ends with `signoff run signoff/ivdex.toml`, which fails the target when it fails. CI runs `.ci/run`, which installs the Python packages into `build/venv` (and any missing Debian package) and then calls `make test`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges DRC, abutment, LVS, extraction, LEF, originality against the kit, logic, Liberty, the specification rows, the committed views and the planted faults. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+The specification in `signoff/ivdex.limits.toml` is a locked copy, refreshed by hand with `rsync -rl --exclude pending ../shared/lock/ .` from the shared project folder.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `router`, `netlist` (CDL reader), `lef`, and one generator per cell in `ivdex/cells/` |
+| `cells/` | hand-written CDL netlists |
+| `lef/` | generated LEF, the `unitiv` site and the track file |
+| `verilog/` | functional models |
+| `benches/` | ngspice decks for the specification rows |
+| `signoff/` | `ivdex.toml`, the locked limits and the pending list |
+| `tests/` | unit tests, with inputs in `tests/cases/` |
+| `doc/` | design notes and the design review table |

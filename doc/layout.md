@@ -1,0 +1,37 @@
+# Row template and layout generation
+
+Every ivdex cell is drawn on a 2.38 um row (seven 0.34 um tracks) by a Python generator that writes GDS through gdstk. Nothing is read from the kit's cell layouts. All coordinates are integer nanometres on the 5 nm grid.
+
+## Template
+
+| item | y (um) |
+|---|---|
+| VGND rail, met1 over li1 | -0.24 to 0.24 |
+| n-diffusion band | 0.235 to 0.79 |
+| gate channel, poly contacts at 0.98 to 1.15 | 0.79 to 1.39 |
+| n-well | 1.19 to 2.57 |
+| p-diffusion band | 1.39 to 2.145 |
+| VPWR rail, met1 over li1 | 2.14 to 2.62 |
+| inner met1 tracks | 0.51, 0.85, 1.19, 1.53, 1.87 |
+
+Logic cells carry nsdm from -0.19 to 0.915 um and psdm from 1.265 to 2.57 um across their whole width, and npc from 0.88 to 1.25 um. The tap cell has psdm around its substrate tap and nsdm around its well tap, each held a full 0.38 um from the logic cells' implant of the same type (nsdm.1, psdm.1), so that a tap can abut any logic cell. The strips within 0.19 um of each rail carry the same implant in every cell, which keeps flipped rows clean.
+
+Diffusion, poly and li1 keep half their spacing rule from the cell's sides, so that abutted cells meet the full rule.
+
+## Devices
+
+`devices.diffusion_run` draws one strip of diffusion crossed by gates, with a contacted or shared source/drain region between each pair. Narrow devices sit against the outer edge of their band, which leaves the channel side free. `devices.gate_column` joins the n and p poly of one column through a poly contact in the channel. The generators refuse a pfet under 0.42 um, an nfet under 0.36 um, an nfet_01v8 below 0.42 um (it must be special_nfet_01v8), and any contact or spacing that breaks the rules in `tech`.
+
+## Router
+
+`router` wires the supplies straight to the rails, then each signal net in order of its width:
+
+1. a drain pair facing across the channel gets one li1 riser, placed on a block track where it fits;
+2. otherwise the net's columns rise into the channel and join on an li1 trunk;
+3. where the channel is taken, the net runs on the first free inner met1 track, with li1 stubs and mcons at each column.
+
+Each signal pin then needs two met1 access points on the block's grid (li1 tracks in x, met1 tracks in y) with no in-cell met1 nearby. Where it has fewer, the router adds the smallest li1 stub that reaches two. Every candidate wire is checked against the shapes already placed before it is committed, and a net or pin that cannot be served is refused. Two nets that swap between the n and p bands cannot be wired yet, because the router has no met1 jog between tracks (a listed miss in `tests/test_router.py`).
+
+## iv_inv_1
+
+The inverter is three sites wide (1.38 by 2.38 um, 3.28 um2 in `signoff run`'s lvs figure) against 3.75 um2 for `sky130_fd_sc_hd__inv_1`. Its nfet is 0.555 um wide and 0.20 um long, and its pfet 0.755 um wide and 0.22 um long. The lengths hold the output within 10% of its rail when the supply and input sag together to 0.15 V, at tt and 25 C and at ss and 100 C, because the cell may drive a flip-flop clock. In `signoff run`'s spec rows `sag_low_iv_inv_1` and `sag_high_iv_inv_1` on the extracted netlist, the worst values at 0.15 V are 0.041 of the supply for a low output (ss) and 0.972 for a high output (tt). The longer devices cost drive strength, which the Liberty of the next issue will show.
