@@ -28,7 +28,7 @@ make test
 
 The project needs the `signoff` command, which judges DRC, abutment, LVS, extraction, LEF, originality against the kit, logic, Liberty, the specification rows, the committed views and the planted faults. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-The specification in `signoff/ivdex.limits.toml` is a locked copy, refreshed by hand with `rsync -rl --exclude pending ../shared/lock/ .` from the shared project folder.
+The specification in `signoff/ivdex.limits.toml` is a locked copy of the shared specification, refreshed by hand with `rsync` (`signoff help project` gives the command). `signoff run` compares the copy with the lock itself.
 
 ## Layout
 
