@@ -41,10 +41,10 @@ Plan review
      - medium
      - The router puts a net that finds the channel taken on an inner met1 track (y = 0.51 to
        1.87 um), and refuses a layout that leaves a pin fewer than two met1 access points.
-     - ``tests/test_router.py`` (blocked access refused, a channel-blocked net moved to met1).
-       Two nets that swap between the bands are a listed miss
-       (``test_crossing_nets``). Open until the router runs on the dual-edge cell's nets and
-       the block's ``routed`` check passes.
+     - ``tests/test_router.py`` (blocked access refused, a channel-blocked net moved to met1,
+       two nets that swap bands). The same swap with the gate contact between the nets is a
+       listed miss (``test_crossing_nets``). Open until the router runs on the dual-edge
+       cell's nets and the block's ``routed`` check passes.
    * - R4
      - With met1 rails alone, the routed block's VPWR splits into one net per pair of rows and
        LVS reports opens.

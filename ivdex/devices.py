@@ -204,7 +204,8 @@ def gate_column(x, net, n_gate=None, p_gate=None, contact_x=None):
     if pad is not None:
         for gate in (n_gate, p_gate):
             if gate is not None and (gate.x1 <= pad.x0 or gate.x0 >= pad.x1):
-                raise DeviceError(f"gate at {tech.um(gate.x0)} um does not reach its contact pad")
+                # a contact set aside from its gate is joined by a poly strap across the channel
+                shapes.append(Rect("poly", min(gate.x0, pad.x0), pad.y0, max(gate.x1, pad.x1), pad.y1, net))
     return shapes, terminals
 
 
@@ -241,6 +242,11 @@ def check_spacing(shapes, width):
                 raise DeviceError(f"{shape.layer} at x = {tech.um(shape.x0)} to {tech.um(shape.x1)} um is within "
                                   f"half of {name} of the cell side")
         groups = _connected(found)
+        for index, first in enumerate(found):
+            for second in found[index + 1:]:
+                if first.net and second.net and first.net != second.net and first.touches(second):
+                    raise DeviceError(f"{first.layer} of {first.net} and {second.net} touch at "
+                                      f"x = {tech.um(max(first.x0, second.x0))} um")
         for index, first in enumerate(found):
             for second in found[index + 1:]:
                 if groups[id(first)] == groups[id(second)]:

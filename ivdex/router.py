@@ -47,8 +47,9 @@ class Router:
             if rect.x0 < keep or rect.x1 > self.cell.width - keep:
                 found.append(f"{rect.layer} {rect.net} within {tech.um(keep)} um of the cell side")
         space = self.spacing(rect.layer)
+        joined = self.joined(rect)
         for other in self.cell.on(rect.layer):
-            if other.net == rect.net and rect.touches(other):
+            if other.net == rect.net and id(other) in joined:
                 continue
             if other.net != rect.net and rect.touches(other):
                 found.append(f"{rect.layer} {rect.net} shorts {other.net}")
@@ -56,6 +57,18 @@ class Router:
             if rect.distance(other) < space:
                 found.append(f"{rect.layer} {rect.net} is {tech.um(rect.distance(other)):.3f} um from "
                              f"{other.net or 'unnamed'} ({tech.um(space)} um needed)")
+        return found
+
+    def joined(self, rect):
+        """Shapes of rect's net that rect touches, directly or through others of its net."""
+        same = [r for r in self.cell.on(rect.layer, rect.net) if rect.net is not None]
+        found, frontier = set(), [rect]
+        while frontier:
+            current = frontier.pop()
+            for other in same:
+                if id(other) not in found and other is not rect and current.touches(other):
+                    found.add(id(other))
+                    frontier.append(other)
         return found
 
     def fits(self, rects):
@@ -167,24 +180,43 @@ class Router:
         return None
 
     def route_met1(self, net, terminals):
-        """Join the terminals with a met1 wire on the first inner track that is free."""
+        """Join the terminals with a met1 trunk on the first inner track where every terminal can drop to it."""
         half = tech.rule("ct.1") // 2
         along, across = tech.rule("m1.5"), tech.rule("m1.4")
+        xs = [t.x for t in terminals]
         for y in self.track_order(terminals):
-            rects = []
+            rects = [Rect("met1", min(xs) - half - along, y - half - across, max(xs) + half + along,
+                          y + half + across, net)]
             for terminal in terminals:
-                li = terminal.li
-                stub = Rect("li1", li.x0, min(li.y0, y - half), li.x1, max(li.y1, y + half), net)
-                if stub != li:
-                    rects.append(stub)
-                rects.append(Rect("mcon", terminal.x - half, y - half, terminal.x + half, y + half, net))
-            xs = [t.x for t in terminals]
-            rects.append(Rect("met1", min(xs) - half - along, y - half - across,
-                              max(xs) + half + along, y + half + across, net))
-            if self.fits(rects):
+                drop = self.drop(net, terminal, y, rects)
+                if drop is None:
+                    break
+                rects += drop
+            else:
                 self.commit(rects, f"{net} on met1 at y = {tech.um(y)}")
                 return
         raise RoutingError(f"net {net} fits neither the channel nor any inner met1 track")
+
+    def drop(self, net, terminal, y, placed):
+        """Reach the trunk at y from a terminal: an li1 stub under the trunk, else a met1 drop from
+        an mcon on the terminal's own li1. None where neither fits."""
+        half = tech.rule("ct.1") // 2
+        along, across = tech.rule("m1.5"), tech.rule("m1.4")
+        x, li = terminal.x, terminal.li
+        stub = Rect("li1", li.x0, min(li.y0, y - half), li.x1, max(li.y1, y + half), net)
+        option = ([stub] if stub != li else []) + [Rect("mcon", x - half, y - half, x + half, y + half, net)]
+        if self.fits(placed + option):
+            return option
+        own = [t for t in template.MET1_TRACKS
+               if covered(Rect("li1", x - half, t - half, x + half, t + half, net), [li])]
+        for track in sorted(own, key=lambda t: (abs(t - y), t)):
+            # the drop carries m1.5 on its sides and m1.4 at its ends, so that an end near a rail keeps m1.2
+            option = [Rect("mcon", x - half, track - half, x + half, track + half, net),
+                      Rect("met1", x - half - along, min(track, y) - half - across, x + half + along,
+                           max(track, y) + half + across, net)]
+            if self.fits(placed + option):
+                return option
+        return None
 
     @staticmethod
     def track_order(terminals):
@@ -225,8 +257,9 @@ class Router:
                                      max(ys[-1] + half, piece.y1), net)
                         rects = [strip]
                         if not strip.overlaps(piece):
-                            rects.append(Rect("li1", min(strip.x0, piece.x0), piece.y0,
-                                              max(strip.x1, piece.x1), piece.y1, net))
+                            # the connector goes first, so that each piece touches one already placed
+                            rects.insert(0, Rect("li1", min(strip.x0, piece.x0), piece.y0,
+                                                 max(strip.x1, piece.x1), piece.y1, net))
                         if not self.fits(rects):
                             continue
                         added = sum(r.area for r in rects)

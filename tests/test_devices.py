@@ -122,12 +122,21 @@ def test_licon_column_needs_enclosure():
         devices._licon_column(0, 245)
 
 
-def test_gate_must_reach_its_pad():
+def test_contact_aside_gets_a_strap():
     run = devices.diffusion_run("n", NFET, 420, [Gate(500, "A")], ["VGND", "Y"])
     gate = run.shapes[1]
-    devices.gate_column(500, "A", n_gate=gate, contact_x=500)
-    with pytest.raises(DeviceError, match="does not reach"):
-        devices.gate_column(500, "A", n_gate=gate, contact_x=800)
+    shapes, _ = devices.gate_column(500, "A", n_gate=gate, contact_x=500)
+    assert len([s for s in shapes if s.layer == "poly"]) == 2
+    shapes, _ = devices.gate_column(500, "A", n_gate=gate, contact_x=800)
+    strap = shapes[-1]
+    assert strap.layer == "poly" and strap.x0 == gate.x0 and strap.x1 == 800 + 165
+    devices.check_spacing(run.shapes + shapes, 1840)
+
+
+def test_poly_of_two_nets_touching_is_refused():
+    first = Rect("poly", 400, 100, 550, 900, "A")
+    with pytest.raises(DeviceError, match="poly of A and B touch"):
+        devices.check_spacing([first, Rect("poly", 550, 100, 700, 900, "B")], 1840)
 
 
 # TAPS

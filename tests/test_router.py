@@ -136,6 +136,8 @@ def test_same_net_pieces_keep_spacing():
     probe = Router(cell, [], [])
     assert not probe.conflicts(Rect("li1", 570, 500, 740, 900, "B"))
     assert probe.conflicts(Rect("li1", 600, 500, 770, 900, "B"))
+    cell.add(Rect("li1", 400, 900, 770, 1070, "B"))
+    assert not probe.conflicts(Rect("li1", 600, 500, 770, 900, "B"))
 
 
 def test_covered():
@@ -166,7 +168,7 @@ def test_net_blocked_in_the_channel_goes_to_met1():
         assert len(routed.access_points(net)) >= 2
 
 
-@pytest.mark.xfail(reason="listed miss: the router has no met1 jog between tracks, so two nets "
+@pytest.mark.xfail(reason="listed miss: with the gate contact between them in the channel, two nets "
                           "that swap between the n and p bands cannot both be wired", strict=False)
 def test_crossing_nets():
     cell = blank(5)
@@ -177,6 +179,21 @@ def test_crossing_nets():
     cell.add(*poly)
     router.route(cell, n.terminals + p.terminals + pads, ["G", "P", "Q"])
     assert_clean(cell)
+
+
+def test_crossing_nets_with_the_gate_contact_aside():
+    cell = blank(5)
+    n = devices.diffusion_run("n", NFET, 555, [Gate(1150, "G", 150)], ["P", "Q"])
+    p = devices.diffusion_run("p", PFET, 755, [Gate(1150, "G", 150)], ["Q", "P"])
+    cell.add(*n.shapes, *p.shapes)
+    poly, pads = devices.gate_column(1150, "G", n.shapes[1], p.shapes[1], contact_x=500)
+    cell.add(*poly)
+    routed = router.route(cell, n.terminals + p.terminals + pads, ["G"])
+    assert any("P on the channel trunk" in line for line in routed.log)
+    assert any("Q on met1" in line for line in routed.log)
+    assert_clean(cell)
+    devices.check_spacing(cell.shapes, cell.width)
+    assert len(routed.access_points("G")) >= 2
 
 
 def test_track_order_is_the_same_in_both_orders():

@@ -28,9 +28,9 @@ Diffusion, poly and li1 keep half their spacing rule from the cell's sides, so t
 
 1. a drain pair facing across the channel gets one li1 riser, placed on a block track where it fits;
 2. otherwise the net's columns rise into the channel and join on an li1 trunk;
-3. where the channel is taken, the net runs on the first free inner met1 track, with li1 stubs and mcons at each column.
+3. where the channel is taken, the net runs on the first inner met1 track that every column can reach, by an li1 stub under the track or else by a met1 drop from an mcon on the column's own li1.
 
-Each signal pin then needs two met1 access points on the block's grid (li1 tracks in x, met1 tracks in y) with no in-cell met1 nearby. Where it has fewer, the router adds the smallest li1 stub that reaches two. Every candidate wire is checked against the shapes already placed before it is committed, and a net or pin that cannot be served is refused. Two nets that swap between the n and p bands cannot be wired yet, because the router has no met1 jog between tracks (a listed miss in `tests/test_router.py`).
+Each signal pin then needs two met1 access points on the block's grid (li1 tracks in x, met1 tracks in y) with no in-cell met1 nearby. Where it has fewer, the router adds the smallest li1 stub that reaches two. Every candidate wire is checked against the shapes already placed before it is committed, and a net or pin that cannot be served is refused. Two nets that swap between the n and p bands are wired with one on the channel trunk and the other on met1, as long as the gate's contact is set aside and joined by a poly strap. With the contact between them in the channel they are not (a listed miss in `tests/test_router.py`).
 
 ## iv_inv_1
 
