@@ -47,6 +47,7 @@ class Run:
     shapes: list = field(default_factory=list)
     terminals: list = field(default_factory=list)
     diffusion: Rect = None
+    poly: list = field(default_factory=list)         # one gate rectangle for each gate
 
     def transistors(self):
         """(name, drain, gate, source, kind, w, l) for every gate, left to right."""
@@ -136,20 +137,21 @@ def diffusion_run(band, kind, width, gates, nets, name=""):
             x = right.x - right.length // 2 - to_gate - half
         else:
             x = left.x + left.length // 2 + to_gate + half
-        columns.append((index, net, x))
+        columns.append((net, x))
 
-    diff_x0 = columns[0][2] - half - enclosure
-    diff_x1 = columns[-1][2] + half + enclosure
+    diff_x0 = columns[0][1] - half - enclosure
+    diff_x1 = columns[-1][1] + half + enclosure
     run.diffusion = Rect("diff", diff_x0, y0, diff_x1, y1)
     run.shapes.append(run.diffusion)
 
     endcap = tech.rule("poly.8")
     for gate in gates:
-        run.shapes.append(Rect("poly", gate.x - gate.length // 2, y0 - endcap,
-                               gate.x + gate.length // 2, y1 + endcap, gate.net))
+        run.poly.append(Rect("poly", gate.x - gate.length // 2, y0 - endcap,
+                             gate.x + gate.length // 2, y1 + endcap, gate.net))
+    run.shapes += run.poly
 
     li_over = tech.rule("li.5")
-    for index, net, x in columns:
+    for net, x in columns:
         spans = _licon_column(y0, y1)
         for low, high in spans:
             run.shapes.append(Rect("licon1", x - half, low, x + half, high, net))

@@ -109,8 +109,8 @@ class Router:
         for net, band in SUPPLIES.items():
             for terminal in nets.pop(net, []):
                 self.route_supply(terminal, band)
-        pending = sorted(nets.items(), key=lambda item: (self.span(item[1]), item[0]))
-        for net, terminals in pending:
+        signals = sorted(nets.items(), key=lambda item: (self.span(item[1]), item[0]))
+        for net, terminals in signals:
             if len(terminals) == 1 and net not in self.ports:
                 raise RoutingError(f"net {net} has a single terminal and is not a port")
             if len(terminals) > 1 and not self.route_channel(net, terminals):
@@ -148,16 +148,14 @@ class Router:
 
     def route_channel(self, net, terminals):
         """One li1 trunk across the gate channel, with risers from the bands."""
-        y0, y1 = template.GATE_CONTACT_Y0, template.GATE_CONTACT_Y1
-        rects = self.risers(net, terminals, y0, y1)
-        trunk = Rect("li1", min(t.li.x0 for t in terminals), y0, max(t.li.x1 for t in terminals), y1, net)
-        bands = {t.where for t in terminals}
-        if bands == {"n", "p"} and len(terminals) == 2:
+        if {t.where for t in terminals} == {"n", "p"} and len(terminals) == 2:
             riser = self.straight_riser(net, *sorted(terminals, key=lambda t: t.where))
             if riser is not None:
                 self.commit([riser], f"{net} straight across the channel")
                 return True
-        candidate = rects + [trunk]
+        y0, y1 = template.GATE_CONTACT_Y0, template.GATE_CONTACT_Y1
+        trunk = Rect("li1", min(t.li.x0 for t in terminals), y0, max(t.li.x1 for t in terminals), y1, net)
+        candidate = self.risers(net, terminals, y0, y1) + [trunk]
         if self.fits(candidate):
             self.commit(candidate, f"{net} on the channel trunk")
             return True

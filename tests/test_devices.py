@@ -124,7 +124,7 @@ def test_licon_column_needs_enclosure():
 
 def test_contact_aside_gets_a_strap():
     run = devices.diffusion_run("n", NFET, 420, [Gate(500, "A")], ["VGND", "Y"])
-    gate = run.shapes[1]
+    gate = run.poly[0]
     shapes, _ = devices.gate_column(500, "A", n_gate=gate, contact_x=500)
     assert len([s for s in shapes if s.layer == "poly"]) == 2
     shapes, _ = devices.gate_column(500, "A", n_gate=gate, contact_x=800)

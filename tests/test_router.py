@@ -17,7 +17,7 @@ def inverter(cell, gate_x, contact_x, n_net="VGND", p_net="VPWR", out="Y", gate=
     n = devices.diffusion_run("n", NFET, 555, [Gate(gate_x, gate, 150)], [n_net, out])
     p = devices.diffusion_run("p", PFET, 755, [Gate(gate_x, gate, 150)], [p_net, out])
     cell.add(*n.shapes, *p.shapes)
-    poly, contacts = devices.gate_column(gate_x, gate, n.shapes[1], p.shapes[1], contact_x=contact_x)
+    poly, contacts = devices.gate_column(gate_x, gate, n.poly[0], p.poly[0], contact_x=contact_x)
     cell.add(*poly)
     return n.terminals + p.terminals + contacts
 
@@ -155,7 +155,7 @@ def test_net_blocked_in_the_channel_goes_to_met1():
     right = devices.diffusion_run("n", NFET, 555, [Gate(2470, "G2", 150)], ["X", "VGND"])
     cell.add(*left.shapes, *right.shapes)
     for run, contact in ((left, 410), (right, 2560)):
-        poly, pads = devices.gate_column(run.gates[0].x, run.gates[0].net, n_gate=run.shapes[1], contact_x=contact)
+        poly, pads = devices.gate_column(run.gates[0].x, run.gates[0].net, n_gate=run.poly[0], contact_x=contact)
         cell.add(*poly)
         terminals += pads
     routed = router.route(cell, terminals + left.terminals + right.terminals, ["Y", "G1", "G2"])
@@ -175,7 +175,7 @@ def test_crossing_nets():
     n = devices.diffusion_run("n", NFET, 555, [Gate(1150, "G", 150)], ["P", "Q"])
     p = devices.diffusion_run("p", PFET, 755, [Gate(1150, "G", 150)], ["Q", "P"])
     cell.add(*n.shapes, *p.shapes)
-    poly, pads = devices.gate_column(1150, "G", n.shapes[1], p.shapes[1], contact_x=1150)
+    poly, pads = devices.gate_column(1150, "G", n.poly[0], p.poly[0], contact_x=1150)
     cell.add(*poly)
     router.route(cell, n.terminals + p.terminals + pads, ["G", "P", "Q"])
     assert_clean(cell)
@@ -186,7 +186,7 @@ def test_crossing_nets_with_the_gate_contact_aside():
     n = devices.diffusion_run("n", NFET, 555, [Gate(1150, "G", 150)], ["P", "Q"])
     p = devices.diffusion_run("p", PFET, 755, [Gate(1150, "G", 150)], ["Q", "P"])
     cell.add(*n.shapes, *p.shapes)
-    poly, pads = devices.gate_column(1150, "G", n.shapes[1], p.shapes[1], contact_x=500)
+    poly, pads = devices.gate_column(1150, "G", n.poly[0], p.poly[0], contact_x=500)
     cell.add(*poly)
     routed = router.route(cell, n.terminals + p.terminals + pads, ["G"])
     assert any("P on the channel trunk" in line for line in routed.log)

@@ -27,7 +27,7 @@ def build(root=common.ROOT):
     p = devices.diffusion_run("p", "sky130_fd_pr__pfet_01v8", P_WIDTH, [Gate(GATE_X, "A", P_LENGTH)],
                               ["VPWR", "Y"], name="P")
     cell.add(*n.shapes, *p.shapes)
-    gates, contacts = devices.gate_column(GATE_X, "A", n.shapes[1], p.shapes[1], contact_x=CONTACT_X)
+    gates, contacts = devices.gate_column(GATE_X, "A", n.poly[0], p.poly[0], contact_x=CONTACT_X)
     cell.add(*gates)
 
     common.finish(cell, subckt, [n, p], n.terminals + p.terminals + contacts, {"A": "INPUT", "Y": "OUTPUT"})
