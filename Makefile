@@ -23,7 +23,7 @@ views: build/lef/.done
 	cp build/lef/*.lef build/lef/ivdex.tracks lef/
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: cells
 	@echo "Open items (signoff/pending):"

@@ -1,5 +1,3 @@
-"""Command line: python3 -m ivdex cells|lef [--out DIR] [CELL ...]"""
-
 import argparse
 import sys
 from pathlib import Path

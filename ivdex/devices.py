@@ -1,11 +1,3 @@
-"""Transistor rows, gate contacts and well taps on the row template.
-
-A diffusion run is one strip of diffusion in the n or p band, crossed by gates.
-Between two gates, and at both ends, lies a source/drain region that is either
-contacted (it carries a net and a licon column) or shared without contact (the
-inner node of a series stack). Fingers of one device are gates with the same net.
-"""
-
 from dataclasses import dataclass, field
 
 from . import tech, template
@@ -38,6 +30,13 @@ class Terminal:
 
 @dataclass
 class Run:
+    """One strip of diffusion in the n or p band, crossed by gates.
+
+    Between two gates, and at both ends, lies a source/drain region that is either contacted
+    (it carries a net and a licon column) or shared without contact (the inner node of a series
+    stack). Fingers of one device are gates with the same net.
+    """
+
     band: str
     kind: str
     width: int

@@ -1,5 +1,3 @@
-"""Rectangles with nets, and the cell that holds them."""
-
 import datetime
 import math
 from dataclasses import dataclass, field

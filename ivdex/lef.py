@@ -1,5 +1,3 @@
-"""LEF abstracts of the drawn cells, the site and the track file."""
-
 from . import template, tech
 from .layout import Rect
 

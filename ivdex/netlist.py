@@ -1,5 +1,3 @@
-"""Reader for the hand-written CDL netlists in cells/."""
-
 import re
 from dataclasses import dataclass
 from pathlib import Path

@@ -1,12 +1,3 @@
-"""Channel router for cells on the ivdex row.
-
-Nets are wired on li1 over the diffusion columns and across the gate channel,
-and on the inner met1 tracks where li1 cannot pass. Every candidate wire is
-checked against the shapes already placed (spacing to other nets and to
-separate pieces of its own net, and the keep-out at the cell's sides) before it
-is committed, so a net that cannot be wired cleanly is refused, not drawn.
-"""
-
 from dataclasses import dataclass, field
 
 from . import tech, template
@@ -29,6 +20,11 @@ class AccessPoint:
 
 @dataclass
 class Router:
+    """Channel router: li1 over the diffusion columns and across the gate channel, inner met1 tracks
+    where li1 cannot pass. Every candidate wire is checked against the shapes already placed before it
+    is committed, so a net that cannot be wired cleanly is refused, not drawn.
+    """
+
     cell: object
     terminals: list
     ports: list                 # signal ports that need block access

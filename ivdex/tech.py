@@ -1,9 +1,3 @@
-"""SKY130 layers and the design rules that the ivdex generators draw to.
-
-Rule names follow the kit's periphery DRC manual. Values are in um; the
-generators work in integer nanometres on the 5 nm manufacturing grid.
-"""
-
 KIT = "sky130A"
 KNOWN_KITS = ("sky130A",)
 
@@ -34,7 +28,9 @@ LAYERS = {
     "prBoundary": (235, 4),
 }
 
-# RULES (um)
+# RULES
+# Named as in the kit's periphery DRC manual, in um (areas in um2). The generators work in
+# integer nanometres on the 5 nm grid.
 RULES = {
     "difftap.1": (0.15, "min width of diff or tap"),
     "difftap.2": (0.42, "min width of diff forming a transistor"),

@@ -1,5 +1,3 @@
-"""The 2.38 um row: rails, wells, implants, marker and boundary."""
-
 from . import tech
 from .layout import Cell, Label, Port, Rect
 

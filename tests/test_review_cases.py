@@ -1,5 +1,3 @@
-"""Cases from the second plan review that a tool run can show before the cells exist."""
-
 import re
 import subprocess
 from pathlib import Path

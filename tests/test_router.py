@@ -168,27 +168,26 @@ def test_net_blocked_in_the_channel_goes_to_met1():
         assert len(routed.access_points(net)) >= 2
 
 
-@pytest.mark.xfail(reason="listed miss: with the gate contact between them in the channel, two nets "
-                          "that swap between the n and p bands cannot both be wired", strict=False)
-def test_crossing_nets():
+def crossing(contact_x, ports):
+    """P and Q swap between the bands across one gate G."""
     cell = blank(5)
     n = devices.diffusion_run("n", NFET, 555, [Gate(1150, "G", 150)], ["P", "Q"])
     p = devices.diffusion_run("p", PFET, 755, [Gate(1150, "G", 150)], ["Q", "P"])
     cell.add(*n.shapes, *p.shapes)
-    poly, pads = devices.gate_column(1150, "G", n.poly[0], p.poly[0], contact_x=1150)
+    poly, pads = devices.gate_column(1150, "G", n.poly[0], p.poly[0], contact_x=contact_x)
     cell.add(*poly)
-    router.route(cell, n.terminals + p.terminals + pads, ["G", "P", "Q"])
+    return cell, router.route(cell, n.terminals + p.terminals + pads, ports)
+
+
+@pytest.mark.xfail(reason="listed miss: with the gate contact between them in the channel, two nets "
+                          "that swap between the n and p bands cannot both be wired", strict=False)
+def test_crossing_nets():
+    cell, _ = crossing(1150, ["G", "P", "Q"])
     assert_clean(cell)
 
 
 def test_crossing_nets_with_the_gate_contact_aside():
-    cell = blank(5)
-    n = devices.diffusion_run("n", NFET, 555, [Gate(1150, "G", 150)], ["P", "Q"])
-    p = devices.diffusion_run("p", PFET, 755, [Gate(1150, "G", 150)], ["Q", "P"])
-    cell.add(*n.shapes, *p.shapes)
-    poly, pads = devices.gate_column(1150, "G", n.poly[0], p.poly[0], contact_x=500)
-    cell.add(*poly)
-    routed = router.route(cell, n.terminals + p.terminals + pads, ["G"])
+    cell, routed = crossing(500, ["G"])
     assert any("P on the channel trunk" in line for line in routed.log)
     assert any("Q on met1" in line for line in routed.log)
     assert_clean(cell)

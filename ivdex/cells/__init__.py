@@ -1,5 +1,3 @@
-"""One generator for each drawn cell."""
-
 import importlib
 
 CELLS = ("iv_inv_1", "iv_tap_1")

@@ -1,5 +1,3 @@
-"""Steps shared by the cell generators: netlist check, routing and pins."""
-
 from pathlib import Path
 
 from .. import devices, netlist, router

@@ -1,5 +1,3 @@
-"""iv_inv_1: Y = !A, drive 1, three sites."""
-
 from .. import devices, template
 from ..devices import Gate
 from . import common

@@ -1,5 +1,3 @@
-"""iv_tap_1: well and substrate taps, one site."""
-
 from .. import devices, netlist, router, template
 from . import common
 
