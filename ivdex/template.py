@@ -6,7 +6,7 @@ SITE_WIDTH = 460
 SITE_NAME = "unitiv"
 
 RAIL_HALF = 240                 # met1 rails 0.48 um wide, centred on the cell edges
-LI_RAIL_HALF = 85
+LI_RAIL_HALF = tech.rule("li.1") // 2
 NWELL_Y0 = 1190
 WELL_OVERHANG = 190
 
@@ -17,7 +17,7 @@ CHANNEL = (NBAND[1], PBAND[0])
 MET1_TRACKS = (510, 850, 1190, 1530, 1870)
 TRACK_X0 = 230                  # li1 and met2 x tracks of the block lie on site centres
 TRACK_PITCH_X = 460
-EDGE_KEEP = {"li1": 85, "met1": 70}   # half the spacing rule, so abutted cells stay clean
+EDGE_KEEP = {"li1": tech.rule("li.3") // 2, "met1": tech.rule("m1.2") // 2}   # abutted cells stay clean
 
 # poly contacts sit 0.19 um above the n band (licon.14) and 0.11 um below psdm (licon.9)
 GATE_CONTACT_Y0 = NBAND[1] + tech.rule("licon.14")

@@ -1,10 +1,11 @@
-from .. import devices, netlist, router, template
+from .. import devices, netlist, router, tech, template
 from . import common
 
 NAME = "iv_tap_1"
 SITES = 1
-PTAP = (320, 760)
-NTAP = (1420, 2065)
+PTAP = (template.RAIL_IMPLANT_HALF + tech.rule("psdm.5b"), template.TAP_PSDM_TOP - tech.rule("psdm.5b"))
+NTAP = (template.TAP_NSDM_BOTTOM + tech.rule("nsdm.5b"),
+        template.ROW_HEIGHT - template.RAIL_IMPLANT_HALF - tech.rule("nsdm.5b"))
 
 
 def build(root=common.ROOT):
