@@ -19,13 +19,13 @@ TRACK_X0 = 230                  # li1 and met2 x tracks of the block lie on site
 TRACK_PITCH_X = 460
 EDGE_KEEP = {"li1": tech.rule("li.3") // 2, "met1": tech.rule("m1.2") // 2}   # abutted cells stay clean
 
-# poly contacts sit 0.19 um above the n band (licon.14) and 0.11 um below psdm (licon.9)
+# poly contacts sit licon.14 above the n band and at least licon.9 below psdm
 GATE_CONTACT_Y0 = NBAND[1] + tech.rule("licon.14")
 GATE_CONTACT_Y1 = GATE_CONTACT_Y0 + tech.rule("licon.1")
 
 # IMPLANTS
 # Logic cells carry nsdm up to NSDM_TOP and psdm from PSDM_BOTTOM. The tap cell keeps its
-# opposite implants a full nsdm.1 / psdm.1 spacing away from those edges, so any two cells abut.
+# opposite implants a full nsdm.1 / psdm.1 spacing away from those edges, so that it abuts any logic cell.
 NSDM_TOP = NBAND[1] + tech.rule("nsdm.5a")
 PSDM_BOTTOM = PBAND[0] - tech.rule("psdm.5a")
 RAIL_IMPLANT_HALF = 190

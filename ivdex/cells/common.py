@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from .. import devices, netlist, router
-from ..layout import Label, Port, Rect
+from ..layout import Label, Port
 
 ROOT = Path(__file__).resolve().parents[2]
 BODY = {"n": "VNB", "p": "VPB"}
