@@ -1,18 +1,17 @@
 PYTHON ?= python3
-CELLS := iv_inv_1 iv_tap_1
 CONFIG := signoff/ivdex.toml
 
-GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard ivdex/*.py ivdex/cells/*.py) $(wildcard cells/*.cdl)
 
 .PHONY: all cells views unit signoff test clean
 
 all: cells
 
-cells: $(GDS) build/lef/.done
+cells: build/gds/.done build/lef/.done
 
-build/gds/%.gds: $(SOURCES)
-	$(PYTHON) -m ivdex gds --out build/gds $*
+build/gds/.done: $(SOURCES)
+	$(PYTHON) -m ivdex gds --out build/gds
+	touch $@
 
 build/lef/.done: $(SOURCES)
 	$(PYTHON) -m ivdex lef --out build/lef

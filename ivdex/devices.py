@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from . import tech, template
-from .layout import Rect
+from .layout import Rect, connected
 
 DEVICE_KINDS = {
     "n": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8"),
@@ -242,33 +242,12 @@ def check_spacing(shapes, width):
             if shape.x0 < space // 2 or shape.x1 > width - space // 2:
                 raise DeviceError(f"{shape.layer} at x = {tech.um(shape.x0)} to {tech.um(shape.x1)} um is within "
                                   f"half of {name} of the cell side")
-        groups = _connected(found)
+        groups = connected(found)
         for index, first in enumerate(found):
             for second in found[index + 1:]:
                 if first.net and second.net and first.net != second.net and first.touches(second):
                     raise DeviceError(f"{first.layer} of {first.net} and {second.net} touch at "
                                       f"x = {tech.um(max(first.x0, second.x0))} um")
-        for index, first in enumerate(found):
-            for second in found[index + 1:]:
-                if groups[id(first)] == groups[id(second)]:
-                    continue
-                if first.distance(second) < space:
+                if groups[id(first)] != groups[id(second)] and first.distance(second) < space:
                     raise DeviceError(f"{first.layer} at x = {tech.um(first.x0)} and {second.layer} at "
                                       f"x = {tech.um(second.x0)} um break {name}")
-
-
-def _connected(shapes):
-    """Map each shape to a label shared by every shape that it touches, directly or not."""
-    parent = list(range(len(shapes)))
-
-    def root(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    for i, first in enumerate(shapes):
-        for j in range(i + 1, len(shapes)):
-            if first.touches(shapes[j]):
-                parent[root(i)] = root(j)
-    return {id(shape): root(i) for i, shape in enumerate(shapes)}

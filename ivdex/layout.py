@@ -62,6 +62,23 @@ class Rect:
         return math.hypot(dx, dy)
 
 
+def connected(shapes):
+    """Map the id of each shape to a label shared by every shape that it touches, directly or not."""
+    parent = list(range(len(shapes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for i, first in enumerate(shapes):
+        for j in range(i + 1, len(shapes)):
+            if first.touches(shapes[j]):
+                parent[root(i)] = root(j)
+    return {id(shape): root(i) for i, shape in enumerate(shapes)}
+
+
 @dataclass
 class Label:
     layer: str

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from . import tech, template
-from .layout import Rect
+from .layout import Rect, connected
 
 SUPPLIES = {"VGND": "n", "VPWR": "p"}
 BODIES = ("VPB", "VNB")
@@ -57,15 +57,11 @@ class Router:
 
     def joined(self, rect):
         """Shapes of rect's net that rect touches, directly or through others of its net."""
-        same = [r for r in self.cell.on(rect.layer, rect.net) if rect.net is not None]
-        found, frontier = set(), [rect]
-        while frontier:
-            current = frontier.pop()
-            for other in same:
-                if id(other) not in found and other is not rect and current.touches(other):
-                    found.add(id(other))
-                    frontier.append(other)
-        return found
+        if rect.net is None:
+            return set()
+        same = [r for r in self.cell.on(rect.layer, rect.net) if r is not rect] + [rect]
+        groups = connected(same)
+        return {id(r) for r in same[:-1] if groups[id(r)] == groups[id(rect)]}
 
     def fits(self, rects):
         placed = []
