@@ -3,7 +3,9 @@ Design review table
 
 Each finding of the plan's design review, and each case of the second review that held, is
 listed with its severity, what we did about it and the test or run that covers it. A row whose
-part is not built yet names the test that will cover it and is marked open.
+part is not built yet names the test that will cover it and is marked open. The figures in the
+plan review rows come from the design review's own probes; those in the second review rows come
+from the runs that each row names.
 
 Plan review
 -----------

@@ -8,7 +8,7 @@ Every cell is drawn by our own Python generators on a 2.38 um row of `unitiv` si
 
 | cell | function | size | status |
 |---|---|---|---|
-| `iv_inv_1` | Y = !A | 3 sites, 3.28 um2 | drawn, DRC, LVS and LEF clean |
+| `iv_inv_1` | Y = !A | 3 sites, 3.28 um2 (`signoff run` lvs figure) | drawn, DRC, LVS and LEF clean |
 | `iv_tap_1` | well and substrate taps | 1 site | drawn, DRC, LVS and LEF clean |
 
 `signoff/pending` lists every cell, specification row, check and fault of the plan that is not built or met yet.
