@@ -2,10 +2,12 @@ PYTHON ?= python3
 CONFIG := signoff/ivdex.toml
 
 SOURCES := $(wildcard ivdex/*.py ivdex/cells/*.py) $(wildcard cells/*.cdl)
+LIB_SOURCES := $(wildcard ivdex/liberty/*.py) $(CONFIG) signoff/ivdex.limits.toml
+CELLS = $(shell $(PYTHON) -c 'import ivdex.cells; print(*ivdex.cells.CELLS)')
 
-.PHONY: all cells views unit signoff test clean
+.PHONY: all cells extract lib views unit signoff test clean
 
-all: cells
+all: cells lib
 
 cells: build/gds/.done build/lef/.done
 
@@ -17,14 +19,29 @@ build/lef/.done: $(SOURCES)
 	$(PYTHON) -m ivdex lef --out build/lef
 	touch $@
 
-# Copy the LEF just built over the committed views; signoff's rebuilt check holds them equal.
-views: build/lef/.done
-	cp build/lef/*.lef build/lef/ivdex.tracks lef/
+# Characterise the netlists that signoff simulates, so that the arcs check compares like with like.
+extract: build/extracted/.done
 
-unit:
+build/extracted/.done: build/gds/.done $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
+	touch $@
+
+lib: build/lib/.done
+
+build/lib/.done: build/extracted/.done $(LIB_SOURCES)
+	$(PYTHON) -m ivdex lib --out build
+	touch $@
+
+# Copy the views just built over the committed ones; signoff's rebuilt check holds them equal.
+views: build/lef/.done build/lib/.done
+	cp build/lef/*.lef build/lef/ivdex.tracks lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+unit: build/extracted/.done
 	$(PYTHON) -m pytest -q -rx tests
 
-signoff: cells
+signoff: cells lib
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \

@@ -3,6 +3,8 @@ from ..devices import Gate
 from . import common
 
 NAME = "iv_inv_1"
+TITLE = "Inverter, drive 1."
+FUNCTION = {"Y": "!A"}
 SITES = 3
 GATE_X = 810
 CONTACT_X = 720                 # left of the gate, so Y can rise through the channel beside it

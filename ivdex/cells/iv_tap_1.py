@@ -2,6 +2,7 @@ from .. import devices, netlist, router, tech, template
 from . import common
 
 NAME = "iv_tap_1"
+TITLE = "Well and substrate taps; no logic."
 SITES = 1
 PTAP = (template.RAIL_IMPLANT_HALF + tech.rule("psdm.5b"), template.TAP_PSDM_TOP - tech.rule("psdm.5b"))
 NTAP = (template.TAP_NSDM_BOTTOM + tech.rule("nsdm.5b"),

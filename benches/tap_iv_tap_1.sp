@@ -1,0 +1,9 @@
+iv_tap_1 current between the rails
+vpwr vpwr 0 {vdd}
+xtap 0 vpwr iv_tap_1
+.control
+op
+let rail_current_pa = abs(i(vpwr)) * 1e12
+print rail_current_pa
+.endc
+.end
