@@ -94,6 +94,8 @@ Plan review
      - The plan's budget scaled to two cores is about 180 minutes.
      - medium
      - The budget is set for two cores (55 minutes) and measured under ``taskset -c 0,1``.
+       The characteriser runs one ngspice process for each cell and corner, which loads the
+       models once.
      - ``.ci/run`` on a clean clone timed with all cores and with two, in each closing note;
        ``make signoff`` prints the time of ``signoff run``. Open for as long as the library
        grows.

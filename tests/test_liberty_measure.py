@@ -50,7 +50,9 @@ def test_edge_delay_and_slew_of_straight_ramps():
     assert slew == pytest.approx(0.6)
 
 
-def test_output_that_has_not_settled_fails():
+def test_output_just_short_of_settling_fails():
     with pytest.raises(MeasureError, match="not within 1%"):
-        measure.settled(TIME, np.array([0.0, 0.2, 0.5, 0.9, 0.98]), 1.0, 1.0, 4.0)
-    measure.settled(TIME, np.array([0.0, 0.2, 0.5, 0.9, 0.995]), 1.0, 1.0, 4.0)
+        measure.settled(TIME, np.array([0.0, 0.2, 0.5, 0.9, 0.9895]), 1.0, 1.0, 4.0)
+    with pytest.raises(MeasureError, match="not within 1%"):
+        measure.settled(TIME, np.array([1.0, 0.8, 0.5, 0.1, 0.0105]), 0.0, 1.0, 4.0)
+    measure.settled(TIME, np.array([0.0, 0.2, 0.5, 0.9, 0.9905]), 1.0, 1.0, 4.0)

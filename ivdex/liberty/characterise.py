@@ -9,7 +9,6 @@ import numpy as np
 from .. import cells
 from . import corners, function, measure, ngspice
 
-ROOT = Path(__file__).resolve().parents[2]
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 SUPPLY_NODE = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
@@ -38,7 +37,7 @@ class Cell:
     area: float                              # um2
     inputs: list
     outputs: dict                            # pin: Liberty function
-    supplies: list = field(default_factory=lambda: ["VPWR", "VGND", "VPB", "VNB"])
+    supplies: list = field(default_factory=lambda: list(SUPPLIES))
     drive: int = 1
     title: str = ""
 
@@ -76,7 +75,7 @@ def describe(name):
         unknown = function.inputs(function.parse(text)) - set(inputs)
         if unknown:
             raise CharacteriseError(f"{name}: the function of {pin} reads {sorted(unknown)}, which are not inputs")
-    supplies = [supply for supply in ("VPWR", "VGND", "VPB", "VNB") if supply in {p.name for p in layout.ports}]
+    supplies = [supply for supply in SUPPLIES if supply in {p.name for p in layout.ports}]
     return Cell(name, layout.width * layout.height / 1e6, inputs, outputs, supplies, getattr(module, "DRIVE", 1),
                 getattr(module, "TITLE", ""))
 

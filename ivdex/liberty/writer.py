@@ -7,7 +7,7 @@ VERILOG_POINT = (2, 2)          # grid point of the tt tables that the Verilog s
 
 
 def _number(value):
-    return f"{value:.6g}"
+    return f"{value + 0.0:.6g}"          # no "-0"
 
 
 def _list(values):

@@ -8,8 +8,10 @@ Every cell is drawn by our own Python generators on a 2.38 um row of `unitiv` si
 
 | cell | function | size | status |
 |---|---|---|---|
-| `iv_inv_1` | Y = !A | 3 sites, 3.28 um2 (`signoff run` lvs figure) | drawn, DRC, LVS and LEF clean |
-| `iv_tap_1` | well and substrate taps | 1 site | drawn, DRC, LVS and LEF clean |
+| `iv_inv_1` | Y = !A | 3 sites, 3.28 um2 (`signoff run` lvs figure) | drawn; DRC, LVS, LEF, logic, Liberty and arcs clean at both corners |
+| `iv_tap_1` | well and substrate taps | 1 site | drawn; DRC, LVS and LEF clean, held by a rail-current bench in place of logic |
+
+The Liberty files are `lib/ivdex__tt_025C_1v80.lib` and `lib/ivdex__ss_100C_1v60.lib`, and the Verilog models in `verilog/` carry `specify` delays from the tt tables. `doc/characterisation.md` describes how they are made and compares `iv_inv_1` with `sky130_fd_sc_hd__inv_1`.
 
 `signoff/pending` lists every cell, specification row, check and fault of the plan that is not built or met yet.
 
@@ -22,7 +24,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make` builds every drawn cell's GDS under `build/gds/` and its LEF under `build/lef/`. `make views` copies that LEF over the committed files in `lef/`, and `signoff`'s `rebuilt` check holds the two equal. `make test` runs the unit tests, builds the cells and ends with `signoff run signoff/ivdex.toml`, which fails the target when it fails. CI runs `.ci/run`, which installs the Python packages into `build/venv` (and any missing Debian package) and then calls `make test`.
+`make` builds every drawn cell's GDS under `build/gds/` and its LEF under `build/lef/`, extracts each cell with `signoff extract` into `build/extracted/`, and characterises those netlists into Liberty under `build/lib/` and Verilog under `build/verilog/` (`make lib`). `make views` copies the LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`, and `signoff`'s `rebuilt` check holds each pair equal. `make test` extracts the cells, runs the unit tests, builds the views and ends with `signoff run signoff/ivdex.toml`, which fails the target when it fails. CI runs `.ci/run`, which installs the Python packages into `build/venv` (and any missing Debian package) and then calls `make test`.
 
 ## Sign-off
 
@@ -34,10 +36,11 @@ The specification in `signoff/ivdex.limits.toml` is a locked copy of the shared 
 
 | path | contents |
 |---|---|
-| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `router`, `netlist` (CDL reader), `lef`, and one generator per cell in `ivdex/cells/` |
+| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `router`, `netlist` (CDL reader), `lef`, one generator per cell in `ivdex/cells/`, and the characteriser with its Liberty and Verilog writers in `ivdex/liberty/` |
 | `cells/` | hand-written CDL netlists |
 | `lef/` | generated LEF, the `unitiv` site and the track file |
-| `verilog/` | functional models |
+| `lib/` | generated Liberty, one file per corner |
+| `verilog/` | generated functional models with `specify` delays |
 | `benches/` | ngspice decks for the specification rows |
 | `signoff/` | `ivdex.toml`, the locked limits and the pending list |
 | `tests/` | unit tests, with inputs in `tests/cases/` |
