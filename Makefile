@@ -1,4 +1,4 @@
-PYTHON ?= python3
+PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 CONFIG := signoff/ivdex.toml
 
 SOURCES := $(wildcard ivdex/*.py ivdex/cells/*.py) $(wildcard cells/*.cdl)
