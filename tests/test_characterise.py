@@ -212,3 +212,16 @@ def test_verilog_delays_are_the_chosen_tt_table_entries():
 def test_command_without_netlists_fails_with_a_message(tmp_path, capsys):
     assert cli.main(["lib", "iv_inv_1", "--out", str(tmp_path), "--netlists", str(tmp_path / "none")]) == 1
     assert "run signoff extract first" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_table_transitions_stay_under_the_stated_limits(corner_name):
+    liberty = (ROOT / "lib" / f"ivdex__{corner_name}.lib").read_text()
+    limit = float(re.search(r"pin \(\"Y\"\).*?max_transition : ([0-9.]+);", liberty, re.DOTALL).group(1))
+    loads = [float(v) for v in re.search(r'rise_transition \("delay_template"\) \{\s*index_1 \("[^"]*"\);\s*'
+                                         r'index_2 \("([^"]*)"\)', liberty).group(1).split(",")]
+    capacity = float(re.search(r"max_capacitance : ([0-9.]+);", liberty).group(1))
+    assert limit == writer.MAX_TRANSITION_NS and capacity == loads[-1]
+    for kind in ("rise_transition", "fall_transition"):
+        block = re.search(rf'{kind} \("delay_template"\) \{{.*?values \((.*?)\);', liberty, re.DOTALL).group(1)
+        assert max(float(v) for row in re.findall(r'"([^"]+)"', block) for v in row.split(",")) < limit
