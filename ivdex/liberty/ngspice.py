@@ -48,9 +48,9 @@ class Point:
     vectors: list = field(default_factory=list)
 
 
-def deck(title, header, netlist, circuit, points, options=()):
+def deck(title, header, netlist, circuit, points):
     lines = [title, *header, f".include {netlist}", *circuit, ".control", "set num_threads=1",
-             "set wr_singlescale", "set wr_vecnames", "set noaskquit", "option noinit", *options]
+             "set wr_singlescale", "set wr_vecnames", "set noaskquit", "option noinit"]
     for point in points:
         if not re.fullmatch(r"[A-Za-z0-9_]+", point.name):
             raise SimulationError(f"point name {point.name!r} is not a plain word")

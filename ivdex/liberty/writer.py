@@ -47,8 +47,6 @@ def cell_text(result):
     slews = characterise.SLEWS_NS
     loads = [load / 1000 for load in cell.loads_ff]
     leakage = sorted(result.leakage)
-    if not leakage:
-        raise characterise.CharacteriseError(f"{cell.name}: no leakage figure")
     text = f'    cell ("{cell.name}") {{\n'
     text += f'        area : {_number(cell.area)};\n'
     text += f'        cell_leakage_power : {_number(worst_leakage(leakage))};\n'

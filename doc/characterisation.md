@@ -20,7 +20,7 @@ Every line that ngspice prints must be ordinary progress output or one of our ow
 | transition thresholds | 20% and 80% |
 | driver | straight ramp, 0% to 100% in the transition over 0.6 |
 
-Each point is one transient in which the input rises and then falls, with the other inputs held in one side state that lets the output follow. A window ends when the output has settled within 1% of its rail, and a point whose output has not settled fails. Where several side states sensitise an arc, each grid point takes the slowest one, with its slew and energy.
+Each point is one transient in which the input rises and then falls, with the other inputs held in one side state that lets the output follow. Each edge has a fixed window that grows with the load, and a point whose output is not within 1% of its rail at the end of a window fails. Where several side states sensitise an arc, each grid point takes the slowest one, with its slew and energy.
 
 The time step is held to 1/25 of an estimate of the output edge (5 ps plus 15 ps per fF over the drive). With ngspice's default step limit, a 1.5 ns input into 0.5 fF gave a rise transition of 308 ps against 164 ps at a 0.02 ps step, and the rise-plus-fall internal energy at a 0.01 ns input read 3.9 fJ at 0.5 fF and 7.2 fJ at 2 fF against 5.4 and 5.8 fJ at the fine step. With the held step, the delays, slews and energies of seven grid points were within 0.5% of runs at a 0.02 ps step and a reltol of 1e-5 (one comparison run at tt while the step rule was chosen, not a test).
 
