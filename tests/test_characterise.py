@@ -28,6 +28,11 @@ def hand(tmp_path_factory):
              "input_rise_charge", "input_fall_charge")}
 
 
+def table_values(liberty, kind):
+    block = re.search(rf'{kind} \("delay_template"\) \{{.*?values \((.*?)\);', liberty, re.DOTALL).group(1)
+    return [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]+)"', block)]
+
+
 def entry(result, kind, point):
     i, j = point
     return result.arcs[0].tables[kind][i][j]
@@ -204,9 +209,7 @@ def test_verilog_delays_are_the_chosen_tt_table_entries():
     rise, fall = (float(v) for v in re.search(r"\(A => Y\) = \(([0-9.]+), ([0-9.]+)\);", model).groups())
     i, j = writer.VERILOG_POINT
     for kind, delay in (("cell_rise", rise), ("cell_fall", fall)):
-        block = re.search(rf'{kind} \("delay_template"\) \{{.*?values \((.*?)\);', liberty, re.DOTALL).group(1)
-        rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]+)"', block)]
-        assert delay == pytest.approx(rows[i][j], abs=0.0005)
+        assert delay == pytest.approx(table_values(liberty, kind)[i][j], abs=0.0005)
 
 
 def test_command_without_netlists_fails_with_a_message(tmp_path, capsys):
@@ -223,5 +226,4 @@ def test_table_transitions_stay_under_the_stated_limits(corner_name):
     capacity = float(re.search(r"max_capacitance : ([0-9.]+);", liberty).group(1))
     assert limit == writer.MAX_TRANSITION_NS and capacity == loads[-1]
     for kind in ("rise_transition", "fall_transition"):
-        block = re.search(rf'{kind} \("delay_template"\) \{{.*?values \((.*?)\);', liberty, re.DOTALL).group(1)
-        assert max(float(v) for row in re.findall(r'"([^"]+)"', block) for v in row.split(",")) < limit
+        assert max(max(row) for row in table_values(liberty, kind)) < limit

@@ -5,6 +5,7 @@ from ..layout import Label, Port
 
 ROOT = Path(__file__).resolve().parents[2]
 BODY = {"n": "VNB", "p": "VPB"}
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
 def load_netlist(name, root=ROOT):
@@ -20,7 +21,7 @@ def drawn_transistors(runs):
 
 
 def signal_ports(subckt):
-    return [p for p in subckt.ports if p not in ("VPWR", "VGND", "VPB", "VNB")]
+    return [p for p in subckt.ports if p not in SUPPLIES]
 
 
 def finish(cell, subckt, runs, terminals, directions):

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from .. import cells
+from ..cells.common import SUPPLIES
 from . import corners, function, measure, ngspice
 
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 SUPPLY_NODE = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 # TABLE GRID
