@@ -94,8 +94,11 @@ def _licon_column(y0, y1):
     return [(start + i * (size + space), start + i * (size + space) + size) for i in range(count)]
 
 
-def diffusion_run(band, kind, width, gates, nets, name=""):
-    """Draw one diffusion run. Returns the Run with its shapes and terminals."""
+def diffusion_run(band, kind, width, gates, nets, name="", ends=(None, None)):
+    """Draw one diffusion run. Returns the Run with its shapes and terminals.
+
+    ends may move the first or last contact further out than licon.11 needs, so that it lines
+    up with a contact in the other band."""
     if len(nets) != len(gates) + 1:
         raise DeviceError(f"{name}: {len(gates)} gates need {len(gates) + 1} source/drain nets")
     if not gates:
@@ -134,8 +137,16 @@ def diffusion_run(band, kind, width, gates, nets, name=""):
             x -= x % tech.GRID_NM
         elif right:
             x = right.x - right.length // 2 - to_gate - half
+            if ends[0] is not None:
+                if ends[0] > x:
+                    raise DeviceError(f"{name}: first contact at {tech.um(ends[0])} um breaks licon.11")
+                x = ends[0]
         else:
             x = left.x + left.length // 2 + to_gate + half
+            if ends[1] is not None:
+                if ends[1] < x:
+                    raise DeviceError(f"{name}: last contact at {tech.um(ends[1])} um breaks licon.11")
+                x = ends[1]
         columns.append((net, x))
 
     diff_x0 = columns[0][1] - half - enclosure
@@ -208,6 +219,23 @@ def gate_column(x, net, n_gate=None, p_gate=None, contact_x=None):
                 # a contact set aside from its gate is joined by a poly strap across the channel
                 shapes.append(Rect("poly", min(gate.x0, pad.x0), pad.y0, max(gate.x1, pad.x1), pad.y1, net))
     return shapes, terminals
+
+
+def gate_strap(gates, net, pad):
+    """Join gates of one band to a poly pad in the channel beside them, with a poly strap at the
+    pad's height, so that several gates share one contact."""
+    shapes = []
+    for gate in gates:
+        if gate.y1 <= pad.y0:
+            shapes.append(Rect("poly", gate.x0, gate.y1 - tech.GRID_NM, gate.x1, pad.y0 + tech.GRID_NM, net))
+        elif gate.y0 >= pad.y1:
+            shapes.append(Rect("poly", gate.x0, pad.y1 - tech.GRID_NM, gate.x1, gate.y0 + tech.GRID_NM, net))
+        else:
+            raise DeviceError(f"gate at x = {tech.um(gate.x0)} um crosses the contact row")
+    x0 = min([g.x0 for g in gates] + [pad.x0])
+    x1 = max([g.x1 for g in gates] + [pad.x1])
+    shapes.append(Rect("poly", x0, pad.y0, x1, pad.y1, net))
+    return shapes
 
 
 def tap(kind, x, y0, y1, net):

@@ -28,6 +28,7 @@ class Router:
     cell: object
     terminals: list
     ports: list                 # signal ports that need block access
+    fixed: dict = field(default_factory=dict)     # net: wires that the generator draws itself
     log: list = field(default_factory=list)
 
     # SHAPE DATABASE
@@ -95,12 +96,20 @@ class Router:
 
     def route(self):
         nets = self.nets()
+        every = set(nets)
         for net in BODIES:
             if net in nets:
                 raise RoutingError(f"{net} is a body net and cannot be wired on li1")
         for net, band in SUPPLIES.items():
             for terminal in nets.pop(net, []):
                 self.route_supply(terminal, band)
+        for net in sorted(self.fixed):
+            if net not in nets:
+                raise RoutingError(f"wires are given for net {net}, which has no terminal")
+            if any(rect.net != net for rect in self.fixed[net]):
+                raise RoutingError(f"a wire given for net {net} is labelled with another net")
+            self.commit(self.fixed[net], f"{net} as drawn by the generator")
+            self.check_joined(net, nets.pop(net))
         signals = sorted(nets.items(), key=lambda item: (self.span(item[1]), item[0]))
         for net, terminals in signals:
             if len(terminals) == 1 and net not in self.ports:
@@ -108,19 +117,39 @@ class Router:
             if len(terminals) > 1 and not self.route_channel(net, terminals):
                 self.route_met1(net, terminals)
         for net in self.ports:
-            if net not in nets:
+            if net not in every:
                 raise RoutingError(f"port {net} has no terminal in the layout")
             self.ensure_access(net)
         return self
+
+    def check_joined(self, net, terminals):
+        """Refuse a net whose terminals the drawn wires leave apart."""
+        shapes = [r for r in self.cell.shapes if r.net == net and r.layer in ("li1", "mcon", "met1")]
+        groups = connected_across(shapes)
+        found = {groups[id(next(r for r in shapes if r is t.li or r == t.li))] for t in terminals}
+        if len(found) > 1:
+            raise RoutingError(f"the wires given for net {net} leave its terminals in {len(found)} pieces")
 
     @staticmethod
     def span(terminals):
         return max(t.li.x1 for t in terminals) - min(t.li.x0 for t in terminals)
 
     def route_supply(self, terminal, band):
-        if terminal.where != band:
-            raise RoutingError(f"{terminal.net} terminal at x = {tech.um(terminal.x)} um is not in the {band} band")
+        if terminal.where not in ("n", "p"):
+            raise RoutingError(f"{terminal.net} terminal at x = {tech.um(terminal.x)} um is not on diffusion")
         li = terminal.li
+        if terminal.where != band:
+            # A supply in the opposite band (a Schmitt feedback drain) crosses the channel and the
+            # far band on li1, which needs that band clear of other nets at its column.
+            if band == "p":
+                strap = Rect("li1", li.x0, li.y0, li.x1, self.cell.height + template.LI_RAIL_HALF, terminal.net)
+            else:
+                strap = Rect("li1", li.x0, -template.LI_RAIL_HALF, li.x1, li.y1, terminal.net)
+            if not self.fits([strap]):
+                raise RoutingError(f"{terminal.net} terminal at x = {tech.um(terminal.x)} um in the {terminal.where} "
+                                   f"band has no clear li1 column to its rail")
+            self.commit([strap], f"{terminal.net} across the channel at x = {tech.um(terminal.x)}")
+            return
         if band == "n":
             strap = Rect("li1", li.x0, -template.LI_RAIL_HALF, li.x1, li.y1, terminal.net)
         else:
@@ -175,8 +204,10 @@ class Router:
         along, across = tech.rule("m1.5"), tech.rule("m1.4")
         xs = [t.x for t in terminals]
         for y in self.track_order(terminals):
-            rects = [Rect("met1", min(xs) - half - along, y - half - across, max(xs) + half + along,
-                          y + half + across, net)]
+            # the trunk is m1.1 wide; each mcon gets its own pad
+            width = tech.rule("m1.1")
+            rects = [Rect("met1", min(xs) - half - along, y - width // 2, max(xs) + half + along,
+                          y + width // 2, net)]
             for terminal in terminals:
                 drop = self.drop(net, terminal, y, rects)
                 if drop is None:
@@ -194,7 +225,9 @@ class Router:
         along, across = tech.rule("m1.5"), tech.rule("m1.4")
         x, li = terminal.x, terminal.li
         stub = Rect("li1", li.x0, min(li.y0, y - half), li.x1, max(li.y1, y + half), net)
-        option = ([stub] if stub != li else []) + [Rect("mcon", x - half, y - half, x + half, y + half, net)]
+        option = ([stub] if stub != li else []) + [Rect("mcon", x - half, y - half, x + half, y + half, net),
+                                                   Rect("met1", x - half - along, y - half - across, x + half + along,
+                                                        y + half + across, net)]
         if self.fits(placed + option):
             return option
         own = [t for t in template.MET1_TRACKS
@@ -233,6 +266,15 @@ class Router:
                 points.append(AccessPoint(net, x, y))
         return points
 
+    def access_with(self, net, rects):
+        """Access points of net once rects are added."""
+        self.cell.add(*rects)
+        try:
+            return len(self.access_points(net))
+        finally:
+            for rect in rects:
+                self.cell.shapes.remove(rect)
+
     def ensure_access(self, net, need=2):
         if len(self.access_points(net)) >= need:
             return
@@ -250,7 +292,7 @@ class Router:
                             # the connector goes first, so that each piece touches one already placed
                             rects.insert(0, Rect("li1", min(strip.x0, piece.x0), piece.y0,
                                                  max(strip.x1, piece.x1), piece.y1, net))
-                        if not self.fits(rects):
+                        if not self.fits(rects) or self.access_with(net, rects) < need:
                             continue
                         added = sum(r.area for r in rects)
                         if best is None or added < best[0]:
@@ -261,6 +303,26 @@ class Router:
         self.commit(best[1], f"{net} access stub")
         if len(self.access_points(net)) < need:
             raise RoutingError(f"pin {net} keeps fewer than {need} met1 access points")
+
+
+def connected_across(shapes):
+    """Like layout.connected, but li1 and met1 join only where an mcon overlaps both."""
+    parent = list(range(len(shapes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for i, first in enumerate(shapes):
+        for j in range(i + 1, len(shapes)):
+            second = shapes[j]
+            same = first.layer == second.layer and first.touches(second)
+            via = {first.layer, second.layer} in ({"mcon", "li1"}, {"mcon", "met1"}) and first.overlaps(second)
+            if same or via:
+                parent[root(i)] = root(j)
+    return {id(shape): root(i) for i, shape in enumerate(shapes)}
 
 
 def covered(square, shapes):
@@ -301,6 +363,6 @@ def check_access(cell, ports, need=2):
             raise RoutingError(f"pin {net} has {count} met1 access points; {need} are needed")
 
 
-def route(cell, terminals, ports):
-    return Router(cell, terminals, ports).route()
+def route(cell, terminals, ports, fixed=None):
+    return Router(cell, terminals, ports, fixed or {}).route()
 

@@ -98,10 +98,62 @@ def test_port_without_terminal_is_refused():
         router.route(cell, inverter(cell, 810, 720), ["A", "Y", "Z"])
 
 
-def test_supply_in_wrong_band_is_refused():
+def test_supplies_crossing_in_one_column_are_refused():
     cell = blank(3)
-    with pytest.raises(RoutingError, match="not in the n band"):
+    with pytest.raises(RoutingError, match="no clear li1 column to its rail"):
         router.route(cell, inverter(cell, 810, 720, n_net="VPWR", p_net="VGND"), ["A", "Y"])
+
+
+def test_supply_in_the_opposite_band_crosses_a_clear_band():
+    cell = blank(3)
+    n = devices.diffusion_run("n", NFET, 555, [Gate(810, "A", 150)], ["VPWR", "Y"])
+    cell.add(*n.shapes)
+    poly, pads = devices.gate_column(810, "A", n_gate=n.poly[0], contact_x=1020)
+    cell.add(*poly)
+    routed = Router(cell, n.terminals + pads, ["A"])
+    routed.route_supply(n.terminals[0], "p")
+    assert any(r.y0 == n.terminals[0].li.y0 and r.y1 == template.ROW_HEIGHT + template.LI_RAIL_HALF
+               for r in cell.on("li1", "VPWR"))
+    assert any("VPWR across the channel" in line for line in routed.log)
+    assert_clean(cell)
+
+
+def test_supply_in_the_opposite_band_is_refused_one_grid_step_too_close():
+    """A p-band shape of another net at exactly li.3 from the strap is accepted, 5 nm closer refused."""
+    for gap, fits in ((170, True), (165, False)):
+        cell = blank(3)
+        n = devices.diffusion_run("n", NFET, 555, [Gate(810, "A", 150)], ["VPWR", "Y"])
+        cell.add(*n.shapes)
+        poly, pads = devices.gate_column(810, "A", n_gate=n.poly[0], contact_x=1020)
+        cell.add(*poly)
+        li = n.terminals[0].li
+        cell.add(Rect("li1", li.x1 + gap, 1430, li.x1 + gap + 170, 2100, "OTHER"))
+        if fits:
+            router.Router(cell, n.terminals, []).route_supply(n.terminals[0], "p")
+        else:
+            with pytest.raises(RoutingError, match="no clear li1 column"):
+                router.Router(cell, n.terminals, []).route_supply(n.terminals[0], "p")
+
+
+def test_given_wires_that_leave_a_net_in_pieces_are_refused():
+    cell = blank(4)
+    terminals = inverter(cell, 810, 720)
+    with pytest.raises(RoutingError, match="leave its terminals in 2 pieces"):
+        router.route(cell, terminals, ["A", "Y"], fixed={"Y": [Rect("li1", 1500, 1000, 1670, 1170, "Y")]})
+
+
+def test_given_wires_must_carry_their_own_net():
+    cell = blank(3)
+    terminals = inverter(cell, 810, 720)
+    with pytest.raises(RoutingError, match="labelled with another net"):
+        router.route(cell, terminals, ["A", "Y"], fixed={"Y": [Rect("li1", 2000, 1000, 2170, 1170, "A")]})
+
+
+def test_given_wires_for_a_net_without_terminals_are_refused():
+    cell = blank(3)
+    terminals = inverter(cell, 810, 720)
+    with pytest.raises(RoutingError, match="net Z, which has no terminal"):
+        router.route(cell, terminals, ["A", "Y"], fixed={"Z": [Rect("li1", 2000, 1000, 2170, 1170, "Z")]})
 
 
 # SPACING

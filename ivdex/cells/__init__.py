@@ -1,6 +1,6 @@
 import importlib
 
-CELLS = ("iv_inv_1", "iv_tap_1")
+CELLS = ("iv_inv_1", "iv_schmitt_1", "iv_tap_1")
 
 
 def generator(name):

@@ -24,14 +24,14 @@ def signal_ports(subckt):
     return [p for p in subckt.ports if p not in SUPPLIES]
 
 
-def finish(cell, subckt, runs, terminals, directions):
+def finish(cell, subckt, runs, terminals, directions, fixed=None):
     """Check the devices against the netlist, route, and label the signal pins."""
     netlist.compare(subckt, drawn_transistors(runs))
     devices.check_spacing(cell.shapes, cell.width)
     ports = signal_ports(subckt)
     if sorted(ports) != sorted(directions):
         raise netlist.NetlistError(f"{cell.name}: netlist ports {ports} differ from the generator's {sorted(directions)}")
-    routed = router.route(cell, terminals, ports)
+    routed = router.route(cell, terminals, ports, fixed)
     for port in ports:
         point = routed.access_points(port)[0]
         cell.labels.append(Label("li1.label", point.x, point.y, port))

@@ -1,0 +1,8 @@
+kind = "cells"
+kit = "nokit"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
