@@ -80,3 +80,16 @@ def test_strap_across_the_contact_row_is_refused():
     crossing = devices.Rect("poly", 900, pad.y0 - 100, 1050, pad.y1 + 100, "Y")
     with pytest.raises(devices.DeviceError, match="crosses the contact row"):
         devices.gate_strap([crossing], "Y", pad)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: without the wires that its generator draws for A and Y, "
+                                       "the router refuses iv_schmitt_1 (net A fits neither the channel nor any "
+                                       "inner met1 track)")
+def test_router_wires_the_schmitt_cell_alone(monkeypatch):
+    real = common.finish
+
+    def without_given_wires(cell, subckt, runs, terminals, directions, fixed=None):
+        return real(cell, subckt, runs, terminals, directions)
+
+    monkeypatch.setattr(common, "finish", without_given_wires)
+    iv_schmitt_1.build()

@@ -61,15 +61,16 @@ def deck(title, header, netlist, circuit, points):
     return "\n".join(lines)
 
 
-def check_output(text, names):
+def check_output(text, names, chatter=()):
     """Every line is known chatter or a 'done' line, and every point reported once, in order."""
+    known = CHATTER + [re.compile(pattern) for pattern in chatter]
     done = []
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         match = DONE.fullmatch(line)
         if match:
             done.append(match.group(1))
-        elif line.startswith(TAG) or not any(p.fullmatch(line) for p in CHATTER):
+        elif line.startswith(TAG) or not any(p.fullmatch(line) for p in known):
             raise SimulationError(f"ngspice output line {number} not understood: {line!r}")
     if done != list(names):
         missing = [n for n in names if n not in done]
@@ -103,7 +104,7 @@ def read_table(path, vectors):
     return {name: [row[i] for row in rows] for i, name in enumerate(columns)}
 
 
-def run(text, folder, names, timeout=TIMEOUT_S, program="ngspice"):
+def run(text, folder, names, timeout=TIMEOUT_S, program="ngspice", chatter=()):
     """Run a deck in its own folder and return its stdout after checking every line."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -120,5 +121,5 @@ def run(text, folder, names, timeout=TIMEOUT_S, program="ngspice"):
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise SimulationError(f"ngspice in {folder} exited with {result.returncode}: {' | '.join(tail)}")
-    check_output(result.stdout + "\n" + result.stderr, names)
+    check_output(result.stdout + "\n" + result.stderr, names, chatter)
     return result.stdout

@@ -1,0 +1,11 @@
+* N2's drain is on VGND, so the netlist is no Schmitt trigger.
+.SUBCKT iv_schmitt_1 A VGND VNB VPB VPWR Y
+XN0 XN A VGND VNB sky130_fd_pr__nfet_01v8 w=0.555 l=0.3
+XN1 Y A XN VNB sky130_fd_pr__nfet_01v8 w=0.555 l=0.66
+XN2A VGND Y XN VNB sky130_fd_pr__nfet_01v8 w=0.555 l=0.9
+XN2B VPWR Y XN VNB sky130_fd_pr__nfet_01v8 w=0.555 l=0.9
+XP0 XP A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.755 l=0.15
+XP1 Y A XP VPB sky130_fd_pr__pfet_01v8 w=0.755 l=0.15
+XP2A VGND Y XP VPB sky130_fd_pr__pfet_01v8 w=0.755 l=0.16
+XP2B VGND Y XP VPB sky130_fd_pr__pfet_01v8 w=0.755 l=0.16
+.ENDS
