@@ -79,17 +79,25 @@ Plan review
        Open: no flip-flop yet. For ``iv_inv_1`` the sag rows below are closed.
    * - R8
      - A halved feedback nfet is caught only at ss, and only for N2 between about 0.7 and
-       1.1 um.
+       1.1 um (with N0 = 0.84 um and N1 = 0.42 um).
      - medium
-     - N2 is drawn as two equal fingers inside that window, with 30 mV of margin on each side
-       at ss.
-     - Hysteresis bench at both corners, drawn and halved, and the fault entries. Open.
+     - N2 is drawn as two equal fingers, 0.555/0.90 um each, beside N0 at 0.555/0.30 um and N1
+       at 0.555/0.66 um, so that the window is set by lengths in one n run. On the extracted
+       layout at ss the drawn loop is 0.473 V and the halved one 0.404 V, 33 mV above and 36 mV
+       below the 0.44 V row. The sizing runs are in ``doc/schmitt_study.md``.
+     - Spec rows ``hysteresis_iv_schmitt_1`` and ``hysteresis_iv_schmitt_1_sag`` at both corners
+       and the fault entries ``schmitt_feedback_half_lvs`` and ``schmitt_feedback_half_hysteresis``
+       in ``signoff run`` (the row catches the fault at ss only), and
+       ``tests/test_schmitt_sizing.py::test_drawn_thresholds_at_ss`` on the schematic. Closed.
    * - R9
      - A fault whose build runs ``signoff extract`` or the characteriser fails to build on a
        layout that breaks LVS, which counts as no catch.
      - medium
-     - Each fault's build reruns only its cell's generator.
-     - ``signoff run`` faults with each of the three patches. Open: no fault yet.
+     - Each fault's build reruns only its cell's generator. The halved-N2 patch also turns off
+       the generator's own comparison with the netlist, which would otherwise refuse the layout
+       (``tests/test_schmitt_cell.py::test_halved_feedback_nfet_is_refused_by_the_generator``).
+     - ``signoff run`` faults: both ``iv_schmitt_1`` entries are caught. Open for the two
+       flip-flop faults.
    * - R10
      - The plan's budget scaled to two cores is about 180 minutes.
      - medium

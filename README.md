@@ -9,9 +9,12 @@ Every cell is drawn by our own Python generators on a 2.38 um row of `unitiv` si
 | cell | function | size | status |
 |---|---|---|---|
 | `iv_inv_1` | Y = !A | 3 sites, 3.28 um2 (`signoff run` lvs figure) | drawn; DRC, LVS, LEF, logic, Liberty and arcs clean at both corners |
+| `iv_schmitt_1` | Y = !A, with hysteresis | 12 sites, 13.14 um2 | drawn; DRC, LVS, LEF, logic, Liberty and arcs clean at both corners; hysteresis rows met at both corners |
 | `iv_tap_1` | well and substrate taps | 1 site | drawn; DRC, LVS and LEF clean, held by a rail-current bench in place of logic |
 
 The Liberty files are `lib/ivdex__tt_025C_1v80.lib` and `lib/ivdex__ss_100C_1v60.lib`, and the Verilog models in `verilog/` carry `specify` delays from the tt tables. `doc/characterisation.md` describes how they are made and compares `iv_inv_1` with `sky130_fd_sc_hd__inv_1`.
+
+`doc/schmitt_study.md` ports the node equations of the reference thesis to a solver (`ivdex/schmitt.py`), compares it with the thesis's tables and closed forms, extracts the SKY130 device parameters by the thesis's gm/ID method (`ivdex/devices_gmid.py`) and sizes `iv_schmitt_1` (`ivdex/schmitt_sizing.py`). `python3 -m ivdex.schmitt_study` and `python3 -m ivdex.schmitt_sizing` print its tables again.
 
 `signoff/pending` lists every cell, specification row, check and fault of the plan that is not built or met yet.
 
@@ -36,7 +39,7 @@ The specification in `signoff/ivdex.limits.toml` is a locked copy of the shared 
 
 | path | contents |
 |---|---|
-| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `router`, `netlist` (CDL reader), `lef`, one generator per cell in `ivdex/cells/`, and the characteriser with its Liberty and Verilog writers in `ivdex/liberty/` |
+| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `router`, `netlist` (CDL reader), `lef`, one generator per cell in `ivdex/cells/`, the characteriser with its Liberty and Verilog writers in `ivdex/liberty/`, and the Schmitt-trigger study (`schmitt`, `devices_gmid`, `schmitt_sizing`, `schmitt_study`) |
 | `cells/` | hand-written CDL netlists |
 | `lef/` | generated LEF, the `unitiv` site and the track file |
 | `lib/` | generated Liberty, one file per corner |
