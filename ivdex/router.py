@@ -125,7 +125,7 @@ class Router:
     def check_joined(self, net, terminals):
         """Refuse a net whose terminals the drawn wires leave apart."""
         shapes = [r for r in self.cell.shapes if r.net == net and r.layer in ("li1", "mcon", "met1")]
-        groups = connected_across(shapes)
+        groups = connected(shapes, wired)
         found = {groups[id(next(r for r in shapes if r is t.li or r == t.li))] for t in terminals}
         if len(found) > 1:
             raise RoutingError(f"the wires given for net {net} leave its terminals in {len(found)} pieces")
@@ -305,24 +305,11 @@ class Router:
             raise RoutingError(f"pin {net} keeps fewer than {need} met1 access points")
 
 
-def connected_across(shapes):
-    """Like layout.connected, but li1 and met1 join only where an mcon overlaps both."""
-    parent = list(range(len(shapes)))
-
-    def root(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    for i, first in enumerate(shapes):
-        for j in range(i + 1, len(shapes)):
-            second = shapes[j]
-            same = first.layer == second.layer and first.touches(second)
-            via = {first.layer, second.layer} in ({"mcon", "li1"}, {"mcon", "met1"}) and first.overlaps(second)
-            if same or via:
-                parent[root(i)] = root(j)
-    return {id(shape): root(i) for i, shape in enumerate(shapes)}
+def wired(first, second):
+    """Shapes on one layer join where they touch; li1 and met1 join through an mcon over both."""
+    if first.layer == second.layer:
+        return first.touches(second)
+    return {first.layer, second.layer} in ({"mcon", "li1"}, {"mcon", "met1"}) and first.overlaps(second)
 
 
 def covered(square, shapes):

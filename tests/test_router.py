@@ -253,3 +253,13 @@ def test_track_order_is_the_same_in_both_orders():
     assert Router.track_order([low, high]) == Router.track_order([high, low])
     assert Router.track_order([low, low])[0] == 510
     assert Router.track_order([high, high])[0] == 1870
+
+
+def test_li1_and_met1_join_only_through_an_mcon():
+    li = Rect("li1", 0, 0, 170, 170, "X")
+    met = Rect("met1", 0, 0, 230, 230, "X")
+    mcon = Rect("mcon", 0, 0, 170, 170, "X")
+    assert not router.wired(li, met) and not router.wired(met, li)
+    assert router.wired(li, mcon) and router.wired(mcon, met)
+    assert router.wired(li, Rect("li1", 170, 0, 340, 170, "X"))
+    assert not router.wired(mcon, Rect("li1", 170, 0, 340, 170, "X"))
