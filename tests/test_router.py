@@ -135,25 +135,16 @@ def test_supply_in_the_opposite_band_is_refused_one_grid_step_too_close():
                 router.Router(cell, n.terminals, []).route_supply(n.terminals[0], "p")
 
 
-def test_given_wires_that_leave_a_net_in_pieces_are_refused():
+@pytest.mark.parametrize("net, wire, message", [
+    ("Y", Rect("li1", 1500, 1000, 1670, 1170, "Y"), "leave its terminals in 2 pieces"),
+    ("Y", Rect("li1", 1500, 1000, 1670, 1170, "A"), "labelled with another net"),
+    ("Z", Rect("li1", 1500, 1000, 1670, 1170, "Z"), "net Z, which has no terminal"),
+])
+def test_bad_given_wires_are_refused(net, wire, message):
     cell = blank(4)
     terminals = inverter(cell, 810, 720)
-    with pytest.raises(RoutingError, match="leave its terminals in 2 pieces"):
-        router.route(cell, terminals, ["A", "Y"], fixed={"Y": [Rect("li1", 1500, 1000, 1670, 1170, "Y")]})
-
-
-def test_given_wires_must_carry_their_own_net():
-    cell = blank(3)
-    terminals = inverter(cell, 810, 720)
-    with pytest.raises(RoutingError, match="labelled with another net"):
-        router.route(cell, terminals, ["A", "Y"], fixed={"Y": [Rect("li1", 2000, 1000, 2170, 1170, "A")]})
-
-
-def test_given_wires_for_a_net_without_terminals_are_refused():
-    cell = blank(3)
-    terminals = inverter(cell, 810, 720)
-    with pytest.raises(RoutingError, match="net Z, which has no terminal"):
-        router.route(cell, terminals, ["A", "Y"], fixed={"Z": [Rect("li1", 2000, 1000, 2170, 1170, "Z")]})
+    with pytest.raises(RoutingError, match=message):
+        router.route(cell, terminals, ["A", "Y"], fixed={net: [wire]})
 
 
 # SPACING
