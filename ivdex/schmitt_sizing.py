@@ -47,18 +47,27 @@ class Sizing:
             raise SizingError(f"{self.label}: N2 has one finger and cannot lose one")
         return replace(self, label=self.label + " (N2 halved)", n2_fingers=self.n2_fingers - 1)
 
-    def subckt(self):
+    def devices(self):
+        """(name, drain, gate, source, body, model, W, L) of every finger."""
         for name in ("n0", "n1", "n2", "p0", "p1", "p2"):
             width, length = getattr(self, name)
             if not (width > 0 and length > 0):
                 raise SizingError(f"{self.label}: {name} has W = {width} and L = {length}")
+        rows = [(f"XN0{i}", "XN", "A", "VGND", "VNB", NFET, *self.n0) for i in range(self.n0_fingers)]
+        rows += [("XN1", "Y", "A", "XN", "VNB", NFET, *self.n1)]
+        rows += [(f"XN2{i}", "VPWR", "Y", "XN", "VNB", NFET, *self.n2) for i in range(self.n2_fingers)]
+        rows += [("XP0", "XP", "A", "VPWR", "VPB", PFET, *self.p0), ("XP1", "Y", "A", "XP", "VPB", PFET, *self.p1)]
+        rows += [(f"XP2{i}", "VGND", "Y", "XP", "VPB", PFET, *self.p2) for i in range(self.p2_fingers)]
+        return rows
+
+    def subckt(self, sense=False):
+        """The cell as a subcircuit; with sense, a 0 V source in series with each drain."""
         lines = [".subckt iv_schmitt_1 A VGND VNB VPB VPWR Y"]
-        lines += [f"XN0{i} XN A VGND VNB {NFET} w={self.n0[0]} l={self.n0[1]}" for i in range(self.n0_fingers)]
-        lines += [f"XN1 Y A XN VNB {NFET} w={self.n1[0]} l={self.n1[1]}"]
-        lines += [f"XN2{i} VPWR Y XN VNB {NFET} w={self.n2[0]} l={self.n2[1]}" for i in range(self.n2_fingers)]
-        lines += [f"XP0 XP A VPWR VPB {PFET} w={self.p0[0]} l={self.p0[1]}"]
-        lines += [f"XP1 Y A XP VPB {PFET} w={self.p1[0]} l={self.p1[1]}"]
-        lines += [f"XP2{i} VGND Y XP VPB {PFET} w={self.p2[0]} l={self.p2[1]}" for i in range(self.p2_fingers)]
+        for name, drain, gate, source, body, model, width, length in self.devices():
+            if sense:
+                lines.append(f"V{name} {drain} {name}_D 0")
+                drain = f"{name}_D"
+            lines.append(f"{name} {drain} {gate} {source} {body} {model} w={width} l={length}")
         return "\n".join(lines + [".ends", ""])
 
 
@@ -148,6 +157,30 @@ def thresholds(sizing, corner, vdd, folder, program="ngspice"):
     up = crossing(a[rising], y[rising], vdd / 2, falling=True)
     down = crossing(a[~rising], y[~rising], vdd / 2, falling=False)
     return up, down
+
+
+def leakage(sizing, corner, folder, program="ngspice"):
+    """Supply current and the current into each drain, for A low and A high, from operating points."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "schmitt.spice").write_text(sizing.subckt(sense=True))
+    names = [row[0] for row in sizing.devices()]
+    vectors = ["i(vpwr)"] + [f"i(v.xdut.v{name.lower()})" for name in names]
+    circuit = [f"vpwr vpwr 0 {corner.vdd}", "vgnd vgnd 0 0", "vin a 0 0", "xdut a vgnd vgnd vpwr vpwr y iv_schmitt_1"]
+    points = [ngspice.Point("low", ["alter vin dc 0", "op"], vectors),
+              ngspice.Point("high", [f"alter vin dc {corner.vdd}", "op"], vectors)]
+    try:
+        header = corners.header(corner, corners.spice_options())
+        text = ngspice.deck(f"iv_schmitt_1 leakage, {sizing.label}", header, folder / "schmitt.spice", circuit, points)
+        ngspice.run(text, folder, ["low", "high"], program=program, chatter=GMIN_NOTES + MODEL_NOTES)
+        found = {}
+        for point in ("low", "high"):
+            table = ngspice.read_table(folder / f"{point}.txt", vectors)
+            found[point] = {"supply": -table["i(vpwr)"][0]}
+            found[point].update({name: table[vector][0] for name, vector in zip(names, vectors[1:])})
+    except (corners.CornerError, ngspice.SimulationError) as error:
+        raise SizingError(f"{sizing.label} at {corner.name}: {error}") from None
+    return found
 
 
 def survey(sizings, folder, jobs=None):

@@ -167,6 +167,21 @@ def supply_table(sizing, found):
                      "drawn I2/I0", f"optimum I2/I0 at {schmitt_sizing.SAG_VDD:g} V"], rows)
 
 
+def leakage_table(sizing, folder):
+    rows = []
+    for corner in corners.load():
+        found = schmitt_sizing.leakage(sizing, corner, Path(folder) / corner.name)
+        for state, level in (("low", "A low"), ("high", "A high")):
+            currents = found[state]
+            groups = {}
+            for name, value in currents.items():
+                if name != "supply":
+                    groups[name[:3]] = groups.get(name[:3], 0.0) + abs(value)
+            rows.append((corner.name, level, f"{1e12 * corner.vdd * currents['supply']:.1f}",
+                         ", ".join(f"{group[1:]} {1e12 * value:.2f}" for group, value in sorted(groups.items()))))
+    return markdown(["corner", "input", "leakage (pW)", "drain currents, fingers summed (pA)"], rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ivdex.schmitt_study")
     parser.add_argument("--out", type=Path, default=Path("build/schmitt_study"))
@@ -181,6 +196,7 @@ def main(argv=None):
         print("## Devices\n\n" + device_table(schmitt_sizing.DRAWN, found) + "\n")
         print("## Supplies\n\n" + supply_table(schmitt_sizing.DRAWN, found) + "\n")
         print(f"## At {schmitt_sizing.SAG_VDD:g} V\n\n" + sag_table(schmitt_sizing.DRAWN, found, args.out / "loops") + "\n")
+        print("## Leakage\n\n" + leakage_table(schmitt_sizing.DRAWN, args.out / "leakage") + "\n")
     except (schmitt.ParameterError, schmitt.SolverError, devices_gmid.GmidError, schmitt_sizing.SizingError,
             corners.CornerError) as error:
         print(f"schmitt_study: {error}", file=sys.stderr)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -87,3 +88,30 @@ def test_broken_ngspice_fails(tmp_path, fake, message):
     folder = CASES if (CASES / fake).exists() else FAKES
     with pytest.raises(sizing.SizingError, match=message):
         sizing.thresholds(sizing.DRAWN, corner("tt_025C_1v80"), 1.8, tmp_path, program=str(folder / fake))
+
+
+def liberty_leakage(corner_name):
+    text = (ROOT / "lib" / f"ivdex__{corner_name}.lib").read_text()
+    cell = text[text.index('cell ("iv_schmitt_1")'):]
+    found = dict((when, float(value)) for value, when in
+                 re.findall(r'leakage_power \(\) \{\s*value : ([0-9.e+-]+);\s*when : "(!?A)";', cell)[:2])
+    return found["!A"] * 1e-9, found["A"] * 1e-9
+
+
+def test_schematic_leakage_matches_the_liberty_at_tt(tmp_path):
+    """Operating points of the schematic against the characteriser's figures on the extracted cell."""
+    tt = corner("tt_025C_1v80")
+    found = sizing.leakage(sizing.DRAWN, tt, tmp_path)
+    low, high = liberty_leakage(tt.name)
+    assert found["low"]["supply"] * tt.vdd == pytest.approx(low, rel=0.02)
+    assert found["high"]["supply"] * tt.vdd == pytest.approx(high, rel=0.02)
+    # the pull-up pair carries it: P2 when it is off (A low), P0 when it is off (A high)
+    for state in ("low", "high"):
+        path = abs(found[state]["XP0"])
+        assert abs(found[state]["XP20"] + found[state]["XP21"]) == pytest.approx(path, rel=0.05)
+        assert path > 0.9 * found[state]["supply"]
+
+
+def test_leakage_with_a_broken_ngspice_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="not understood"):
+        sizing.leakage(sizing.DRAWN, corner("tt_025C_1v80"), tmp_path, program=str(FAKES / "stray_line_ngspice"))

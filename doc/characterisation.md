@@ -54,4 +54,13 @@ One run of the characteriser on `iv_inv_1` and on `sky130_fd_sc_hd__inv_1` as ex
 | ss | iv_inv_1 | 3.28 | 196.6 | 112.5 | 4.25 | 2.49 | 15.4 and 19.0 |
 | ss | sky130_fd_sc_hd__inv_1 | 3.75 | 159.8 | 104.5 | 4.89 | 2.37 | 6.55 and 3.82 |
 
+`iv_schmitt_1` from the committed Liberty files (`make lib` on the change that added it), at the same point:
+
+| corner | area (um2) | rise (ps) | fall (ps) | rise plus fall energy (fJ) | input (fF) | leakage (pW) |
+|---|---|---|---|---|---|---|
+| tt | 13.14 | 459.2 | 315.0 | 70.8 | 7.69 | 157 and 147 |
+| ss | 13.14 | 605.9 | 491.2 | 56.2 | 7.56 | 1728 and 1277 |
+
+At tt a pair of edges draws 70.8 fJ against 4.88 fJ for `iv_inv_1`, and the cell leaks 157 and 147 pW against 0.50 and 0.71 pW. The leakage runs through the off pfet of the P0 and P2 pair (`doc/schmitt_study.md`). We have not simulated how the energy splits among the devices.
+
 The longer devices that keep `iv_inv_1` at its rails through a 0.15 V sag cost about a quarter of the rising drive at tt. The comparison is a one-off run, not a check. The datasheets will carry it for every cell.

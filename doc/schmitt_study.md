@@ -165,9 +165,22 @@ Near the sag row's supply every device is in weak inversion (the largest V_GS - 
 
 The solver, fed with the extracted devices, puts the thresholds 18 to 39 mV below ngspice and the width 6 to 13 mV above it. The low thresholds follow from the pfet parameters, whose I_S is uncertain by a large factor. Eq. (36) assumes matched networks and takes its ratios from the nfets alone. It matches ngspice within 2 mV for the drawn cell at tt, 9 mV at ss, and misses the halved cell by 11 mV at tt. None of these is a check.
 
+## Leakage
+
+The leakage runs from VPWR through P0, XP and P2 to VGND, through whichever of the two pfets is off. From operating points of the schematic in the same run of `python3 -m ivdex.schmitt_study`:
+
+| corner | input | leakage (pW) | drain currents, fingers summed (pA) |
+|---|---|---|---|
+| tt_025C_1v80 | A low | 156.9 | N0 0.16, N1 0.01, N2 0.22, P0 84.80, P1 0.01, P2 86.95 |
+| tt_025C_1v80 | A high | 147.5 | N0 1.40, N1 1.29, N2 0.14, P0 80.42, P1 1.29, P2 80.55 |
+| ss_100C_1v60 | A low | 1721.7 | N0 4.22, N1 0.01, N2 4.28, P0 1071.27, P1 0.01, P2 1071.74 |
+| ss_100C_1v60 | A high | 1267.5 | N0 4.21, N1 0.28, N2 3.96, P0 787.86, P1 0.28, P2 787.92 |
+
+The 0.15 um and 0.16 um pfets that give the pull-up network its strength leak about 80 pA at tt, so the cell leaks 200 to 300 times as much as `iv_inv_1` (`doc/characterisation.md`). At tt the schematic's figures agree with the characteriser's on the extracted cell within 2% (`tests/test_schmitt_sizing.py`). No specification row bounds the leakage of `iv_schmitt_1`, but the storage loops of the flip-flops are to use this cell, so the retention study must weigh longer pfets against the loop margins above.
+
 ## On the layout
 
-`signoff run` judges the spec rows on the extracted layout with the bench `benches/hysteresis_iv_schmitt_1.sp`, which drives the input with a triangle of 20 s each way and reads the thresholds where the output crosses half the supply. A DC sweep would be quicker, but under the `ngbehavior=hsa` setting that `signoff` gives ngspice for SKY130, some sweep points restart from gmin stepping and land on the other branch. One `signoff sim --schematic` run of a DC-sweep version of the bench read the thresholds at ss as 0.66 V and 0.98 V, with the loop reversed. `tests/test_schmitt_cell.py` compares the bench's thresholds on the extracted cell with two DC sweeps run without that setting, within 3 mV at ss.
+`signoff run` judges the spec rows on the extracted layout with the bench `benches/hysteresis_iv_schmitt_1.sp`, which drives the input with a triangle of 20 s each way and reads the thresholds where the output crosses half the supply. A DC sweep would be quicker, but under the `ngbehavior=hsa` setting that `signoff` gives ngspice for SKY130, some sweep points restart from gmin stepping and land on the other branch. One `signoff sim --schematic` run of a DC-sweep version of the bench read the thresholds at ss as 0.66 V and 0.98 V, with the loop reversed. `tests/test_schmitt_cell.py` compares the bench's thresholds on the extracted cell with two DC sweeps run without that setting, within 3 mV at ss, and holds the 0.3 V loop to within 1% when gmin goes from 1e-15 S to 1e-18 S at both corners.
 
 In `signoff run signoff/ivdex.toml` on this change (spec rows and fault entries):
 
