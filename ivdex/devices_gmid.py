@@ -1,9 +1,5 @@
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -30,12 +26,10 @@ MAX_POINTS = 20001
 WEAK_DECADES = 2.0             # least span of I_D between the gm/ID maximum and V_T
 POINT = "sweep"
 
-# BSIM4 checks every model bin it loads, and the ss parameters give some nfet_01v8 bins a negative
-# Eta0 (nshort_model.48, W = 0.42 um and L = 0.15 um). DIBL shifts V_T by about Eta0 times V_DS,
-# half a millivolt at V_DS = phi_t/2, so this one warning is taken out of the output and reported
-# with the result. Every other line still goes through the project's check.
-CHECKING = re.compile(r"Checking parameters for BSIM 4\.5 model (\S+:\w+\.\d+)")
-NEGATIVE_ETA0 = re.compile(r"Warning: Eta0 = -[0-9.e+-]+ is negative\.")
+# The ss parameters give some nfet_01v8 bins a negative Eta0 (nshort_model.48, W = 0.42 um and
+# L = 0.15 um). DIBL shifts V_T by about Eta0 times V_DS, half a millivolt at V_DS = phi_t/2, so
+# this one warning is accepted and reported with the result.
+ACCEPTED = ("Eta0",)
 
 
 class GmidError(ValueError):
@@ -115,45 +109,16 @@ def check_device(polarity, width, length):
             raise GmidError(f"{MODELS[polarity]}: {name} = {value!r} um is not a positive length")
 
 
-def known_warnings(text):
-    """The output without the negative Eta0 warnings, and the model bins that gave them."""
-    lines = text.splitlines()
-    kept, bins = [], []
-    index = 0
-    while index < len(lines):
-        checking = CHECKING.fullmatch(lines[index].strip())
-        if checking and index + 1 < len(lines) and NEGATIVE_ETA0.fullmatch(lines[index + 1].strip()):
-            bins.append(checking.group(1))
-            index += 2
-            continue
-        kept.append(lines[index])
-        index += 1
-    return "\n".join(kept), tuple(bins)
-
-
 def run(text, folder, program="ngspice"):
-    """Run one deck in batch mode on one thread, check its output and return the warned bins.
+    """Run one deck on one thread, check its output and return the model bins that warned.
 
-    This is ngspice.run without a time-out and with known_warnings before the line check. The
-    sweep is bounded by its point count and ngspice's own iteration limits.
-    """
+    No time-out is set: the sweep is bounded by its point count and ngspice's own iteration limits."""
     folder = Path(folder)
-    if shutil.which(program) is None:
-        raise GmidError(f"{program} is not on PATH")
-    (folder / "run.sp").write_text(text)
-    result = subprocess.run([program, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    output = result.stdout + "\n" + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        tail = output.strip().splitlines()[-3:]
-        raise GmidError(f"{program} in {folder} exited with {result.returncode}: {' | '.join(tail)}")
-    kept, bins = known_warnings(output)
     try:
-        ngspice.check_output(kept, [POINT])
+        ngspice.run(text, folder, [POINT], timeout=None, program=program, models=ACCEPTED)
     except ngspice.SimulationError as error:
         raise GmidError(f"{folder}: {error}") from None
-    return bins
+    return ngspice.model_warnings((folder / "run.log").read_text(), ACCEPTED)[1]
 
 
 def deck(polarity, width, length, corner, options, folder, stop=STOP, step=STEP):

@@ -18,8 +18,7 @@ GMIN_NOTES = ("Note: Starting dynamic gmin stepping", "Note: Dynamic gmin steppi
               "Note: Starting true gmin stepping", "Note: True gmin stepping completed")
 # The ss parameters give some nfet bins a negative Eta0 or Pdibl2, which BSIM4 reports when it
 # loads them (see ivdex.devices_gmid); the drawn sizing uses no such bin.
-MODEL_NOTES = (r"Checking parameters for BSIM 4\.5 model \S+:nshort_model\.\d+",
-               r"Warning: (Eta0|Pdibl2) = -[0-9.e+-]+ is negative\.")
+MODEL_WARNINGS = ("Eta0", "Pdibl2")
 SAG_VDD = 0.3
 
 
@@ -146,7 +145,7 @@ def thresholds(sizing, corner, vdd, folder, program="ngspice"):
     try:
         header = corners.header(corner, corners.spice_options())
         text = ngspice.deck(f"iv_schmitt_1 thresholds, {sizing.label}", header, folder / "schmitt.spice", circuit, points)
-        ngspice.run(text, folder, ["loop"], program=program, chatter=GMIN_NOTES + MODEL_NOTES)
+        ngspice.run(text, folder, ["loop"], program=program, chatter=GMIN_NOTES, models=MODEL_WARNINGS)
         loop = ngspice.read_table(folder / "loop.txt", ["v(a)", "v(y)"])
     except (corners.CornerError, ngspice.SimulationError) as error:
         raise SizingError(f"{sizing.label} at {corner.name}, {vdd} V: {error}") from None
@@ -172,7 +171,7 @@ def leakage(sizing, corner, folder, program="ngspice"):
     try:
         header = corners.header(corner, corners.spice_options())
         text = ngspice.deck(f"iv_schmitt_1 leakage, {sizing.label}", header, folder / "schmitt.spice", circuit, points)
-        ngspice.run(text, folder, ["low", "high"], program=program, chatter=GMIN_NOTES + MODEL_NOTES)
+        ngspice.run(text, folder, ["low", "high"], program=program, chatter=GMIN_NOTES, models=MODEL_WARNINGS)
         found = {}
         for point in ("low", "high"):
             table = ngspice.read_table(folder / f"{point}.txt", vectors)

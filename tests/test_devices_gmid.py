@@ -8,6 +8,7 @@ from scipy.special import lambertw
 
 from ivdex import devices_gmid
 from ivdex.devices_gmid import GmidError, Parameters
+from ivdex.liberty import ngspice
 from decks import ROOT
 
 CASES = ROOT / "tests" / "cases" / "gmid"
@@ -216,11 +217,12 @@ def test_missing_simulator_fails(tmp_path):
 def test_only_the_negative_eta0_warning_is_taken_out():
     text = ("ivdex done sweep\nngspice-45 done\n"
             "Checking parameters for BSIM 4.5 model xn0:nshort_model.48\nWarning: Eta0 = -0.0286127 is negative.\n")
-    kept, bins = devices_gmid.known_warnings(text)
+    kept, bins = ngspice.model_warnings(text, devices_gmid.ACCEPTED)
     assert bins == ("xn0:nshort_model.48",)
     assert "Eta0" not in kept and "Checking" not in kept
     for other in ("Warning: Eta0 = 0.08 is negative.", "Warning: Toxe = 0 is not positive.", ""):
-        kept, bins = devices_gmid.known_warnings(text.replace("Warning: Eta0 = -0.0286127 is negative.", other))
+        kept, bins = ngspice.model_warnings(text.replace("Warning: Eta0 = -0.0286127 is negative.", other),
+                                            devices_gmid.ACCEPTED)
         assert bins == () and "Checking parameters" in kept
 
 

@@ -86,3 +86,17 @@ def test_missing_simulator_fails(tmp_path):
 def test_point_names_must_be_plain():
     with pytest.raises(SimulationError, match="plain word"):
         ngspice.deck("* t", [], "x.spice", [], [ngspice.Point("p 0", ["op"], ["v(a)"])])
+
+
+def test_model_warnings_are_taken_out_only_for_named_parameters():
+    text = ("Checking parameters for BSIM 4.5 model xdut.xn0:nshort_model.38\n"
+            "Warning: Pdibl2 = -0.000292947 is negative.\nivdex done p0")
+    kept, bins = ngspice.model_warnings(text, ("Eta0", "Pdibl2"))
+    assert kept == "ivdex done p0" and bins == ("xdut.xn0:nshort_model.38",)
+    kept, bins = ngspice.model_warnings(text, ("Eta0",))
+    assert kept == text and bins == ()
+    both = text.replace("ivdex done p0", "Warning: Toxe = -1 is negative.\nivdex done p0")
+    kept, _ = ngspice.model_warnings(both, ("Pdibl2",))
+    assert kept == "Warning: Toxe = -1 is negative.\nivdex done p0"
+    with pytest.raises(ngspice.SimulationError, match="not understood"):
+        ngspice.check_output(kept, ["p0"])

@@ -35,6 +35,11 @@ CHATTER = [re.compile(pattern) for pattern in (
 )]
 DONE = re.compile(rf"{TAG} done (\S+)")
 
+# BSIM4 checks each model bin as it loads it, and the ss parameters give some nfet_01v8 bins a
+# negative Eta0 or Pdibl2. A caller may name the parameters whose warning it accepts.
+CHECKING = re.compile(r"Checking parameters for BSIM 4\.5 model (\S+:\w+\.\d+)")
+NEGATIVE = re.compile(r"Warning: (\w+) = -[0-9.e+-]+ is negative\.")
+
 
 class SimulationError(RuntimeError):
     pass
@@ -78,6 +83,29 @@ def check_output(text, names, chatter=()):
                               + (f"; missing {missing}" if missing else ""))
 
 
+def model_warnings(text, parameters):
+    """The text without each model check whose warnings all name one of parameters, and the bins
+    that gave them. A check line with no such warning after it stays in the text."""
+    lines = text.splitlines()
+    kept, bins = [], []
+    index = 0
+    while index < len(lines):
+        checking = CHECKING.fullmatch(lines[index].strip())
+        end = index + 1
+        while checking and end < len(lines):
+            negative = NEGATIVE.fullmatch(lines[end].strip())
+            if not negative or negative.group(1) not in parameters:
+                break
+            end += 1
+        if end > index + 1:
+            bins.append(checking.group(1))
+            index = end
+            continue
+        kept.append(lines[index])
+        index += 1
+    return "\n".join(kept), tuple(bins)
+
+
 def read_table(path, vectors):
     """A wrdata file with one time (or sweep) column and the named vectors after it."""
     path = Path(path)
@@ -104,8 +132,11 @@ def read_table(path, vectors):
     return {name: [row[i] for row in rows] for i, name in enumerate(columns)}
 
 
-def run(text, folder, names, timeout=TIMEOUT_S, program="ngspice", chatter=()):
-    """Run a deck in its own folder and return its stdout after checking every line."""
+def run(text, folder, names, timeout=TIMEOUT_S, program="ngspice", chatter=(), models=()):
+    """Run a deck in its own folder and return its stdout after checking every line.
+
+    chatter adds line patterns to accept, and models the parameters whose negative-value warnings
+    from a model check are accepted (model_warnings)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which(program) is None:
@@ -121,5 +152,5 @@ def run(text, folder, names, timeout=TIMEOUT_S, program="ngspice", chatter=()):
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise SimulationError(f"ngspice in {folder} exited with {result.returncode}: {' | '.join(tail)}")
-    check_output(result.stdout + "\n" + result.stderr, names, chatter)
+    check_output(model_warnings(result.stdout + "\n" + result.stderr, models)[0], names, chatter)
     return result.stdout
