@@ -47,7 +47,7 @@ The Schmitt-trigger inverter is twelve sites wide (5.52 by 2.38 um, 13.14 um2 in
 | p | Y, P1 (A), XP, clear over N2, VPWR, P0 (A), XP, P2 (Y), VGND, P2 (Y), XP |
 | n | Y, N1 (A), XN, N2 (Y), VPWR, N2 (Y), XN, N0 (A), VGND, clear under P2 |
 
-N2's drain is on VPWR in the n band and P2's on VGND in the p band. Under N2 and P2 in the same columns the two supplies would have to cross, and with one li1 layer and one met1 layer a single channel row cannot also carry XN, XP and A past that column. The p band is therefore left clear over N2, so that its VPWR contact rises straight to the rail, and the n band is left clear under P2 for its VGND contact. The clear stretches take 2.44 um of the p band and 0.96 um of the n band.
+N2's drain is on VPWR in the n band and P2's on VGND in the p band. Under N2 and P2 in the same columns the two supplies would have to cross, and with one li1 layer and one met1 layer a single channel row cannot also carry XN, XP and A past that column. The p band is therefore left clear over N2, so that its VPWR contact rises straight to the rail, and the n band is left clear under P2 for its VGND contact. In the generated layout the p band has no diffusion from x = 1.11 to 3.55 um, and the n band none from 4.305 um to the cell's right side at 5.52 um.
 
 XN and XP join on met1 at 0.51 and 1.87 um. The two A contacts sit on their gates and join on met1 at the contact row's height. Y's drains share one li1 column, the N2 gates share one contact raised into the clear p band, and the P2 gates share one beside them, all joined by one met1 trunk at 1.53 um. The generator draws the A and Y wires itself and the router checks them. Without them the router refuses the cell (net A fits neither the channel nor any inner met1 track), which `tests/test_schmitt_cell.py` keeps as a listed miss until a router that wires all nets together replaces this one.
 
