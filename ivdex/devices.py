@@ -171,70 +171,15 @@ def diffusion_run(band, kind, width, gates, nets, name="", ends=(None, None)):
     return run
 
 
-def gate_contact(x, net):
-    """Poly pad, licon and li1 pad in the gate channel, centred on x."""
-    size = tech.rule("licon.1")
-    half = size // 2
-    y0, y1 = template.GATE_CONTACT_Y0, template.GATE_CONTACT_Y1
-    along, across = tech.rule("licon.8a"), tech.rule("licon.8")
-    licon = Rect("licon1", x - half, y0, x + half, y1, net)
-    pad = Rect("poly", x - half - along, y0 - across, x + half + along, y1 + across, net)
-    # li1 overhangs the licon left and right only: top and bottom are opposite sides (li.5)
-    li = Rect("li1", x - half - tech.rule("li.5"), y0, x + half + tech.rule("li.5"), y1, net)
-    return [pad, licon, li], Terminal(net, "channel", li, x)
-
-
-def check_gate_contact(licon):
-    """Refuse a poly licon that breaks licon.14 against either band or licon.9 against psdm."""
-    if licon.y0 - template.NBAND[1] < tech.rule("licon.14"):
-        raise DeviceError(f"poly licon at y = {tech.um(licon.y0)} um is closer than licon.14 to n-diffusion")
-    if template.PBAND[0] - licon.y1 < tech.rule("licon.14"):
-        raise DeviceError(f"poly licon at y = {tech.um(licon.y1)} um is closer than licon.14 to p-diffusion")
-    if template.PSDM_BOTTOM - licon.y1 < tech.rule("licon.9"):
-        raise DeviceError(f"poly licon top at y = {tech.um(licon.y1)} um is closer than licon.9 to psdm "
-                          f"(p-diffusion less psdm.5a)")
-    if licon.width != tech.rule("licon.1") or licon.height != tech.rule("licon.1"):
-        raise DeviceError("licon must be exactly licon.1 square")
-
-
-def gate_column(x, net, n_gate=None, p_gate=None, contact_x=None):
-    """Join the n and p poly of one gate column through the channel, with an optional contact."""
-    shapes, terminals = [], []
-    pad = None
-    if contact_x is not None:
-        contact, terminal = gate_contact(contact_x, net)
-        check_gate_contact(contact[1])
-        shapes += contact
-        terminals.append(terminal)
-        pad = contact[0]
-    if n_gate is not None and (p_gate is not None or pad is not None):
-        top = pad.y0 if pad is not None else p_gate.y0
-        shapes.append(Rect("poly", n_gate.x0, n_gate.y1 - tech.GRID_NM, n_gate.x1, top + tech.GRID_NM, net))
-    if p_gate is not None and (n_gate is not None or pad is not None):
-        bottom = pad.y1 if pad is not None else n_gate.y1
-        shapes.append(Rect("poly", p_gate.x0, bottom - tech.GRID_NM, p_gate.x1, p_gate.y0 + tech.GRID_NM, net))
-    if pad is not None:
-        for gate in (n_gate, p_gate):
-            if gate is not None and (gate.x1 <= pad.x0 or gate.x0 >= pad.x1):
-                # a contact set aside from its gate is joined by a poly strap across the channel
-                shapes.append(Rect("poly", min(gate.x0, pad.x0), pad.y0, max(gate.x1, pad.x1), pad.y1, net))
-    return shapes, terminals
-
-
-def gate_strap(gates, net, pad):
-    """Join gates of one band to a poly pad in the channel beside them, with a poly strap at the
-    pad's height, so that several gates share one contact."""
+def gate_column(x, net, n_gate=None, p_gate=None):
+    """Join the n and p poly of one gate column straight through the channel."""
     shapes = []
-    for gate in gates:
-        if gate.y1 <= pad.y0:
-            shapes.append(Rect("poly", gate.x0, gate.y1 - tech.GRID_NM, gate.x1, pad.y0 + tech.GRID_NM, net))
-        elif gate.y0 >= pad.y1:
-            shapes.append(Rect("poly", gate.x0, pad.y1 - tech.GRID_NM, gate.x1, gate.y0 + tech.GRID_NM, net))
-        else:
-            raise DeviceError(f"gate at x = {tech.um(gate.x0)} um crosses the contact row")
-    x0 = min([g.x0 for g in gates] + [pad.x0])
-    x1 = max([g.x1 for g in gates] + [pad.x1])
-    shapes.append(Rect("poly", x0, pad.y0, x1, pad.y1, net))
+    if n_gate is not None and p_gate is not None:
+        if n_gate.net != p_gate.net:
+            raise DeviceError(f"gates at x = {tech.um(x)} um are on {n_gate.net} and {p_gate.net}; a split column "
+                              "is not joined")
+        shapes.append(Rect("poly", max(n_gate.x0, p_gate.x0), n_gate.y1 - tech.GRID_NM, min(n_gate.x1, p_gate.x1),
+                           p_gate.y0 + tech.GRID_NM, net))
     return shapes
 
 

@@ -81,6 +81,45 @@ def connected(shapes, joins=None):
     return {id(shape): root(i) for i, shape in enumerate(shapes)}
 
 
+def gap_box(first, second):
+    """The region between two rectangles that do not touch."""
+    if first.x1 < second.x0 or second.x1 < first.x0:
+        x0, x1 = sorted((min(first.x1, second.x1), max(first.x0, second.x0)))
+    else:
+        x0, x1 = max(first.x0, second.x0), min(first.x1, second.x1)
+    if first.y1 < second.y0 or second.y1 < first.y0:
+        y0, y1 = sorted((min(first.y1, second.y1), max(first.y0, second.y0)))
+    else:
+        y0, y1 = max(first.y0, second.y0), min(first.y1, second.y1)
+    return x0, y0, x1, y1
+
+
+def covered(box, shapes):
+    x0, y0, x1, y1 = box
+    if x1 <= x0 or y1 <= y0:
+        return False
+    pieces = [(x0, y0, x1, y1)]
+    for shape in shapes:
+        remaining = []
+        for a0, b0, a1, b1 in pieces:
+            if a1 <= shape.x0 or shape.x1 <= a0 or b1 <= shape.y0 or shape.y1 <= b0:
+                remaining.append((a0, b0, a1, b1))
+                continue
+            if a0 < shape.x0:
+                remaining.append((a0, b0, shape.x0, b1))
+            if shape.x1 < a1:
+                remaining.append((shape.x1, b0, a1, b1))
+            c0, c1 = max(a0, shape.x0), min(a1, shape.x1)
+            if b0 < shape.y0:
+                remaining.append((c0, b0, c1, shape.y0))
+            if shape.y1 < b1:
+                remaining.append((c0, shape.y1, c1, b1))
+        pieces = remaining
+        if not pieces:
+            return True
+    return False
+
+
 @dataclass
 class Label:
     layer: str

@@ -1,5 +1,6 @@
 import re
-from dataclasses import dataclass
+from collections import Counter
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import tech
@@ -9,6 +10,7 @@ MODELS = {
     "sky130_fd_pr__special_nfet_01v8": "n",
     "sky130_fd_pr__pfet_01v8": "p",
 }
+UNCONTACTED = "?"               # leads the placeholder net of an uncontacted node
 
 
 class NetlistError(ValueError):
@@ -125,10 +127,54 @@ def load(path, name):
 
 
 def compare(subckt, drawn):
-    """Refuse a layout whose transistors differ from the netlist's."""
+    """Refuse a layout whose transistors differ from the netlist's.
+
+    An uncontacted node of a run carries a placeholder net, which is matched by structure to one
+    netlist net. That net must not be a port or a net the layout names, because an uncontacted
+    node reaches nothing but its own two gates' diffusion."""
+    if _assignment(subckt, drawn) is not None:
+        return
     want = sorted(d.key() for d in subckt.devices)
     have = sorted(d.key() for d in drawn)
-    if want != have:
-        missing = [k for k in want if k not in have]
-        extra = [k for k in have if k not in want]
-        raise NetlistError(f"{subckt.name}: layout differs from its netlist; missing {missing}, extra {extra}")
+    missing = [k for k in want if k not in have]
+    extra = [_shown(k) for k in have if k not in want]
+    raise NetlistError(f"{subckt.name}: layout differs from its netlist; missing {missing}, extra {extra}")
+
+
+def _assignment(subckt, drawn):
+    """The first mapping of placeholders to netlist nets that makes both device lists agree."""
+    unnamed = sorted({n for d in drawn for n in (d.drain, d.source) if n.startswith(UNCONTACTED)})
+    named = {n for d in drawn for n in (d.drain, d.gate, d.source, d.body)} - set(unnamed)
+    free = sorted({n for d in subckt.devices for n in (d.drain, d.source)} - named - set(subckt.ports))
+    want = Counter(d.key() for d in subckt.devices)
+
+    def fits(mapping):
+        resolved = [d for d in drawn if all(n in mapping or not n.startswith(UNCONTACTED) for n in (d.drain, d.source))]
+        have = Counter(_renamed(d, mapping).key() for d in resolved)
+        if len(resolved) == len(drawn):
+            return have == want
+        return not have - want
+
+    def search(mapping):
+        if not fits(mapping):
+            return None
+        if len(mapping) == len(unnamed):
+            return mapping
+        for net in free:
+            if net not in mapping.values():
+                found = search({**mapping, unnamed[len(mapping)]: net})
+                if found is not None:
+                    return found
+        return None
+
+    return search({})
+
+
+def _renamed(device, mapping):
+    return replace(device, drain=mapping.get(device.drain, device.drain),
+                   source=mapping.get(device.source, device.source))
+
+
+def _shown(key):
+    nets = tuple(f"uncontacted {n[1:]}" if n.startswith(UNCONTACTED) else n for n in key[0])
+    return (nets,) + key[1:]

@@ -57,6 +57,7 @@ RULES = {
     "licon.11": (0.055, "min spacing of diff licon to gate"),
     "licon.14": (0.19, "min spacing of poly licon to diff"),
     "npc.1": (0.27, "min npc width"),
+    "npc.2": (0.27, "min npc spacing"),
     "npc.5": (0.10, "min enclosure of poly licon by npc"),
     "npc.4": (0.09, "min spacing of npc to gate"),
     "nsdm.1": (0.38, "min nsdm spacing"),

@@ -17,6 +17,8 @@ CHANNEL = (NBAND[1], PBAND[0])
 MET1_TRACKS = (510, 850, 1190, 1530, 1870)
 TRACK_X0 = 230                  # li1 and met2 x tracks of the block lie on site centres
 TRACK_PITCH_X = 460
+MET1_X0 = 170                   # the block's met1 tracks, which cross the row every 0.34 um
+MET1_PITCH = 340
 EDGE_KEEP = {"li1": tech.rule("li.3") // 2, "met1": tech.rule("m1.2") // 2}   # abutted cells stay clean
 
 # poly contacts sit licon.14 above the n band and at least licon.9 below psdm
@@ -66,6 +68,11 @@ def new_cell(name, sites, kind="logic"):
 
 def track_xs(width):
     return list(range(TRACK_X0, width, TRACK_PITCH_X))
+
+
+def access_xs(width):
+    """x of the block's pin access points: its li1 tracks and its met1 tracks across the row."""
+    return sorted(set(track_xs(width)) | set(range(MET1_X0, width, MET1_PITCH)))
 
 
 def _rails(cell):

@@ -3,38 +3,57 @@ import pytest
 from ivdex import devices, tech, template
 from ivdex.devices import DeviceError, Gate
 from ivdex.layout import Rect
+from ivdex.router import grid
 
 NFET = "sky130_fd_pr__nfet_01v8"
 SPECIAL = "sky130_fd_pr__special_nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 
-def licon_at(y0):
-    return Rect("licon1", 500, y0, 670, y0 + 170)
+def licon_at(y0, x=920):
+    return Rect("licon1", x - 85, y0, x + 85, y0 + 170)
+
+
+def full_width_cell():
+    """Full-width devices on both sides of the channel, as in iv_inv_1."""
+    cell = template.new_cell("t", 4)
+    template.npc_band(cell)
+    n = devices.diffusion_run("n", NFET, 555, [Gate(690, "A")], ["VGND", "Y"])
+    p = devices.diffusion_run("p", PFET, 755, [Gate(690, "A")], ["VPWR", "Y"])
+    cell.add(*n.shapes, *p.shapes)
+    return cell
 
 
 # R1: poly contact in the gate channel
 
-def test_gate_contact_in_channel_is_accepted():
-    shapes, terminal = devices.gate_contact(600, "A")
-    devices.check_gate_contact(shapes[1])
-    assert terminal.where == "channel"
+def test_poly_contact_in_the_channel_is_accepted_at_the_contact_row():
+    near = grid.surroundings(full_width_cell())
+    assert grid.implant_shapes(licon_at(template.GATE_CONTACT_Y0), near) == []
 
 
-def test_gate_contact_closer_to_n_diffusion_is_refused():
-    with pytest.raises(DeviceError, match="licon.14"):
-        devices.check_gate_contact(licon_at(template.GATE_CONTACT_Y0 - 10))
+def test_poly_contact_closer_to_n_diffusion_is_refused():
+    near = grid.surroundings(full_width_cell())
+    assert grid.implant_shapes(licon_at(template.NBAND[1] + tech.rule("licon.14") - 5), near) is None
 
 
-def test_gate_contact_closer_to_p_diffusion_is_refused():
-    devices.check_gate_contact(licon_at(template.GATE_CONTACT_Y0 + 5))
-    with pytest.raises(DeviceError, match="licon.9"):
-        devices.check_gate_contact(licon_at(template.GATE_CONTACT_Y0 + 10))
+def test_poly_contact_closer_to_psdm_needs_a_cut_that_full_width_pfets_forbid():
+    near = grid.surroundings(full_width_cell())
+    assert grid.implant_shapes(licon_at(template.GATE_CONTACT_Y0 + 5), near) is not None
+    assert grid.implant_shapes(licon_at(template.GATE_CONTACT_Y0 + 10), near) is None
 
 
-def test_gate_contact_of_wrong_size_is_refused():
-    with pytest.raises(DeviceError, match="licon.1"):
-        devices.check_gate_contact(Rect("licon1", 500, 980, 680, 1150))
+def test_poly_contact_beside_narrow_pfets_gets_a_psdm_cut():
+    cell = template.new_cell("t", 4)
+    template.npc_band(cell)
+    p = devices.diffusion_run("p", PFET, 420, [Gate(920, "A")], ["VPWR", "Y"])
+    cell.add(*p.shapes)
+    near = grid.surroundings(cell)
+    extra = grid.implant_shapes(licon_at(1190), near)
+    layers = sorted(r.layer for r in extra)
+    assert layers == ["npc", "psdm.cut"]
+    cut = next(r for r in extra if r.layer == "psdm.cut")
+    assert cut.y1 - (1190 + 170) == tech.rule("licon.9")
+    assert min(d.y0 for d in near.p_diffusion) - cut.y1 >= tech.rule("psdm.5a")
 
 
 # R2 and the width rules
@@ -122,15 +141,21 @@ def test_licon_column_needs_enclosure():
         devices._licon_column(0, 245)
 
 
-def test_contact_aside_gets_a_strap():
+def test_pad_beside_its_gate_gets_a_strap():
     run = devices.diffusion_run("n", NFET, 420, [Gate(500, "A")], ["VGND", "Y"])
     gate = run.poly[0]
-    shapes, _ = devices.gate_column(500, "A", n_gate=gate, contact_x=500)
-    assert len([s for s in shapes if s.layer == "poly"]) == 2
-    shapes, _ = devices.gate_column(500, "A", n_gate=gate, contact_x=800)
-    strap = shapes[-1]
-    assert strap.layer == "poly" and strap.x0 == gate.x0 and strap.x1 == 800 + 165
-    devices.check_spacing(run.shapes + shapes, 1840)
+    on_gate = grid.contact_shapes([gate], 500, template.GATE_CONTACT_Y0, True, True)
+    assert len([s for s in on_gate if s.layer == "poly"]) == 2
+    aside = grid.contact_shapes([gate], 900, template.GATE_CONTACT_Y0, True, True)
+    strap = [s for s in aside if s.layer == "poly" and s.x0 == gate.x0 and s.x1 == 900 + 135]
+    assert len(strap) == 1 and strap[0].height == tech.rule("poly.1a")
+
+
+def test_split_column_is_not_joined():
+    n = devices.diffusion_run("n", NFET, 420, [Gate(500, "CK")], ["B", "M"])
+    p = devices.diffusion_run("p", PFET, 420, [Gate(500, "CKB")], ["B", "M"])
+    with pytest.raises(DeviceError, match="split column"):
+        devices.gate_column(500, "CK", n.poly[0], p.poly[0])
 
 
 def test_poly_of_two_nets_touching_is_refused():

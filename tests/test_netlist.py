@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from ivdex import cells, netlist
+from ivdex import cells, devices, netlist
+from ivdex.cells import common
+from ivdex.devices import Gate
 from ivdex.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -66,3 +68,57 @@ def test_generator_fails_on_garbled_netlist(tmp_path):
 def test_generator_fails_when_layout_and_netlist_differ(tmp_path):
     with pytest.raises(NetlistError, match="layout differs from its netlist"):
         cells.build("iv_inv_1", project_with(tmp_path, "wrong_length.cdl"))
+
+
+# UNCONTACTED NODES
+
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def stack(name, first, second, x=600, inner=None):
+    return devices.diffusion_run("n", NFET, 555, [Gate(x, first), Gate(x + 480, second)], ["VGND", inner, "Y"], name)
+
+
+def single(name, gate, drain, x=2400):
+    return devices.diffusion_run("n", NFET, 555, [Gate(x, gate)], ["VGND", drain], name)
+
+
+LAYOUTS = {
+    "stack": lambda: [stack("N0", "A", "B")],
+    "contacted stack": lambda: [stack("N0", "A", "B", inner="X")],
+    "two stacks": lambda: [stack("N0", "A", "B"), stack("N1", "C", "D", x=2400)],
+    "stack and pull-down": lambda: [stack("N0", "A", "B"), single("N1", "C", "X")],
+    "contacted stack and pull-down": lambda: [stack("N0", "A", "B", inner="X"), single("N1", "C", "X")],
+}
+
+
+def compare(case, layout):
+    runs = LAYOUTS[layout]()
+    netlist.compare(netlist.load(CASES / "netlist" / case, "stack"), common.drawn_transistors(runs))
+
+
+@pytest.mark.parametrize("case, layout", [
+    ("stack.cdl", "stack"),
+    ("stack.cdl", "contacted stack"),
+    ("stacks_apart.cdl", "two stacks"),
+    ("stack_third_device.cdl", "contacted stack and pull-down"),
+    ("stack_port.cdl", "contacted stack"),
+])
+def test_uncontacted_node_matches_by_structure(case, layout):
+    compare(case, layout)
+
+
+@pytest.mark.parametrize("case, layout", [
+    ("stack_swapped.cdl", "stack"),
+    ("stacks_joined.cdl", "two stacks"),
+    ("stack_third_device.cdl", "stack and pull-down"),
+    ("stack_port.cdl", "stack"),
+])
+def test_uncontacted_node_refused(case, layout):
+    with pytest.raises(NetlistError, match=r"layout differs from its netlist.*uncontacted N0\.1"):
+        compare(case, layout)
+
+
+def test_runs_sharing_a_name_fail():
+    with pytest.raises(NetlistError, match="cannot be told apart"):
+        common.drawn_transistors([stack("N0", "A", "B"), stack("N0", "C", "D", x=2400)])

@@ -1,256 +1,302 @@
+import filecmp
+from pathlib import Path
+
 import pytest
 
-from ivdex import devices, router, template
-from ivdex.devices import Gate, Terminal
+import kit_drc
+from ivdex import columns, devices, netlist, router, template
+from ivdex.cells import common
+from ivdex.devices import Gate
 from ivdex.layout import Rect
-from ivdex.router import Router, RoutingError
+from ivdex.router import GateGroup, RoutingError, draw, grid, search
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+UNIT = Path(__file__).resolve().parent / "cases" / "router" / "unit"
 
 
 def blank(sites=4):
-    return template.new_cell("t", sites)
+    cell = template.new_cell("t", sites)
+    template.body_ports(cell)
+    template.npc_band(cell)
+    return cell
 
 
-def inverter(cell, gate_x, contact_x, n_net="VGND", p_net="VPWR", out="Y", gate="A"):
+def inverter(cell, gate_x, n_net="VGND", p_net="VPWR", out="Y", gate="A"):
     n = devices.diffusion_run("n", NFET, 555, [Gate(gate_x, gate, 150)], [n_net, out])
     p = devices.diffusion_run("p", PFET, 755, [Gate(gate_x, gate, 150)], [p_net, out])
     cell.add(*n.shapes, *p.shapes)
-    poly, contacts = devices.gate_column(gate_x, gate, n.poly[0], p.poly[0], contact_x=contact_x)
-    cell.add(*poly)
-    return n.terminals + p.terminals + contacts
+    column = devices.gate_column(gate_x, gate, n.poly[0], p.poly[0])
+    cell.add(*column)
+    return n.terminals + p.terminals, [GateGroup(gate, (n.poly[0], p.poly[0], *column))]
+
+
+def chain(sites=None, widen=2, passes=search.PASSES):
+    subckt, lines = columns.load(UNIT / "chain3.cdl", UNIT / "chain3.cols")
+    least = columns.least_sites("chain3", subckt, lines)
+    return common.place_and_route("chain3", subckt, lines, {"A": "INPUT", "D": "OUTPUT"}, sites or least, widen,
+                                  passes=passes)
 
 
 def assert_clean(cell):
-    """No li1 or met1 shape breaks spacing against another net."""
-    probe = Router(cell, [], [])
-    for layer in ("li1", "met1"):
-        for rect in cell.on(layer):
-            cell.shapes.remove(rect)
-            problems = [p for p in probe.conflicts(rect) if "shorts" in p or "needed" in p]
-            cell.shapes.append(rect)
-            assert not problems, problems
+    found = draw.problems([r for r in cell.shapes if r.layer in draw.CHECKED])
+    assert not found, [router.describe(p) for p in found]
 
+
+# WHOLE CELLS
 
 def test_inverter_pins_get_two_access_points():
     cell = blank(3)
-    routed = router.route(cell, inverter(cell, 810, 720), ["A", "Y"])
+    terminals, gates = inverter(cell, 690)
+    routed = router.route(cell, terminals, ["A", "Y"], gates)
     for net in ("A", "Y"):
         assert len(routed.access_points(net)) >= 2
+        assert len(router.access_points(cell, net)) >= 2
     assert_clean(cell)
 
 
-# R3: pin access
-
-def test_layout_with_blocked_access_is_refused():
-    cell = blank(3)
-    routed = router.route(cell, inverter(cell, 810, 720), ["A", "Y"])
-    router.check_access(cell, ["A", "Y"])
-    for point in routed.access_points("A"):
-        cell.add(Rect("met1", point.x - 145, point.y - 115, point.x + 145, point.y + 115, "BLOCK"))
-    with pytest.raises(RoutingError, match="pin A has 0 met1 access points"):
-        router.check_access(cell, ["A", "Y"])
+def test_two_runs_give_the_same_gds(tmp_path):
+    chain().write_gds(tmp_path / "first.gds")
+    chain().write_gds(tmp_path / "second.gds")
+    assert filecmp.cmp(tmp_path / "first.gds", tmp_path / "second.gds", shallow=False)
 
 
-def test_router_refuses_a_pin_it_cannot_reach():
-    cell = blank(1)
-    shapes, terminal = devices.gate_contact(230, "A")
-    cell.add(*shapes)
-    # other nets fill every column that a stub could use
-    cell.add(Rect("li1", 85, 255, 375, 810, "B"), Rect("li1", 85, 1320, 375, 2125, "C"))
-    with pytest.raises(RoutingError, match="pin A"):
-        router.route(cell, [terminal], ["A"])
+# T2: nets on neighbouring positions; the kit's deck judges the result
+def test_crowded_chain_routes_clean_in_the_kit_deck(tmp_path):
+    cell = chain()
+    assert_clean(cell)
+    cell.write_gds(tmp_path / "chain3.gds")
+    assert kit_drc.violations(tmp_path / "chain3.gds", "chain3", tmp_path) == {}
 
 
-def test_access_stub_is_the_smaller_one_in_both_orders():
-    # the pad sits nearer one track; the stub goes there whichever side it is on
-    for contact_x, track in ((300, 230), (1220, 1150)):
-        cell = blank(3)
-        shapes, terminal = devices.gate_contact(contact_x, "A")
-        cell.add(*shapes)
-        routed = router.route(cell, [terminal], ["A"])
-        xs = {p.x for p in routed.access_points("A")}
-        assert xs == {track}
+# T3: a cell that has not converged at its last width fails its build
+def test_no_convergence_at_the_last_width_fails_the_build():
+    with pytest.raises(RoutingError) as caught:
+        chain(widen=1, passes=1)
+    message = str(caught.value)
+    assert "no wiring found" in message and "unroutable" not in message
+    assert "from 6 to 7 sites" in message
 
 
-def test_drain_riser_takes_the_nearer_track_in_both_orders():
-    for n_x, p_x, track in ((1025, 1100, 1150), (355, 280, 230)):
-        cell = blank(3)
-        low = Terminal("Y", "n", Rect("li1", n_x - 85, 345, n_x + 85, 675, "Y"), n_x)
-        high = Terminal("Y", "p", Rect("li1", p_x - 85, 1430, p_x + 85, 2100, "Y"), p_x)
-        cell.add(low.li, high.li)
-        routed = router.route(cell, [low, high], ["Y"])
-        assert {p.x for p in routed.access_points("Y")} == {track}
-        assert any("straight across" in line for line in routed.log)
-
-
-def test_single_terminal_net_that_is_no_port_is_refused():
-    cell = blank(2)
-    _, terminal = devices.gate_contact(460, "N1")
-    with pytest.raises(RoutingError, match="single terminal"):
-        router.route(cell, [terminal], [])
-
-
-def test_port_without_terminal_is_refused():
-    cell = blank(3)
-    with pytest.raises(RoutingError, match="port Z has no terminal"):
-        router.route(cell, inverter(cell, 810, 720), ["A", "Y", "Z"])
-
-
-def test_supplies_crossing_in_one_column_are_refused():
-    cell = blank(3)
-    with pytest.raises(RoutingError, match="no clear li1 column to its rail"):
-        router.route(cell, inverter(cell, 810, 720, n_net="VPWR", p_net="VGND"), ["A", "Y"])
-
-
-def test_supply_in_the_opposite_band_crosses_a_clear_band():
-    cell = blank(3)
-    n = devices.diffusion_run("n", NFET, 555, [Gate(810, "A", 150)], ["VPWR", "Y"])
-    cell.add(*n.shapes)
-    poly, pads = devices.gate_column(810, "A", n_gate=n.poly[0], contact_x=1020)
-    cell.add(*poly)
-    routed = Router(cell, n.terminals + pads, ["A"])
-    routed.route_supply(n.terminals[0], "p")
-    assert any(r.y0 == n.terminals[0].li.y0 and r.y1 == template.ROW_HEIGHT + template.LI_RAIL_HALF
-               for r in cell.on("li1", "VPWR"))
-    assert any("VPWR across the channel" in line for line in routed.log)
+def test_supplies_in_the_opposite_bands_are_wired_to_their_rails():
+    cell = blank(5)
+    terminals, gates = inverter(cell, 1150, n_net="VPWR", p_net="VGND")
+    routed = router.route(cell, terminals, ["A", "Y"], gates)
+    assert routed.passes >= 1
     assert_clean(cell)
 
 
-def test_supply_in_the_opposite_band_is_refused_one_grid_step_too_close():
-    """A p-band shape of another net at exactly li.3 from the strap is accepted, 5 nm closer refused."""
-    for gap, fits in ((170, True), (165, False)):
-        cell = blank(3)
-        n = devices.diffusion_run("n", NFET, 555, [Gate(810, "A", 150)], ["VPWR", "Y"])
-        cell.add(*n.shapes)
-        poly, pads = devices.gate_column(810, "A", n_gate=n.poly[0], contact_x=1020)
-        cell.add(*poly)
-        li = n.terminals[0].li
-        cell.add(Rect("li1", li.x1 + gap, 1430, li.x1 + gap + 170, 2100, "OTHER"))
-        if fits:
-            router.Router(cell, n.terminals, []).route_supply(n.terminals[0], "p")
-        else:
-            with pytest.raises(RoutingError, match="no clear li1 column"):
-                router.Router(cell, n.terminals, []).route_supply(n.terminals[0], "p")
-
-
-@pytest.mark.parametrize("net, wire, message", [
-    ("Y", Rect("li1", 1500, 1000, 1670, 1170, "Y"), "leave its terminals in 2 pieces"),
-    ("Y", Rect("li1", 1500, 1000, 1670, 1170, "A"), "labelled with another net"),
-    ("Z", Rect("li1", 1500, 1000, 1670, 1170, "Z"), "net Z, which has no terminal"),
-])
-def test_bad_given_wires_are_refused(net, wire, message):
-    cell = blank(4)
-    terminals = inverter(cell, 810, 720)
-    with pytest.raises(RoutingError, match=message):
-        router.route(cell, terminals, ["A", "Y"], fixed={net: [wire]})
-
-
-# SPACING
-
-def test_li_spacing_limit():
-    cell = blank(3)
-    cell.add(Rect("li1", 400, 500, 570, 900, "B"))
-    probe = Router(cell, [], [])
-    assert not probe.conflicts(Rect("li1", 740, 500, 910, 900, "C"))
-    assert probe.conflicts(Rect("li1", 735, 500, 905, 900, "C"))
-
-
-def test_met1_spacing_limit():
-    cell = blank(3)
-    probe = Router(cell, [], [])
-    # VGND rail top edge is at 0.24 um
-    assert not probe.conflicts(Rect("met1", 400, 380, 700, 610, "C"))
-    assert probe.conflicts(Rect("met1", 400, 375, 700, 610, "C"))
-
-
-def test_cell_side_keep_out():
-    cell = blank(3)
-    probe = Router(cell, [], [])
-    assert not probe.conflicts(Rect("li1", 85, 500, 255, 900, "C"))
-    assert probe.conflicts(Rect("li1", 80, 500, 250, 900, "C"))
-    assert probe.conflicts(Rect("li1", cell.width - 250, 500, cell.width - 80, 900, "C"))
-
-
-def test_same_net_pieces_keep_spacing():
-    cell = blank(3)
-    cell.add(Rect("li1", 400, 500, 570, 900, "B"))
-    probe = Router(cell, [], [])
-    assert not probe.conflicts(Rect("li1", 570, 500, 740, 900, "B"))
-    assert probe.conflicts(Rect("li1", 600, 500, 770, 900, "B"))
-    cell.add(Rect("li1", 400, 900, 770, 1070, "B"))
-    assert not probe.conflicts(Rect("li1", 600, 500, 770, 900, "B"))
-
-
-def test_covered():
-    square = Rect("li1", 0, 0, 170, 170)
-    assert router.covered(square, [Rect("li1", 0, 0, 100, 170), Rect("li1", 100, 0, 170, 170)])
-    assert not router.covered(square, [Rect("li1", 0, 0, 100, 170), Rect("li1", 105, 0, 170, 170)])
-
-
-# MANY NETS
-
-def test_net_blocked_in_the_channel_goes_to_met1():
-    cell = blank(8)
-    terminals = inverter(cell, 1450, 1360, n_net="VGND", p_net="VPWR", out="Y", gate="G1")
-    left = devices.diffusion_run("n", NFET, 555, [Gate(500, "G1", 150)], ["VGND", "X"])
-    right = devices.diffusion_run("n", NFET, 555, [Gate(2470, "G2", 150)], ["X", "VGND"])
-    cell.add(*left.shapes, *right.shapes)
-    for run, contact in ((left, 410), (right, 2560)):
-        poly, pads = devices.gate_column(run.gates[0].x, run.gates[0].net, n_gate=run.poly[0], contact_x=contact)
-        cell.add(*poly)
-        terminals += pads
-    routed = router.route(cell, terminals + left.terminals + right.terminals, ["Y", "G1", "G2"])
-    assert any(r.net == "X" for r in cell.on("met1"))
-    assert any("X on met1" in line for line in routed.log)
-    assert_clean(cell)
-    devices.check_spacing(cell.shapes, cell.width)
-    assert any("G1 on the channel trunk" in line for line in routed.log)
-    for net in ("Y", "G1", "G2"):
-        assert len(routed.access_points(net)) >= 2
-
-
-def crossing(contact_x, ports):
+def test_crossing_nets():
     """P and Q swap between the bands across one gate G."""
     cell = blank(5)
     n = devices.diffusion_run("n", NFET, 555, [Gate(1150, "G", 150)], ["P", "Q"])
     p = devices.diffusion_run("p", PFET, 755, [Gate(1150, "G", 150)], ["Q", "P"])
     cell.add(*n.shapes, *p.shapes)
-    poly, pads = devices.gate_column(1150, "G", n.poly[0], p.poly[0], contact_x=contact_x)
-    cell.add(*poly)
-    return cell, router.route(cell, n.terminals + p.terminals + pads, ports)
-
-
-@pytest.mark.xfail(reason="listed miss: with the gate contact between them in the channel, two nets "
-                          "that swap between the n and p bands cannot both be wired", strict=False)
-def test_crossing_nets():
-    cell, _ = crossing(1150, ["G", "P", "Q"])
+    column = devices.gate_column(1150, "G", n.poly[0], p.poly[0])
+    cell.add(*column)
+    router.route(cell, n.terminals + p.terminals, ["G", "P", "Q"], [GateGroup("G", (n.poly[0], p.poly[0], *column))])
     assert_clean(cell)
 
 
-def test_crossing_nets_with_the_gate_contact_aside():
-    cell, routed = crossing(500, ["G"])
-    assert any("P on the channel trunk" in line for line in routed.log)
-    assert any("Q on met1" in line for line in routed.log)
+# PIN ACCESS
+
+def test_pin_that_cannot_reach_two_access_points_is_refused():
+    cell = blank(1)
+    n = devices.diffusion_run("n", "sky130_fd_pr__special_nfet_01v8", 360, [Gate(230, "A", 150)], ["VGND", "VGND"])
+    with pytest.raises((RoutingError, devices.DeviceError)):
+        cell.add(*n.shapes)
+        router.route(cell, n.terminals, ["A"], [GateGroup("A", (n.poly[0],))])
+
+
+def test_layout_with_blocked_access_is_refused():
+    cell = blank(3)
+    terminals, gates = inverter(cell, 690)
+    routed = router.route(cell, terminals, ["A", "Y"], gates)
+    router.check_access(cell, ["A", "Y"])
+    for point in router.access_points(cell, "A"):
+        cell.add(Rect("met1", point.x - 145, point.y - 115, point.x + 145, point.y + 115, "BLOCK"))
+    with pytest.raises(RoutingError, match="pin A has 0 met1 access points"):
+        router.check_access(cell, ["A", "Y"])
+    assert routed.access_points("A")
+
+
+def test_single_terminal_net_that_is_no_port_is_refused():
+    cell = blank(3)
+    terminals, gates = inverter(cell, 690)
+    with pytest.raises(RoutingError, match="net Y has a single terminal"):
+        router.route(cell, terminals[:3], ["A"], gates)
+
+
+def test_port_without_terminal_is_refused():
+    cell = blank(3)
+    terminals, gates = inverter(cell, 690)
+    with pytest.raises(RoutingError, match="port Z has no terminal"):
+        router.route(cell, terminals, ["A", "Y", "Z"], gates)
+
+
+def test_body_net_is_refused():
+    cell = blank(3)
+    terminals, gates = inverter(cell, 690, n_net="VNB")
+    with pytest.raises(RoutingError, match="VNB is a body net"):
+        router.route(cell, terminals, ["A", "Y"], gates)
+
+
+# SPACING
+
+def test_li1_exactly_li3_from_another_net_is_free_and_5nm_closer_is_not():
+    cell = blank(3)
+    other = Rect("li1", 400, 500, 570, 900, "B")
+    fixed = grid.ShapeIndex((None, r) for r in [other])
+    at_rule = grid.square("li1", 570 + 170 + 85, 700, 85, 200)
+    closer = grid.square("li1", 570 + 165 + 85, 700, 85, 200)
+    assert grid.owner([at_rule], fixed, cell.width) is None
+    assert grid.owner([closer], fixed, cell.width) == "B"
+    assert not draw.problems([other, at_rule.on("li1", "C")])
+    assert draw.problems([other, closer.on("li1", "C")])[0][3] == "0.165 um apart"
+
+
+def test_router_draws_li1_at_exactly_li3_and_never_closer():
+    cell = chain()
+    pieces = [r for r in cell.shapes if r.layer == "li1"]
+    gaps = sorted({round(a.distance(b)) for i, a in enumerate(pieces) for b in pieces[i + 1:]
+                   if a.net != b.net and a.distance(b) < 400})
+    assert gaps[0] >= 170
+
+
+def test_met1_pad_between_two_passing_wires_is_clean(tmp_path):
+    """T5: an mcon pad on the middle block row with other nets' wires on both neighbouring rows."""
+    cell = blank(4)
+    x = 920
+    pad = grid.square("met1", x, 1190, grid.PAD_LONG, grid.PAD_SHORT).on("met1", "C")
+    below = Rect("met1", 200, 850 - 70, 1640, 850 + 70, "A")
+    above = Rect("met1", 200, 1530 - 70, 1640, 1530 + 70, "B")
+    cut = grid.square("mcon", x, 1190, grid.CUT_HALF).on("mcon", "C")
+    landing = grid.square("li1", x, 1190, grid.LANDING_LONG, grid.LI_HALF).on("li1", "C")
+    onward = Rect("met1", x, 1190 - grid.M1_HALF, x + 500, 1190 + grid.M1_HALF, "C")
+    shapes = [pad, below, above, cut, landing, onward]
+    assert not draw.problems(shapes)
+    cell.add(*shapes)
+    # each wire needs a via of its own to be a legal piece of metal; put them far off
+    for net, y in (("A", 850), ("B", 1530)):
+        cell.add(grid.square("mcon", 300, y, grid.CUT_HALF).on("mcon", net),
+                 grid.square("met1", 300, y, grid.PAD_LONG, grid.PAD_SHORT).on("met1", net),
+                 grid.square("li1", 300, y, grid.LANDING_LONG, grid.LI_HALF).on("li1", net))
+    cell.write_gds(tmp_path / "t.gds")
+    found = kit_drc.violations(tmp_path / "t.gds", "t", tmp_path)
+    assert not {rule: n for rule, n in found.items() if rule.startswith(("m1.", "ct.", "li."))}
+
+
+def test_pad_on_a_neighbouring_row_conflicts_with_a_pad_but_not_with_a_wire():
+    wire = grid.square("met1", 920, 850, grid.M1_HALF)
+    pad = grid.square("met1", 920, 1190, grid.PAD_LONG, grid.PAD_SHORT)
+    other_pad = grid.square("met1", 920, 850, grid.PAD_LONG, grid.PAD_SHORT)
+    assert pad.distance(wire) >= grid.SPACING["met1"]
+    assert pad.distance(other_pad) < grid.SPACING["met1"]
+
+
+def test_kit_deck_reports_a_spacing_error(tmp_path):
+    cell = blank(3)
+    cell.add(Rect("li1", 300, 500, 470, 900, "A"), Rect("li1", 635, 500, 805, 900, "B"))
+    cell.write_gds(tmp_path / "t.gds")
+    assert kit_drc.violations(tmp_path / "t.gds", "t", tmp_path).get("li.3", 0) >= 1
+
+
+def test_kit_deck_that_cannot_run_fails(tmp_path):
+    with pytest.raises(AssertionError, match="did not run"):
+        kit_drc.violations(tmp_path / "missing.gds", "t", tmp_path)
+
+
+# RULE CHECK OF THE DRAWN WIRING
+
+def test_problems_find_a_notch_and_its_filling_removes_it():
+    first = Rect("li1", 0, 0, 170, 500, "A")
+    second = Rect("li1", 230, 0, 400, 500, "A")
+    assert draw.problems([first, second])[0][3] == "0.060 um apart"
+    fills = draw.fill_notches([first, second], [])
+    assert fills and not draw.problems([first, second] + fills)
+
+
+def test_problems_find_a_neck_and_its_filling_removes_it():
+    first = Rect("li1", 0, 0, 170, 500, "A")
+    second = Rect("li1", 115, 500, 285, 1000, "A")
+    assert draw.problems([first, second])[0][3].startswith("neck")
+    fills = draw.fill_necks([first, second], [])
+    assert fills and not draw.problems([first, second] + fills)
+
+
+def test_problems_find_a_short_and_too_small_a_piece():
+    assert "short" in draw.problems([Rect("li1", 0, 0, 170, 500, "A"), Rect("li1", 170, 0, 340, 500, "B")])[0][3]
+    assert "area" in draw.problems([Rect("li1", 0, 0, 170, 170, "A")])[0][3]
+    assert not draw.problems([Rect("li1", 0, 0, 170, 330, "A")])
+
+
+def test_cuts_of_one_net_closer_than_the_rule_are_refused():
+    assert draw.problems([Rect("mcon", 0, 0, 170, 170, "A"), Rect("mcon", 180, 0, 350, 170, "A")])
+    assert not draw.problems([Rect("mcon", 0, 0, 170, 170, "A"), Rect("mcon", 360, 0, 530, 170, "A")])
+
+
+def test_merge_joins_collinear_pieces_in_both_orders():
+    pieces = [(1, Rect("li1", 0, 0, 170, 170, "A")), (2, Rect("li1", 115, 0, 285, 170, "A"))]
+    for order in (pieces, pieces[::-1]):
+        assert [r for _, r in draw.merge(order)] == [Rect("li1", 0, 0, 285, 170, "A")]
+
+
+# SPLIT COLUMNS (T1)
+
+def test_split_column_at_the_gate_pitch_is_refused_and_wider_accepted():
+    """T1: a split column between two contacted columns at the 0.46 um gate pitch, and at its own pitch."""
+    near = columns.split_contact(150)
+    for left, right in ((1000 - 230, 1000 + near), (1000 - near, 1000 + 230)):
+        with pytest.raises(devices.DeviceError, match="breaks li.3"):
+            columns.check_split(1000, 150, contacts=[left, right])
+    columns.check_split(1000, 150, contacts=[1000 - near, 1000 + near])
+    with pytest.raises(devices.DeviceError, match="breaks li.3"):
+        columns.check_split(1000, 150, contacts=[1000 - near + 5])
+    reach = columns.split_reach(150, 150)
+    with pytest.raises(devices.DeviceError, match="breaks poly.2"):
+        columns.check_split(1000, 150, gates=[(1000 - 460, 150), (1000 + reach, 150)])
+    columns.check_split(1000, 150, gates=[(1000 - reach, 150), (1000 + reach, 150)])
+
+
+def test_placer_gives_a_split_column_its_local_pitch():
+    subckt, lines = columns.load(UNIT / "split.cdl", UNIT / "split.cols")
+    placed = columns.place("split", subckt, lines)
+    assert placed.split == [3]
+    assert placed.xs[3] - placed.xs[2] >= columns.split_contact(150)
+    assert placed.xs[4] - placed.xs[3] >= columns.split_contact(150)
+    assert placed.xs[3] - placed.xs[1] >= columns.split_reach(150, 150)
+
+
+def test_split_column_routes_clean():
+    subckt, lines = columns.load(UNIT / "split.cdl", UNIT / "split.cols")
+    cell = common.place_and_route("split", subckt, lines, {"A": "INPUT", "CK": "INPUT", "CKB": "INPUT", "Y": "OUTPUT"},
+                                  columns.least_sites("split", subckt, lines), 2)
     assert_clean(cell)
-    devices.check_spacing(cell.shapes, cell.width)
-    assert len(routed.access_points("G")) >= 2
 
 
-def test_track_order_is_the_same_in_both_orders():
-    low = Terminal("X", "n", Rect("li1", 100, 345, 270, 675, "X"), 185)
-    high = Terminal("X", "p", Rect("li1", 900, 1430, 1070, 2100, "X"), 985)
-    assert Router.track_order([low, high]) == Router.track_order([high, low])
-    assert Router.track_order([low, low])[0] == 510
-    assert Router.track_order([high, high])[0] == 1870
+# COLUMN ORDERS AND NETLISTS
+
+def test_missing_or_garbled_inputs_fail(tmp_path):
+    with pytest.raises(columns.OrderError, match="missing"):
+        columns.read_order(tmp_path / "none.cols")
+    (tmp_path / "bad.cols").write_text("VGND VPWR XN0\n")
+    with pytest.raises(columns.OrderError, match="needs an n-band item"):
+        columns.read_order(tmp_path / "bad.cols")
+    with pytest.raises(netlist.NetlistError, match="missing"):
+        columns.load(tmp_path / "none.cdl", UNIT / "chain3.cols")
+    (tmp_path / "bad.cdl").write_text(".SUBCKT bad A\nXN0 Y A\n.ENDS\n")
+    with pytest.raises(netlist.NetlistError):
+        columns.load(tmp_path / "bad.cdl", UNIT / "chain3.cols", "bad")
 
 
-def test_li1_and_met1_join_only_through_an_mcon():
-    li = Rect("li1", 0, 0, 170, 170, "X")
-    met = Rect("met1", 0, 0, 230, 230, "X")
-    mcon = Rect("mcon", 0, 0, 170, 170, "X")
-    assert not router.wired(li, met) and not router.wired(met, li)
-    assert router.wired(li, mcon) and router.wired(mcon, met)
-    assert router.wired(li, Rect("li1", 170, 0, 340, 170, "X"))
-    assert not router.wired(mcon, Rect("li1", 170, 0, 340, 170, "X"))
+@pytest.mark.parametrize("lines, message", [
+    ([("VGND", "VPWR"), ("XN0", "XP0"), ("B", "B")], "not placed"),
+    ([("VGND", "VPWR"), ("XP0", "XN0"), ("B", "B")], "no n-band device"),
+    ([("~B", "VPWR"), ("XN0", "XP0"), ("VGND", "B")], "start on a contacted net"),
+    ([("VGND", "VPWR"), ("XN0", "XP0"), ("C", "B")], "joins B and VGND"),
+    ([("VGND", "VPWR"), ("XN9", "XP0"), ("B", "B")], "no device XN9"),
+])
+def test_broken_orders_are_refused(lines, message):
+    subckt, _ = columns.load(UNIT / "chain3.cdl", UNIT / "chain3.cols")
+    with pytest.raises(columns.OrderError, match=message):
+        columns.runs_of(lines, subckt)

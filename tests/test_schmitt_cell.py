@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from decks import figure, run
-from ivdex import devices, netlist
+from ivdex import columns, devices
 from ivdex.cells import common, iv_schmitt_1
 from ivdex.devices import Gate
 
@@ -30,17 +30,10 @@ def test_bench_thresholds_match_dc_sweeps_at_ss(tmp_path):
 # GENERATOR
 
 def test_halved_feedback_nfet_is_refused_by_the_generator(monkeypatch):
-    """The generator's own comparison stops the layout of the planted fault."""
-    real = iv_schmitt_1.band
-
-    def one_finger(kind, width, sequence, name, ends=(None, None)):
-        if kind[0] == "n":
-            sequence = [None if isinstance(item, Gate) and item.x == iv_schmitt_1.N2_X[1] else item
-                        for item in sequence]
-        return real(kind, width, sequence, name, ends)
-
-    monkeypatch.setattr(iv_schmitt_1, "band", one_finger)
-    with pytest.raises(netlist.NetlistError, match="layout differs from its netlist"):
+    """The generator's own checks stop the layout of the planted fault: N2B left out of the columns."""
+    order = [(".", p) if n == "XN2B" else (n, p) for n, p in iv_schmitt_1.ORDER]
+    monkeypatch.setattr(iv_schmitt_1, "ORDER", order)
+    with pytest.raises(columns.OrderError, match="devices not placed: XN2B"):
         iv_schmitt_1.build()
 
 
@@ -50,18 +43,6 @@ def test_feedback_nfet_has_two_equal_fingers():
     assert len(feedback) == 2
     assert feedback[0].w == feedback[1].w and feedback[0].l == feedback[1].l
     assert {feedback[0].drain, feedback[0].source} == {"VPWR", "XN"}
-
-
-def test_two_nets_without_a_gate_between_are_refused():
-    nfet = ("n", "sky130_fd_pr__nfet_01v8")
-    with pytest.raises(devices.DeviceError, match="meet with no gate between"):
-        iv_schmitt_1.band(nfet, 555, ["Y", Gate(770, "A", 150), "XN", "VGND"], "N")
-
-
-def test_band_splits_at_a_break():
-    nfet = ("n", "sky130_fd_pr__nfet_01v8")
-    runs = iv_schmitt_1.band(nfet, 555, ["Y", Gate(770, "A", 150), "XN", None, "XN", Gate(2000, "A", 150), "VGND"], "N")
-    assert [r.nets for r in runs] == [["Y", "XN"], ["XN", "VGND"]]
 
 
 def test_contact_moved_inward_past_licon11_is_refused():
@@ -75,24 +56,9 @@ def test_contact_moved_inward_past_licon11_is_refused():
         devices.diffusion_run("n", nfet, 555, [gate], ["Y", "XN"], ends=(None, 770 + 75 + 55 + 85 - 5))
 
 
-def test_strap_across_the_contact_row_is_refused():
-    pad = devices.gate_contact(1000, "Y")[0][0]
-    crossing = devices.Rect("poly", 900, pad.y0 - 100, 1050, pad.y1 + 100, "Y")
-    with pytest.raises(devices.DeviceError, match="crosses the contact row"):
-        devices.gate_strap([crossing], "Y", pad)
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: without the wires that its generator draws for A and Y, "
-                                       "the router refuses iv_schmitt_1 (net A fits neither the channel nor any "
-                                       "inner met1 track)")
-def test_router_wires_the_schmitt_cell_alone(monkeypatch):
-    real = common.finish
-
-    def without_given_wires(cell, subckt, runs, terminals, directions, fixed=None):
-        return real(cell, subckt, runs, terminals, directions)
-
-    monkeypatch.setattr(common, "finish", without_given_wires)
-    iv_schmitt_1.build()
+def test_router_wires_the_schmitt_cell_alone_at_its_width():
+    cell = iv_schmitt_1.build()
+    assert cell.width == iv_schmitt_1.SITES * 460
 
 
 @pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60"])

@@ -60,9 +60,9 @@ def test_channel_width_limit_for_a_poly_contact():
     assert not template.channel_holds_contact(850, 1370)   # the first plan's 0.52 um channel
 
 
-def test_gate_contact_pad_clears_both_bands():
-    from ivdex import devices
-    shapes, _ = devices.gate_contact(600, "A")
-    pad = shapes[0]
-    assert pad.y0 - template.CHANNEL[0] >= tech.rule("poly.4")
-    assert template.CHANNEL[1] - pad.y1 >= tech.rule("poly.4")
+def test_contact_row_pad_clears_both_bands():
+    from ivdex.router import grid
+    for tall in (True, False):
+        pad = grid.contact_shapes([], 600, template.GATE_CONTACT_Y0, tall, True)[0]
+        assert pad.y0 - template.CHANNEL[0] >= tech.rule("poly.4")
+        assert template.CHANNEL[1] - pad.y1 >= tech.rule("poly.4")

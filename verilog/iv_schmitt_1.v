@@ -16,7 +16,7 @@ module iv_schmitt_1 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.459, 0.315);
+    (A => Y) = (0.442, 0.294);
   endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-from .. import devices, template
+from .. import devices, router, template
 from ..devices import Gate
 from . import common
 
@@ -7,7 +7,6 @@ TITLE = "Inverter, drive 1."
 FUNCTION = {"Y": "!A"}
 SITES = 3
 GATE_X = 810
-CONTACT_X = 720                 # left of the gate, so Y can rise through the channel beside it
 
 # Both lengths are set so that the output stays within 10% of its rail with the supply
 # sagged to 0.15 V at tt and 25 C and at ss and 100 C. At 0.15 um the pfet leaks the output
@@ -27,8 +26,9 @@ def build(root=common.ROOT):
     p = devices.diffusion_run("p", "sky130_fd_pr__pfet_01v8", P_WIDTH, [Gate(GATE_X, "A", P_LENGTH)],
                               ["VPWR", "Y"], name="P")
     cell.add(*n.shapes, *p.shapes)
-    gates, contacts = devices.gate_column(GATE_X, "A", n.poly[0], p.poly[0], contact_x=CONTACT_X)
-    cell.add(*gates)
+    column = devices.gate_column(GATE_X, "A", n.poly[0], p.poly[0])
+    cell.add(*column)
 
-    common.finish(cell, subckt, [n, p], n.terminals + p.terminals + contacts, {"A": "INPUT", "Y": "OUTPUT"})
+    gate = router.GateGroup("A", (n.poly[0], p.poly[0], *column))
+    common.finish(cell, subckt, [n, p], n.terminals + p.terminals, {"A": "INPUT", "Y": "OUTPUT"}, [gate])
     return cell

@@ -1,0 +1,98 @@
+import argparse
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import columns, netlist, router, template
+from .cells import common
+from .devices import DeviceError
+from .router import search
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "router"
+GRIDS = {"rows": False, "offgrid": True}
+WIDEN = 8                       # sites added, one at a time, before a case is given up
+
+
+@dataclass
+class Attempt:
+    case: str
+    grid: str
+    sites: int
+    converged: bool
+    passes: int
+    seconds: float
+    met1: list
+    shared: int
+    cell: object = None
+    error: str = ""
+
+
+def attempt(case, subckt, lines, extra, off_grid, passes):
+    placed = columns.place(subckt.name, subckt, lines, columns.least_sites(subckt.name, subckt, lines) + extra)
+    cell = placed.cell
+    directions = {p: "OUTPUT" if p in ("Q", "Y") else "INPUT" for p in common.signal_ports(subckt)}
+    start = time.perf_counter()
+    grid = "offgrid" if off_grid else "rows"
+    try:
+        result = common.finish(cell, subckt, placed.runs, placed.terminals, directions, placed.gates,
+                               off_grid=off_grid, passes=passes)
+    except router.NotConverged as error:
+        return Attempt(case, grid, cell.width // template.SITE_WIDTH, False, passes,
+                       time.perf_counter() - start, [], error.shared, error=str(error))
+    return Attempt(case, grid, cell.width // template.SITE_WIDTH, True, result.passes, time.perf_counter() - start,
+                   result.nets_on_met1, 0, cell)
+
+
+def netlist_of(case):
+    """The study netlist that a column order is for: the longest CDL name that begins the order's name."""
+    names = sorted((p.stem for p in CASES.glob("*.cdl") if case == p.stem or case.startswith(p.stem + "_")), key=len)
+    if not names:
+        raise columns.OrderError(f"no netlist in {CASES} for the column order {case}")
+    return names[-1]
+
+
+def study(case, off_grid, passes=search.PASSES, widen=WIDEN):
+    subckt, lines = columns.load(CASES / f"{netlist_of(case)}.cdl", CASES / f"{case}.cols")
+    tried = []
+    for extra in range(widen + 1):
+        tried.append(attempt(case, subckt, lines, extra, off_grid, passes))
+        if tried[-1].converged:
+            break
+    return tried
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ivdex.router_study")
+    parser.add_argument("cases", nargs="*", help="column orders in tests/cases/router (default: every one)")
+    parser.add_argument("--grid", choices=sorted(GRIDS), action="append")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "router_study")
+    parser.add_argument("--passes", type=int, default=search.PASSES)
+    parser.add_argument("--widen", type=int, default=WIDEN)
+    args = parser.parse_args(argv)
+    cases = args.cases or sorted(p.stem for p in CASES.glob("*.cols"))
+    print("| case | grid | sites | converged | passes | search s | nets on met1 | resources still shared |")
+    print("|---|---|---|---|---|---|---|---|")
+    failed = False
+    for case in cases:
+        for grid in args.grid or sorted(GRIDS):
+            try:
+                tried = study(case, GRIDS[grid], args.passes, args.widen)
+            except (columns.OrderError, DeviceError, netlist.NetlistError, router.RoutingError) as error:
+                print(f"router_study: {case}: {error}", file=sys.stderr)
+                failed = True
+                continue
+            for item in tried:
+                print(f"| {case} | {grid} | {item.sites} | {'yes' if item.converged else 'no'} | {item.passes} | "
+                      f"{item.seconds:.1f} | {', '.join(item.met1) or '-'} | {item.shared} |", flush=True)
+            last = tried[-1]
+            if last.converged:
+                folder = args.out / grid / case
+                folder.mkdir(parents=True, exist_ok=True)
+                last.cell.write_gds(folder / f"{last.cell.name}.gds")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
