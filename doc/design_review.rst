@@ -177,3 +177,82 @@ Second review
        opposite to the latch's old value, write both to Liberty and check them in the
        constraint bench.
      - Constraint bench pulse-width cases. Open.
+
+Router review
+-------------
+
+These rows come from the second turn of the plan's design review, on the cell router and its
+grid. Widths and pass counts are those of the runs named in ``doc/layout.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, status
+   * - T1
+     - A column whose n and p gates carry different nets needs two poly pads, and at the
+       0.46 um gate pitch neither fits beside full-width devices.
+     - high
+     - The placer (``ivdex.columns``) moves the gates beside a split column out to
+       ``split_reach`` and its contacted columns out to ``split_contact``, so that one pad fits
+       on each side, and ``check_split`` refuses a split column closer than that. Narrow devices
+       leave the channel taller, and the router may also put the two pads at different heights.
+     - ``tests/test_router.py``: ``test_split_column_at_the_gate_pitch_is_refused_and_wider_accepted``,
+       ``test_placer_gives_a_split_column_its_local_pitch`` and
+       ``test_split_column_routes_clean``. Closed.
+   * - T2
+     - Two nets on neighbouring positions break a rule that neither breaks alone.
+     - medium
+     - Every position of the grid carries the shapes that using it draws, and two positions
+       whose shapes on one layer stand closer than the rule (li.3, m1.2, ct.2, poly.2,
+       licon.2, npc.2, psdm.1) form a conflict that at most one net may use. The search
+       prices each conflict, and the drawn wiring is checked again before it is kept.
+     - ``tests/test_router.py::test_crowded_chain_routes_clean_in_the_kit_deck`` (the kit's
+       KLayout deck on a routed three-inverter chain) and
+       ``test_li1_exactly_li3_from_another_net_is_free_and_5nm_closer_is_not``. Closed.
+   * - T3
+     - An exact solver of a 25-site cell ended undecided after 74 s, and an undecided solve has
+       no branch.
+     - high
+     - The search is PathFinder with a limit of ``search.PASSES`` passes. A generator that
+       does not converge is widened by one site at a time up to its own count
+       (``common.place_and_route``) and otherwise fails its build with "no wiring found".
+     - ``tests/test_router.py::test_no_convergence_at_the_last_width_fails_the_build``; the
+       pass and time benchmark in the closing note of the router issue. Closed for the drawn
+       cells; the benchmark of ``iv_dedfxtp_1`` waits for its generator.
+   * - T4
+     - The first router refused a supply on a drain in the opposite band.
+     - medium
+     - Supplies are routed as signals to their own rail from either band.
+     - ``tests/test_router.py::test_supplies_in_the_opposite_bands_are_wired_to_their_rails``
+       and ``signoff run`` drc and lvs on ``iv_schmitt_1``, whose middle column has N2's VPWR
+       drain under P2's VGND drain. Closed.
+   * - T5
+     - On met1 rows at 0.28 um pitch an mcon pad stands 0.095 um from wires on both
+       neighbouring rows.
+     - high
+     - Horizontal met1 runs on the block's five rows, with off-grid rows only where no pad
+       lands; a pad is a position whose shape conflicts with every shape closer than m1.2 on
+       its own and the neighbouring rows.
+     - ``tests/test_router.py::test_met1_pad_between_two_passing_wires_is_clean`` (kit deck)
+       and ``test_pad_on_a_neighbouring_row_conflicts_with_a_pad_but_not_with_a_wire``; the
+       study cases on both grids in ``doc/layout.md``. Closed.
+   * - T6
+     - Off-grid wire and crowded access points can cost the block router its landing.
+     - medium
+     - Each pin reserves two access points on the block's grid, each a landing pad and cut
+       that conflict with other nets' shapes, reached from the pin without met1.
+     - ``block/probe/run.sh``: 29 cells on ``unitiv`` rows routed by OpenROAD with zero
+       detailed-routing violations. Closed.
+   * - T7
+     - The cores of the topology study were to be routed before their topology was chosen,
+       and the benchmark named a cell with no generator.
+     - medium
+     - The router lands with tests on ``iv_inv_1``, ``iv_schmitt_1`` and small cases, and the
+       latch and cores are study figures in ``doc/layout.md``, not gates.
+     - ``python -m ivdex.router_study`` and ``signoff run signoff/router_study.toml --only
+       drc,lvs``. Closed.

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import cells, lef
 from .liberty import characterise, corners, function, measure, ngspice, writer
+from .columns import OrderError
 from .devices import DeviceError
 from .netlist import NetlistError
 from .router import RoutingError
@@ -38,7 +39,7 @@ def main(argv=None):
         if args.what == "lef" and not args.names:
             (args.out / "unitiv.lef").write_text(lef.site())
             (args.out / "ivdex.tracks").write_text(lef.tracks())
-    except (KeyError, DeviceError, NetlistError, RoutingError, TechError, TemplateError) as error:
+    except (KeyError, DeviceError, NetlistError, OrderError, RoutingError, TechError, TemplateError) as error:
         print(f"ivdex: {error}", file=sys.stderr)
         return 1
     return 0

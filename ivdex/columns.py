@@ -50,8 +50,8 @@ def read_order(path):
 
 
 def widening(lines, extra):
-    """Gate lines that share out extra sites, spread evenly over the cell."""
-    gate_lines = list(range(1, len(lines), 2))
+    """Gate lines holding a device that share out extra sites, spread evenly over the cell."""
+    gate_lines = [line for line in range(1, len(lines), 2) if any(item != EMPTY for item in lines[line])]
     return [gate_lines[(2 * i + 1) * len(gate_lines) // (2 * extra)] for i in range(extra)] if extra else []
 
 

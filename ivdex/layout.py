@@ -143,6 +143,7 @@ class Cell:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    log: list = field(default_factory=list)
 
     def add(self, *rects):
         self.shapes.extend(rects)

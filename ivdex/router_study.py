@@ -1,10 +1,11 @@
 import argparse
+import multiprocessing
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import columns, netlist, router, template
+from . import cells, columns, lef, netlist, router, template
 from .cells import common
 from .devices import DeviceError
 from .router import search
@@ -63,6 +64,38 @@ def study(case, off_grid, passes=search.PASSES, widen=WIDEN):
     return tried
 
 
+def variant(case):
+    return "b" if case.endswith("_b") else "a"
+
+
+def run_one(job):
+    case, grid, passes, widen, out = job
+    try:
+        tried = study(case, GRIDS[grid], passes, widen)
+    except (columns.OrderError, DeviceError, netlist.NetlistError, router.RoutingError) as error:
+        return case, grid, [], str(error)
+    last = tried[-1]
+    if last.converged:
+        folder = out / grid / variant(case)
+        folder.mkdir(parents=True, exist_ok=True)
+        last.cell.write_gds(folder / f"{last.cell.name}.gds")
+        (folder / f"{last.cell.name}.lef").write_text(lef.macro(last.cell))
+    for item in tried:
+        item.cell = None
+    return case, grid, tried, ""
+
+
+def drawn(names):
+    """Passes and search time of each drawn cell's generator."""
+    print("| cell | sites | log | build s |")
+    print("|---|---|---|---|")
+    for name in names:
+        start = time.perf_counter()
+        cell = cells.build(name)
+        print(f"| {name} | {cell.width // template.SITE_WIDTH} | {'; '.join(cell.log) or '-'} | "
+              f"{time.perf_counter() - start:.1f} |")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ivdex.router_study")
     parser.add_argument("cases", nargs="*", help="column orders in tests/cases/router (default: every one)")
@@ -70,27 +103,26 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "router_study")
     parser.add_argument("--passes", type=int, default=search.PASSES)
     parser.add_argument("--widen", type=int, default=WIDEN)
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="cases routed at once, one process each")
+    parser.add_argument("--drawn", action="store_true", help="time the drawn cells' generators instead")
     args = parser.parse_args(argv)
+    if args.drawn:
+        drawn(cells.CELLS)
+        return 0
     cases = args.cases or sorted(p.stem for p in CASES.glob("*.cols"))
-    print("| case | grid | sites | converged | passes | search s | nets on met1 | resources still shared |")
+    jobs = [(case, grid, args.passes, args.widen, args.out) for case in cases for grid in args.grid or sorted(GRIDS)]
+    with multiprocessing.Pool(min(args.jobs, len(jobs))) as pool:
+        results = pool.map(run_one, jobs, chunksize=1)
+    print("| case | grid | sites | converged | passes | search s | nets on met1 | positions still shared |")
     print("|---|---|---|---|---|---|---|---|")
     failed = False
-    for case in cases:
-        for grid in args.grid or sorted(GRIDS):
-            try:
-                tried = study(case, GRIDS[grid], args.passes, args.widen)
-            except (columns.OrderError, DeviceError, netlist.NetlistError, router.RoutingError) as error:
-                print(f"router_study: {case}: {error}", file=sys.stderr)
-                failed = True
-                continue
-            for item in tried:
-                print(f"| {case} | {grid} | {item.sites} | {'yes' if item.converged else 'no'} | {item.passes} | "
-                      f"{item.seconds:.1f} | {', '.join(item.met1) or '-'} | {item.shared} |", flush=True)
-            last = tried[-1]
-            if last.converged:
-                folder = args.out / grid / case
-                folder.mkdir(parents=True, exist_ok=True)
-                last.cell.write_gds(folder / f"{last.cell.name}.gds")
+    for case, grid, tried, error in results:
+        if error:
+            print(f"router_study: {case}: {error}", file=sys.stderr)
+            failed = True
+        for item in tried:
+            print(f"| {case} | {grid} | {item.sites} | {'yes' if item.converged else 'no'} | {item.passes} | "
+                  f"{item.seconds:.1f} | {', '.join(item.met1) or '-'} | {item.shared} |")
     return 1 if failed else 0
 
 

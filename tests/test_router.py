@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 import kit_drc
-from ivdex import columns, devices, netlist, router, template
+from ivdex import columns, devices, netlist, router, tech, template
 from ivdex.cells import common
 from ivdex.devices import Gate
 from ivdex.layout import Rect
@@ -100,12 +100,26 @@ def test_crossing_nets():
 
 # PIN ACCESS
 
-def test_pin_that_cannot_reach_two_access_points_is_refused():
-    cell = blank(1)
-    n = devices.diffusion_run("n", "sky130_fd_pr__special_nfet_01v8", 360, [Gate(230, "A", 150)], ["VGND", "VGND"])
-    with pytest.raises((RoutingError, devices.DeviceError)):
-        cell.add(*n.shapes)
-        router.route(cell, n.terminals, ["A"], [GateGroup("A", (n.poly[0],))])
+def test_pin_with_every_access_point_covered_is_refused():
+    cell = blank(3)
+    terminals, gates = inverter(cell, 690)
+    cell.add(Rect("met1", 0, 560, cell.width, 2000, "OBS"))
+    with pytest.raises(RoutingError, match="pin A has fewer than 2 met1 access points"):
+        router.route(cell, terminals, ["A"], gates)
+
+
+@pytest.mark.parametrize("kept, routes", [(1, False), (2, True)])
+def test_pin_left_with_one_access_point_is_refused(kept, routes):
+    cell = blank(3)
+    terminals, gates = inverter(cell, 690)
+    layout = grid.build(cell, terminals, gates, ["A"])
+    layout.access["A"] = layout.access["A"][:kept]
+    finder = search.PathFinder(layout, ["A"], 5)
+    if routes:
+        assert finder.run().converged
+    else:
+        with pytest.raises(search.NoPath, match="pin A has fewer than 2"):
+            finder.run()
 
 
 def test_layout_with_blocked_access_is_refused():
@@ -155,12 +169,18 @@ def test_li1_exactly_li3_from_another_net_is_free_and_5nm_closer_is_not():
     assert draw.problems([other, closer.on("li1", "C")])[0][3] == "0.165 um apart"
 
 
-def test_router_draws_li1_at_exactly_li3_and_never_closer():
-    cell = chain()
-    pieces = [r for r in cell.shapes if r.layer == "li1"]
-    gaps = sorted({round(a.distance(b)) for i, a in enumerate(pieces) for b in pieces[i + 1:]
-                   if a.net != b.net and a.distance(b) < 400})
-    assert gaps[0] >= 170
+@pytest.mark.parametrize("gap", [170, 165])
+def test_router_draws_li1_at_exactly_li3_and_never_closer(gap):
+    """An obstacle of another net beside Y's straight riser: at li.3 the riser stays, 5 nm closer it goes."""
+    cell = blank(5)
+    terminals, gates = inverter(cell, 1150)
+    riser = next(t.li for t in terminals if t.net == "Y")
+    obstacle = Rect("li1", riser.x1 + gap, 800, riser.x1 + gap + 170, 1300, "OBS")
+    cell.add(obstacle)
+    router.route(cell, terminals, ["A", "Y"], gates)
+    gaps = {round(r.distance(obstacle)) for r in cell.on("li1", "Y") if r.distance(obstacle) < 400}
+    assert min(gaps) == 170 if gap == 170 else min(gaps) > 170
+    assert_clean(cell)
 
 
 def test_met1_pad_between_two_passing_wires_is_clean(tmp_path):

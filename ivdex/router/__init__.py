@@ -114,8 +114,9 @@ def route(cell, terminals, ports, gates=(), off_grid=False, passes=search.PASSES
     for net in ports:
         points = [layout.nodes[n] for n in outcome.routes[net].nodes if layout.nodes[n].kind == "access"]
         result.access[net] = [AccessPoint(net, p.x, p.y) for p in sorted(points, key=lambda p: (p.x, p.y))]
-    result.log.append(f"{cell.name}: converged after {outcome.passes} passes; met1 carries "
-                      f"{', '.join(result.nets_on_met1) or 'no net'}")
+    result.log.append(f"{cell.name}: converged at {cell.width // template.SITE_WIDTH} sites after {outcome.passes} "
+                      f"passes; met1 carries {', '.join(result.nets_on_met1) or 'no net'}")
+    cell.log += result.log
     return result
 
 

@@ -74,7 +74,6 @@ class Grid:
     terminals: dict = field(default_factory=dict)       # net: list of frozensets of node indices
     access: dict = field(default_factory=dict)          # net: access node indices
     groups: list = field(default_factory=list)
-    off_grid: bool = False
 
     def add(self, node):
         self.nodes.append(node)
@@ -305,7 +304,7 @@ def build(cell, terminals, gates, ports, off_grid=False):
     width = cell.width
     fixed_shapes = [r for r in cell.shapes if r.layer in WIRED]
     fixed = ShapeIndex((None, r) for r in fixed_shapes)
-    grid = Grid(cell, off_grid=off_grid)
+    grid = Grid(cell)
     near = surroundings(cell)
     fixed_poly = cell.on("poly")
 

@@ -28,6 +28,6 @@ XMN_P Z CKB Y_P VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP_P Z CK Y_P VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * OUTPUT
-XON Q Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.555 l=0.15
-XOP Q Z VPWR VPB sky130_fd_pr__pfet_01v8 w=0.755 l=0.15
+XON Q Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XOP Q Z VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ENDS

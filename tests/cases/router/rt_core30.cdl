@@ -1,5 +1,5 @@
 .SUBCKT rt_core30 D CK CKB CKM CKMB Q VGND VNB VPB VPWR
-* Loop, input-gate and feedback pfets at l=0.25 are a study sizing only.
+* Loop, input-gate and feedback pfets and the Schmitt feedback nfets at l=0.25 are a study sizing only.
 
 * LATCH P
 XTN_P M_P CK D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -36,6 +36,6 @@ XMN_P Z CKMB Y_P VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP_P Z CKM Y_P VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * OUTPUT
-XON Q Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.555 l=0.15
-XOP Q Z VPWR VPB sky130_fd_pr__pfet_01v8 w=0.755 l=0.15
+XON Q Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XOP Q Z VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ENDS

@@ -1,0 +1,56 @@
+from pathlib import Path
+
+import pytest
+
+from ivdex import columns, router_study, template
+from ivdex.devices import DeviceError
+
+UNIT = Path(__file__).resolve().parent / "cases" / "router" / "unit"
+
+
+def chain():
+    return columns.load(UNIT / "chain3.cdl", UNIT / "chain3.cols")
+
+
+def test_widening_spreads_the_extra_sites_over_the_gate_lines():
+    lines = [("x", "x")] * 17                   # eight gate lines
+    assert columns.widening(lines, 0) == []
+    assert columns.widening(lines, 1) == [9]
+    assert columns.widening(lines, 2) == [5, 13]
+    assert columns.widening(lines, 4) == [3, 7, 11, 15]
+
+
+def test_least_width_and_one_site_more():
+    subckt, lines = chain()
+    least = columns.least_sites("chain3", subckt, lines)
+    assert columns.place("chain3", subckt, lines).cell.width == least * template.SITE_WIDTH
+    wider = columns.place("chain3", subckt, lines, least + 1)
+    assert wider.cell.width == (least + 1) * template.SITE_WIDTH
+    assert wider.xs[-1] > columns.place("chain3", subckt, lines).xs[-1]
+    with pytest.raises(DeviceError, match="need 6 sites, not 5"):
+        columns.place("chain3", subckt, lines, least - 1)
+
+
+def test_a_break_keeps_difftap3_between_contacts():
+    subckt, lines = chain()
+    xs = columns.place("chain3", subckt, lines).xs
+    assert xs[6] - xs[4] >= columns.BREAK
+
+
+@pytest.mark.parametrize("names", [("case", "case_b"), ("case_b", "case")])
+def test_study_order_takes_the_longest_netlist_name_in_both_orders(names, tmp_path, monkeypatch):
+    for name in names:
+        (tmp_path / f"{name}.cdl").write_text("")
+    monkeypatch.setattr(router_study, "CASES", tmp_path)
+    assert router_study.netlist_of("case_b") == "case_b"
+    assert router_study.netlist_of("case") == "case"
+    assert router_study.netlist_of("case_c") == "case"
+    with pytest.raises(columns.OrderError, match="no netlist"):
+        router_study.netlist_of("other")
+
+
+def test_study_of_a_garbled_order_fails(tmp_path, monkeypatch):
+    (tmp_path / "bad.cdl").write_text((UNIT / "chain3.cdl").read_text().replace("chain3", "bad"))
+    (tmp_path / "bad.cols").write_text("B B\nXN0\n")
+    monkeypatch.setattr(router_study, "CASES", tmp_path)
+    assert router_study.main(["bad", "--grid", "rows", "--widen", "0", "--out", str(tmp_path / "out")]) == 1

@@ -9,12 +9,14 @@ Every cell is drawn by our own Python generators on a 2.38 um row of `unitiv` si
 | cell | function | size | status |
 |---|---|---|---|
 | `iv_inv_1` | Y = !A | 3 sites, 3.28 um2 (`signoff run` lvs figure) | drawn; DRC, LVS, LEF, logic, Liberty and arcs clean at both corners |
-| `iv_schmitt_1` | Y = !A, with hysteresis | 12 sites, 13.14 um2 (`signoff run` lvs figure) | drawn; DRC, LVS, LEF, logic, Liberty and arcs clean at both corners; hysteresis rows met at both corners |
+| `iv_schmitt_1` | Y = !A, with hysteresis | 10 sites, 10.95 um2 (`signoff run` lvs figure) | drawn; DRC, LVS, LEF, logic, Liberty and arcs clean at both corners; hysteresis rows met at both corners |
 | `iv_tap_1` | well and substrate taps | 1 site | drawn; DRC, LVS and LEF clean, held by a rail-current bench in place of logic |
 
 The Liberty files are `lib/ivdex__tt_025C_1v80.lib` and `lib/ivdex__ss_100C_1v60.lib`, and the Verilog models in `verilog/` carry `specify` delays from the tt tables. `doc/characterisation.md` describes how they are made and compares `iv_inv_1` with `sky130_fd_sc_hd__inv_1`.
 
 `doc/schmitt_study.md` ports the node equations of the reference thesis to a solver (`ivdex/schmitt.py`), compares it with the thesis's tables and closed forms, extracts the SKY130 device parameters by the thesis's gm/ID method (`ivdex/devices_gmid.py`) and sizes `iv_schmitt_1` (`ivdex/schmitt_sizing.py`). `python3 -m ivdex.schmitt_study` and `python3 -m ivdex.schmitt_sizing` print its tables again.
+
+Every cell is wired by our negotiated-congestion router (`ivdex/router/`), described in `doc/layout.md` with the widths at which it wires a transmission-gate latch and two dual-edge cores. `python -m ivdex.router_study` routes those study cases again, and `signoff run signoff/router_study.toml --only drc,lvs` checks what it wrote. `block/probe/run.sh` places and routes a small block of the drawn cells on `unitiv` rows in OpenROAD and fails unless detailed routing ends with no violation.
 
 `signoff/pending` lists every cell, specification row, check and fault of the plan that is not built or met yet.
 
@@ -39,12 +41,13 @@ The specification in `signoff/ivdex.limits.toml` is a locked copy of the shared 
 
 | path | contents |
 |---|---|
-| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `router`, `netlist` (CDL reader), `lef`, one generator per cell in `ivdex/cells/`, the characteriser with its Liberty and Verilog writers in `ivdex/liberty/`, and the Schmitt-trigger study (`schmitt`, `devices_gmid`, `schmitt_sizing`, `schmitt_study`) |
+| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `columns` (placement from a column order), `router` (grid, search and drawing), `router_study`, `netlist` (CDL reader), `lef`, one generator per cell in `ivdex/cells/`, the characteriser with its Liberty and Verilog writers in `ivdex/liberty/`, and the Schmitt-trigger study (`schmitt`, `devices_gmid`, `schmitt_sizing`, `schmitt_study`) |
 | `cells/` | hand-written CDL netlists |
 | `lef/` | generated LEF, the `unitiv` site and the track file |
 | `lib/` | generated Liberty, one file per corner |
 | `verilog/` | generated functional models with `specify` delays |
 | `benches/` | ngspice decks for the specification rows |
-| `signoff/` | `ivdex.toml`, the locked limits and the pending list |
+| `signoff/` | `ivdex.toml`, the locked limits, the pending list and `router_study.toml` |
+| `block/probe/` | a small OpenROAD place-and-route run of the drawn cells |
 | `tests/` | unit tests, with inputs in `tests/cases/` |
 | `doc/` | design notes and the design review table |

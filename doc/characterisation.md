@@ -54,13 +54,15 @@ One run of the characteriser on `iv_inv_1` and on `sky130_fd_sc_hd__inv_1` as ex
 | ss | iv_inv_1 | 3.28 | 196.6 | 112.5 | 4.25 | 2.49 | 15.4 and 19.0 |
 | ss | sky130_fd_sc_hd__inv_1 | 3.75 | 159.8 | 104.5 | 4.89 | 2.37 | 6.55 and 3.82 |
 
-`iv_schmitt_1` from the committed Liberty files (`make lib` on the change that added it), at the same point:
+The inverter has since been rewired by the negotiated router. Its committed Liberty (`make views` on the router change) reads 165.7 and 83.8 ps, 4.85 fJ and 2.54 fF at tt at the same point, within 0.1 ps and 0.03 fJ of the run above.
+
+`iv_schmitt_1` from the committed Liberty files (`make views` on the router change, which redrew it at 10 sites), at the same point:
 
 | corner | area (um2) | rise (ps) | fall (ps) | rise plus fall energy (fJ) | input (fF) | leakage (pW) |
 |---|---|---|---|---|---|---|
-| tt | 13.14 | 459.2 | 315.0 | 70.8 | 7.69 | 157 and 147 |
-| ss | 13.14 | 605.9 | 491.2 | 56.2 | 7.56 | 1728 and 1277 |
+| tt | 10.95 | 442.1 | 294.2 | 66.1 | 7.53 | 157 and 147 |
+| ss | 10.95 | 582.3 | 455.8 | 52.5 | 7.39 | 1731 and 1280 |
 
-At tt a pair of edges draws 70.8 fJ against 4.88 fJ for `iv_inv_1`, and the cell leaks 157 and 147 pW against 0.50 and 0.71 pW. The leakage runs through the off pfet of the P0 and P2 pair (`doc/schmitt_study.md`). We have not simulated how the energy splits among the devices.
+The 12-site layout that the first router needed gave 459.2 and 315.0 ps and 70.8 fJ at tt. At tt a pair of edges draws 66.1 fJ against 4.85 fJ for `iv_inv_1`, and the cell leaks 157 and 147 pW against 0.50 and 0.71 pW. The leakage runs through the off pfet of the P0 and P2 pair (`doc/schmitt_study.md`). We have not simulated how the energy splits among the devices.
 
 The longer devices that keep `iv_inv_1` at its rails through a 0.15 V sag cost about a quarter of the rising drive at tt. The comparison is a one-off run, not a check. The datasheets will carry it for every cell.

@@ -18,21 +18,21 @@ Logic cells carry nsdm from -0.19 to 0.915 um and psdm from 1.265 to 2.57 um acr
 
 Diffusion, poly and li1 keep half their spacing rule from the cell's sides, so that abutted cells meet the full rule.
 
-## Devices
+## Devices and columns
 
-`devices.diffusion_run` draws one strip of diffusion crossed by gates, with a contacted or shared source/drain region between each pair. Narrow devices sit against the outer edge of their band, which leaves the channel side free. `devices.gate_column` joins the n and p poly of one column through a poly contact in the channel. The generators refuse a pfet under 0.42 um, an nfet under 0.36 um, an nfet_01v8 below 0.42 um (it must be special_nfet_01v8), and any contact or spacing that breaks the rules in `tech`.
+`devices.diffusion_run` draws one strip of diffusion crossed by gates, with a contacted or shared source/drain region between each pair. Narrow devices sit against the outer edge of their band, which leaves the channel side free. `devices.gate_column` joins the n and p poly of one column straight through the channel. The generators refuse a pfet under 0.42 um, an nfet under 0.36 um, an nfet_01v8 below 0.42 um (it must be special_nfet_01v8), and any spacing that breaks the rules in `tech`.
+
+`columns.place` draws a cell from a netlist and a column order, one line for each column with its n-band and p-band item (a net, a device, an uncontacted inner node or nothing). It checks that every device sits between its own source and drain, places each column as far left as licon.11, poly.2, difftap.3 and the gate pitch of 0.46 um allow, and gives a split column (n and p gates on different nets) room for a pad on each side. `iv_schmitt_1` and the router study cases are drawn this way.
 
 ## Router
 
-`router` wires the supplies straight to the rails, then each signal net in order of its width:
+The router wires every net of a cell together. It has three parts.
 
-1. a drain pair facing across the channel gets one li1 riser, placed on a block track where it fits;
-2. otherwise the net's columns rise into the channel and join on an li1 trunk;
-3. where the channel is taken, the net runs on the first inner met1 track that every column can reach, by an li1 stub under the track or else by a met1 drop from an mcon on the column's own li1. The trunk is drawn at the least met1 width (m1.1), with a pad at each mcon.
+- `router.grid` lays positions over the cell: li1 every 0.115 um across and 0.085 um up, met1 at the same places with horizontal wire on the block's five rows (or, off-grid, on every row), an mcon with its landing and pad wherever li1 and met1 meet, the poly contacts that each gate may take, and two candidate access points for each pin. A poly contact may sit up to 0.3 um beside its gate, joined by a poly strap, at the template's contact row or at any height centred on an li1 row that licon.14 allows. Away from the template's npc band it brings its own npc square, and near the template's psdm a cut in the psdm, as long as npc.4, psdm.5a and psdm.2 still hold. Each position carries the shapes that using it draws, and two positions whose shapes on one layer stand closer than the rule are a conflict. A position that a placed shape of another net forbids is left out.
+- `router.search` is PathFinder. On each pass every net in a clash is ripped up and wired again, the most often blocked first, as a Steiner tree grown by Dijkstra searches from its terminals. A position that another net crowds costs more with each pass, and a history cost grows where clashes repeat. Pins reach their access points without met1. Once nothing is shared, each net is wired once more through free positions at its base cost, and the cheaper wiring is kept where it still passes. The limit is `search.PASSES` passes, and the search is deterministic.
+- `router.draw` turns the routes into rectangles, fills gaps and narrow junctions between pieces of one net, and checks spacing, notches, junction widths, shorts, least widths and least areas again. A drawing that breaks one of them counts as a clash for the search, so the router never hands back a wiring that its own check refuses.
 
-A supply terminal in the opposite band, such as the drain of a Schmitt trigger's feedback device, gets a straight li1 strap across the channel and the far band to its own rail, and is refused where another net's shape stands in that column. A generator may also hand the router the wires of a net that it has drawn itself. The router checks them against every shape placed so far and refuses them unless they join all of the net's terminals through li1, mcon and met1.
-
-Each signal pin then needs two met1 access points on the block's grid (li1 tracks in x, met1 tracks in y) with no in-cell met1 nearby. Where it has fewer, the router adds the smallest li1 stub that leaves it two. Every candidate wire is checked against the shapes already placed before it is committed, and a net or pin that cannot be served is refused. Two nets that swap between the n and p bands are wired with one on the channel trunk and the other on met1, as long as the gate's contact is set aside and joined by a poly strap. With the contact between them in the channel they are not (a listed miss in `tests/test_router.py`).
+A generator that calls `common.place_and_route` widens its cell by one site at a time, up to its own count, when no wiring is found within the passes, and otherwise fails its build with "no wiring found". `iv_inv_1` and `iv_tap_1` place their devices themselves and call the router directly.
 
 ## iv_inv_1
 
@@ -40,15 +40,13 @@ The inverter is three sites wide (1.38 by 2.38 um, 3.28 um2 in `signoff run`'s l
 
 ## iv_schmitt_1
 
-The Schmitt-trigger inverter is twelve sites wide (5.52 by 2.38 um, 13.14 um2 in `signoff run`'s lvs figure). Its devices and the loop widths they give are in `doc/schmitt_study.md`. Every nfet shares one 0.555 um run, and every pfet is 0.755 um wide, so the feedback nfet N2 is made weak by its length (two fingers of 0.90 um) and the series nfet N1 by its 0.66 um length.
+The Schmitt-trigger inverter is ten sites wide (4.60 by 2.38 um, 10.95 um2 in `signoff run`'s lvs figure), against twelve sites when the first router wired it. Its devices and the loop widths they give are in `doc/schmitt_study.md`. Every nfet is 0.555 um wide and every pfet 0.755 um, so the feedback nfet N2 is made weak by its length (two fingers of 0.90 um) and the series nfet N1 by its 0.66 um length.
 
 | band | left to right |
 |---|---|
-| p | Y, P1 (A), XP, clear over N2, VPWR, P0 (A), XP, P2 (Y), VGND, P2 (Y), XP |
-| n | Y, N1 (A), XN, N2 (Y), VPWR, N2 (Y), XN, N0 (A), VGND, clear under P2 |
+| p | Y, P1 (A), XP, P2 (Y), VGND, P2 (Y), XP, P0 (A), VPWR |
+| n | Y, N1 (A), XN, N2 (Y), VPWR, N2 (Y), XN, N0 (A), VGND |
 
-N2's drain is on VPWR in the n band and P2's on VGND in the p band. Under N2 and P2 in the same columns the two supplies would have to cross, and with one li1 layer and one met1 layer a single channel row cannot also carry XN, XP and A past that column. The p band is therefore left clear over N2, so that its VPWR contact rises straight to the rail, and the n band is left clear under P2 for its VGND contact. In the generated layout the p band has no diffusion from x = 1.11 to 3.55 um, and the n band none from 4.305 um to the cell's right side at 5.52 um.
-
-XN and XP join on met1 at 0.51 and 1.87 um. The two A contacts sit on their gates and join on met1 at the contact row's height. Y's drains share one li1 column, the N2 gates share one contact raised into the clear p band, and the P2 gates share one beside them, all joined by one met1 trunk at 1.53 um. The generator draws the A and Y wires itself and the router checks them. Without them the router refuses the cell (net A fits neither the channel nor any inner met1 track), which `tests/test_schmitt_cell.py` keeps as a listed miss until a router that wires all nets together replaces this one.
+Each band is one run, and each gate column carries the same net in both bands. The middle column has N2's VPWR drain under P2's VGND drain, so one of the two supplies must leave its column to reach its rail. The router does this by itself, and the generator draws no wire.
 
 In `signoff run`, the cell passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at both corners.
