@@ -54,10 +54,10 @@ def netlist_of(case):
     return names[-1]
 
 
-def study(case, off_grid, passes=search.PASSES, widen=WIDEN):
+def study(case, off_grid, passes=search.PASSES, widen=WIDEN, first=0):
     subckt, lines = columns.load(CASES / f"{netlist_of(case)}.cdl", CASES / f"{case}.cols")
     tried = []
-    for extra in range(widen + 1):
+    for extra in range(first, first + widen + 1):
         tried.append(attempt(case, subckt, lines, extra, off_grid, passes))
         if tried[-1].converged:
             break
@@ -69,9 +69,9 @@ def variant(case):
 
 
 def run_one(job):
-    case, grid, passes, widen, out = job
+    case, grid, passes, widen, first, out = job
     try:
-        tried = study(case, GRIDS[grid], passes, widen)
+        tried = study(case, GRIDS[grid], passes, widen, first)
     except (columns.OrderError, DeviceError, netlist.NetlistError, router.RoutingError) as error:
         return case, grid, [], str(error)
     last = tried[-1]
@@ -103,6 +103,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "router_study")
     parser.add_argument("--passes", type=int, default=search.PASSES)
     parser.add_argument("--widen", type=int, default=WIDEN)
+    parser.add_argument("--first", type=int, default=0, help="sites over the least width to start from")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="cases routed at once, one process each")
     parser.add_argument("--drawn", action="store_true", help="time the drawn cells' generators instead")
     args = parser.parse_args(argv)
@@ -110,7 +111,8 @@ def main(argv=None):
         drawn(cells.CELLS)
         return 0
     cases = args.cases or sorted(p.stem for p in CASES.glob("*.cols"))
-    jobs = [(case, grid, args.passes, args.widen, args.out) for case in cases for grid in args.grid or sorted(GRIDS)]
+    jobs = [(case, grid, args.passes, args.widen, args.first, args.out)
+            for case in cases for grid in args.grid or sorted(GRIDS)]
     with multiprocessing.Pool(min(args.jobs, len(jobs))) as pool:
         results = pool.map(run_one, jobs, chunksize=1)
     print("| case | grid | sites | converged | passes | search s | nets on met1 | positions still shared |")

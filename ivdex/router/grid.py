@@ -478,8 +478,7 @@ def compatible(*nets):
 def find_conflicts(grid):
     """Pairs of nodes that two nets may not use together: same-layer shapes closer than the rule.
     Pairs of one net that may not both be used are foes."""
-    grid.conflicts = [set() for _ in grid.nodes]
-    grid.foes = [set() for _ in grid.nodes]
+    pairs_found, foes_found = [], []
     codes = {}
     net_code = numpy.array([-1 if n.net is None else codes.setdefault(n.net, len(codes)) for n in grid.nodes])
     contact = numpy.array([n.kind == "contact" for n in grid.nodes])
@@ -527,11 +526,21 @@ def find_conflicts(grid):
             clash = numpy.zeros(len(a), dtype=bool)
         # two pads for the same gates are alternatives, which a route uses one at a time
         clash &= ~(contact[a] & contact[b] & (((masks[a] & masks[b]) != 0).any(axis=1)))
-        for x, y in zip(a[keep & ~same], b[keep & ~same]):
-            grid.conflicts[x].add(int(y))
-            grid.conflicts[y].add(int(x))
-        for x, y in zip(a[keep & same & clash], b[keep & same & clash]):
-            grid.foes[x].add(int(y))
-            grid.foes[y].add(int(x))
-    grid.conflicts = [sorted(c) for c in grid.conflicts]
-    grid.foes = [sorted(f) for f in grid.foes]
+        pairs_found.append(numpy.stack((a[keep & ~same], b[keep & ~same])))
+        foes_found.append(numpy.stack((a[keep & same & clash], b[keep & same & clash])))
+    grid.conflicts = neighbours(pairs_found, len(grid.nodes))
+    grid.foes = neighbours(foes_found, len(grid.nodes))
+
+
+def neighbours(found, count):
+    """Sorted lists of the partners of every node, from arrays of pairs in either order."""
+    lists = [[] for _ in range(count)]
+    if not found:
+        return lists
+    pairs = numpy.concatenate(found + [numpy.zeros((2, 0), dtype=int)], axis=1).astype(numpy.int64)
+    keys = numpy.unique(numpy.concatenate((pairs[0] * count + pairs[1], pairs[1] * count + pairs[0])))
+    starts = numpy.searchsorted(keys // count, numpy.arange(count + 1))
+    partners = (keys % count).tolist()
+    for node in range(count):
+        lists[node] = partners[starts[node]:starts[node + 1]]
+    return lists

@@ -50,3 +50,7 @@ The Schmitt-trigger inverter is ten sites wide (4.60 by 2.38 um, 10.95 um2 in `s
 Each band is one run, and each gate column carries the same net in both bands. The middle column has N2's VPWR drain under P2's VGND drain, so one of the two supplies must leave its column to reach its rail. The router does this by itself, and the generator draws no wire.
 
 In `signoff run`, the cell passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at both corners.
+
+## Block probe
+
+`block/probe/run.sh` places 21 `iv_inv_1` and 8 `iv_schmitt_1` in four branching chains (`block/probe/probe.v`) on `unitiv` rows, 65 sites by 13 rows, with the tracks of `lef/ivdex.tracks`, `iv_tap_1` every 14 um and in every gap, met1 rails under met4 and met5 straps, and lets OpenROAD route them on met1 to met5. It fails unless the detailed router's report exists and lists no violation. On the router change's LEF it reported 0 violations, with no pin left without an access point (58 pins) and 46 mcon drops onto li1 pins, in under 2 s. This run covers pin access only. The block's own DRC and LVS in the kit's decks come with the shift register under `signoff run`'s routed check.
