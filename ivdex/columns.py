@@ -55,11 +55,14 @@ def widening(lines, extra):
     return [gate_lines[(2 * i + 1) * len(gate_lines) // (2 * extra)] for i in range(extra)] if extra else []
 
 
-def least_sites(name, subckt, lines, pitch=GATE_PITCH):
+def least_sites(subckt, lines, pitch=GATE_PITCH):
     bands = runs_of(lines, subckt)
-    xs, _ = positions(lines, bands, pitch)
-    right = max(xs[line] for band in bands.values() for run in band for line, _ in run) + SIDE_CONTACT
-    return math.ceil(right / template.SITE_WIDTH)
+    return math.ceil(extent(bands, positions(lines, bands, pitch)[0]) / template.SITE_WIDTH)
+
+
+def extent(bands, xs):
+    """Right edge that the columns need: the last diffusion line drawn, and room to the cell side."""
+    return max(xs[line] for band in bands.values() for run in band for line, _ in run) + SIDE_CONTACT
 
 
 def split_reach(length, neighbour):
@@ -162,7 +165,7 @@ def runs_of(lines, subckt):
 
 # POSITIONS
 
-def positions(lines, bands, pitch=GATE_PITCH, extra={}):
+def positions(lines, bands, pitch=GATE_PITCH, extra=None):
     """x of every line, each as far left as the rules allow."""
     length = {}
     contacted = {}
@@ -207,7 +210,7 @@ def positions(lines, bands, pitch=GATE_PITCH, extra={}):
             need.append(xs[line - 1] + split_contact(longest(line)))
         if line - 1 in split and any(contacted.get((line, b)) for b in "np"):
             need.append(xs[line - 1] + split_contact(longest(line - 1)))
-        x = max(need) + extra.get(line, 0)
+        x = max(need) + (extra or {}).get(line, 0)
         xs.append(math.ceil(x / tech.GRID_NM) * tech.GRID_NM)
     return xs, split
 
@@ -227,7 +230,7 @@ def place(name, subckt, lines, sites=None, widen=(), pitch=GATE_PITCH):
     the room left over when sites is more than the columns need."""
     bands = runs_of(lines, subckt)
     xs, split = positions(lines, bands, pitch)
-    right = max(xs[line] for band in bands.values() for run in band for line, _ in run) + SIDE_CONTACT
+    right = extent(bands, xs)
     least = math.ceil(right / template.SITE_WIDTH)
     if sites is not None and sites < least:
         raise DeviceError(f"{name}: the columns need {least} sites, not {sites}")

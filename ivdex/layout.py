@@ -95,29 +95,34 @@ def gap_box(first, second):
 
 
 def covered(box, shapes):
+    """True when the union of shapes covers the box (x0, y0, x1, y1), which must not be empty."""
     x0, y0, x1, y1 = box
     if x1 <= x0 or y1 <= y0:
         return False
-    pieces = [(x0, y0, x1, y1)]
+    pieces = [box]
     for shape in shapes:
-        remaining = []
-        for a0, b0, a1, b1 in pieces:
-            if a1 <= shape.x0 or shape.x1 <= a0 or b1 <= shape.y0 or shape.y1 <= b0:
-                remaining.append((a0, b0, a1, b1))
-                continue
-            if a0 < shape.x0:
-                remaining.append((a0, b0, shape.x0, b1))
-            if shape.x1 < a1:
-                remaining.append((shape.x1, b0, a1, b1))
-            c0, c1 = max(a0, shape.x0), min(a1, shape.x1)
-            if b0 < shape.y0:
-                remaining.append((c0, b0, c1, shape.y0))
-            if shape.y1 < b1:
-                remaining.append((c0, shape.y1, c1, b1))
-        pieces = remaining
+        pieces = [part for piece in pieces for part in subtract(piece, shape)]
         if not pieces:
             return True
     return False
+
+
+def subtract(piece, shape):
+    """What is left of the box piece (x0, y0, x1, y1) outside shape, in at most four boxes."""
+    a0, b0, a1, b1 = piece
+    if a1 <= shape.x0 or shape.x1 <= a0 or b1 <= shape.y0 or shape.y1 <= b0:
+        return [piece]
+    out = []
+    if a0 < shape.x0:
+        out.append((a0, b0, shape.x0, b1))
+    if shape.x1 < a1:
+        out.append((shape.x1, b0, a1, b1))
+    c0, c1 = max(a0, shape.x0), min(a1, shape.x1)
+    if b0 < shape.y0:
+        out.append((c0, b0, c1, shape.y0))
+    if shape.y1 < b1:
+        out.append((c0, shape.y1, c1, b1))
+    return out
 
 
 @dataclass

@@ -31,7 +31,7 @@ class Attempt:
 
 
 def attempt(case, subckt, lines, extra, off_grid, passes):
-    placed = columns.place(subckt.name, subckt, lines, columns.least_sites(subckt.name, subckt, lines) + extra)
+    placed = columns.place(subckt.name, subckt, lines, columns.least_sites(subckt, lines) + extra)
     cell = placed.cell
     directions = {p: "OUTPUT" if p in ("Q", "Y") else "INPUT" for p in common.signal_ports(subckt)}
     start = time.perf_counter()

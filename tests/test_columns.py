@@ -22,7 +22,7 @@ def test_widening_spreads_the_extra_sites_over_the_gate_lines():
 
 def test_least_width_and_one_site_more():
     subckt, lines = chain()
-    least = columns.least_sites("chain3", subckt, lines)
+    least = columns.least_sites(subckt, lines)
     assert columns.place("chain3", subckt, lines).cell.width == least * template.SITE_WIDTH
     wider = columns.place("chain3", subckt, lines, least + 1)
     assert wider.cell.width == (least + 1) * template.SITE_WIDTH

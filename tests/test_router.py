@@ -33,7 +33,7 @@ def inverter(cell, gate_x, n_net="VGND", p_net="VPWR", out="Y", gate="A"):
 
 def chain(sites=None, widen=2, passes=search.PASSES):
     subckt, lines = columns.load(UNIT / "chain3.cdl", UNIT / "chain3.cols")
-    least = columns.least_sites("chain3", subckt, lines)
+    least = columns.least_sites(subckt, lines)
     return common.place_and_route("chain3", subckt, lines, {"A": "INPUT", "D": "OUTPUT"}, sites or least, widen,
                                   passes=passes)
 
@@ -290,7 +290,7 @@ def test_placer_gives_a_split_column_its_local_pitch():
 def test_split_column_routes_clean():
     subckt, lines = columns.load(UNIT / "split.cdl", UNIT / "split.cols")
     cell = common.place_and_route("split", subckt, lines, {"A": "INPUT", "CK": "INPUT", "CKB": "INPUT", "Y": "OUTPUT"},
-                                  columns.least_sites("split", subckt, lines), 2)
+                                  columns.least_sites(subckt, lines), 2)
     assert_clean(cell)
 
 

@@ -1,7 +1,7 @@
 import gdstk
 
 from .. import tech
-from ..layout import Rect, connected, covered, gap_box
+from ..layout import Rect, connected, covered, gap_box, subtract
 from .grid import MERGING, SPACING
 
 WIDTH = {"li1": tech.rule("li.1"), "met1": tech.rule("m1.1"), "poly": tech.rule("poly.1a"),
@@ -47,23 +47,6 @@ def with_cuts(shapes):
         for cut in cuts:
             pieces = [part for piece in pieces for part in subtract(piece, cut)]
         out += [Rect("psdm", *piece, rect.net) for piece in pieces]
-    return out
-
-
-def subtract(piece, shape):
-    a0, b0, a1, b1 = piece
-    if a1 <= shape.x0 or shape.x1 <= a0 or b1 <= shape.y0 or shape.y1 <= b0:
-        return [piece]
-    out = []
-    if a0 < shape.x0:
-        out.append((a0, b0, shape.x0, b1))
-    if shape.x1 < a1:
-        out.append((shape.x1, b0, a1, b1))
-    c0, c1 = max(a0, shape.x0), min(a1, shape.x1)
-    if b0 < shape.y0:
-        out.append((c0, b0, c1, shape.y0))
-    if shape.y1 < b1:
-        out.append((c0, shape.y1, c1, b1))
     return out
 
 
@@ -131,9 +114,9 @@ def problems(shapes):
                                                           [], "or"))
                 if area < AREA[layer]:
                     found.append((layer, group[0], group[0], f"area {area / 1e6:.4f} um2"))
-        order = sorted(rects, key=lambda r: (r.x0, r.y0, r.x1, r.y1, str(r.net)))
-        for index, first in enumerate(order):
-            for second in order[index + 1:]:
+        ordered = sorted(rects, key=lambda r: (r.x0, r.y0, r.x1, r.y1, str(r.net)))
+        for index, first in enumerate(ordered):
+            for second in ordered[index + 1:]:
                 if second.x0 - first.x1 >= space:
                     break
                 distance = first.distance(second)

@@ -28,8 +28,9 @@ class Outcome:
 
 
 class PathFinder:
-    """Negotiated congestion over a grid: every net is ripped up and rerouted on each pass, a node
-    that two nets crowd costs more on the next pass, and a history cost grows where it repeats."""
+    """Negotiated congestion over a grid. The first pass wires every net; each later pass rips up and
+    wires again the nets in a clash. A node that two nets crowd costs more on each pass, and a
+    history cost grows where clashes repeat."""
 
     def __init__(self, grid, ports=(), passes=PASSES):
         self.grid = grid
@@ -108,10 +109,17 @@ class PathFinder:
         return None
 
     def route_net(self, net):
+        route = Route()
+        try:
+            return self.grow(net, route)
+        except NoPath:
+            self.occupy(net, route.nodes, -1)
+            raise
+
+    def grow(self, net, route):
         items = sorted(self.grid.terminals[net], key=lambda item: (-len(item), min(item)))
         tree = set(items[0])
         remaining = list(items[1:])
-        route = Route()
         while remaining:
             targets = {}
             for number, item in enumerate(remaining):
