@@ -1,5 +1,5 @@
 import argparse
-import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 import sys
 import time
 from dataclasses import dataclass
@@ -13,7 +13,7 @@ from .router import search
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "router"
 GRIDS = {"rows": False, "offgrid": True}
-WIDEN = 8                       # sites added, one at a time, before a case is given up
+WIDEN = 12                      # sites added, one at a time, before a case is given up
 
 
 @dataclass
@@ -113,8 +113,9 @@ def main(argv=None):
     cases = args.cases or sorted(p.stem for p in CASES.glob("*.cols"))
     jobs = [(case, grid, args.passes, args.widen, args.first, args.out)
             for case in cases for grid in args.grid or sorted(GRIDS)]
-    with multiprocessing.Pool(min(args.jobs, len(jobs))) as pool:
-        results = pool.map(run_one, jobs, chunksize=1)
+    # a worker that dies breaks the pool, and the study fails rather than waits
+    with ProcessPoolExecutor(max_workers=min(args.jobs, len(jobs))) as pool:
+        results = list(pool.map(run_one, jobs))
     print("| case | grid | sites | converged | passes | search s | nets on met1 | positions still shared |")
     print("|---|---|---|---|---|---|---|---|")
     failed = False

@@ -2,7 +2,6 @@ from dataclasses import dataclass, field
 from itertools import combinations, product
 
 import numpy
-from scipy.spatial import cKDTree
 
 from .. import tech, template
 from ..layout import Rect, covered, gap_box
@@ -501,9 +500,7 @@ def find_conflicts(grid):
             continue
         owners = numpy.array(owners)
         boxes = numpy.array(boxes, dtype=float)
-        centres = (boxes[:, :2] + boxes[:, 2:]) / 2
-        reach = (boxes[:, 2:] - boxes[:, :2]).max() + space
-        pairs = cKDTree(centres).query_pairs(reach, p=numpy.inf, output_type="ndarray")
+        pairs = near_pairs(boxes, space)
         if not len(pairs):
             continue
         first, second = boxes[pairs[:, 0]], boxes[pairs[:, 1]]
@@ -530,6 +527,19 @@ def find_conflicts(grid):
         foes_found.append(numpy.stack((a[keep & same & clash], b[keep & same & clash])))
     grid.conflicts = neighbours(pairs_found, len(grid.nodes))
     grid.foes = neighbours(foes_found, len(grid.nodes))
+
+
+def near_pairs(boxes, space):
+    """Index pairs of boxes that come within space of each other in both x and y, by a sweep in x."""
+    count = len(boxes)
+    order = numpy.argsort(boxes[:, 0], kind="stable")
+    stop = numpy.searchsorted(boxes[order, 0], boxes[order, 2] + space, side="left")
+    counts = numpy.maximum(stop - numpy.arange(count) - 1, 0)
+    first = numpy.repeat(numpy.arange(count), counts)
+    second = first + 1 + numpy.arange(counts.sum()) - numpy.repeat(numpy.cumsum(counts) - counts, counts)
+    a, b = order[first], order[second]
+    close = (boxes[b, 1] < boxes[a, 3] + space) & (boxes[a, 1] < boxes[b, 3] + space)
+    return numpy.column_stack((a[close], b[close]))
 
 
 def neighbours(found, count):
