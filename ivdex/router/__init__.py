@@ -64,13 +64,10 @@ def route(cell, terminals, ports, gates=(), off_grid=False, passes=search.PASSES
         raise RoutingError("the placed cell already breaks a rule: " + describe(before[0]))
 
     def judge(routes):
-        drawn = draw.wires(layout, routes)
-        shapes = [rect for _, rect in drawn]
-        fills = draw.fill_necks(shapes, fixed)
-        fills += draw.fill_notches(shapes + fills, fixed)
+        drawn, shapes = drawing(layout, routes, fixed)
         owners = {id(rect): node for node, rect in drawn}
         bad = set()
-        for problem in draw.problems(draw.with_cuts(fixed + shapes + fills)):
+        for problem in draw.problems(draw.with_cuts(fixed + shapes)):
             layer, first, second, reason = problem
             blamed = set()
             for rect, other in ((first, second), (second, first)):
@@ -102,15 +99,13 @@ def route(cell, terminals, ports, gates=(), off_grid=False, passes=search.PASSES
         raise NotConverged(f"{cell.name}: no wiring found within {passes} passes at "
                            f"{cell.width // template.SITE_WIDTH} sites; still shared: " + shared_text(layout, outcome),
                            len({node for node, _ in outcome.shared}))
-    shapes = [rect for _, rect in draw.wires(layout, outcome.routes)]
-    shapes += draw.fill_necks(shapes, fixed)
-    shapes += draw.fill_notches(shapes, fixed)
+    _, shapes = drawing(layout, outcome.routes, fixed)
     after = draw.problems(draw.with_cuts(fixed + shapes))
     if after:
         raise RoutingError(f"{cell.name}: the drawn wiring breaks a rule: " + describe(after[0]))
     cell.shapes[:] = draw.with_cuts(cell.shapes + shapes)
-    result = Result(cell, outcome.passes, sorted({r.net for r in shapes if r.layer == "met1"}))
-    result.contact_heights = sorted({r.y0 for r in shapes if r.layer == "licon1"})
+    result = Result(cell, outcome.passes, sorted({r.net for r in shapes if r.layer == "met1"}),
+                    sorted({r.y0 for r in shapes if r.layer == "licon1"}))
     for net in ports:
         points = [layout.nodes[n] for n in outcome.routes[net].nodes if layout.nodes[n].kind == "access"]
         result.access[net] = [AccessPoint(net, p.x, p.y) for p in sorted(points, key=lambda p: (p.x, p.y))]
@@ -118,6 +113,15 @@ def route(cell, terminals, ports, gates=(), off_grid=False, passes=search.PASSES
                       f"passes; met1 carries {', '.join(result.nets_on_met1) or 'no net'}")
     cell.log += result.log
     return result
+
+
+def drawing(layout, routes, fixed):
+    """The routed shapes, each with the node that drew it, and all shapes once gaps are filled."""
+    drawn = draw.wires(layout, routes)
+    shapes = [rect for _, rect in drawn]
+    shapes += draw.fill_necks(shapes, fixed)
+    shapes += draw.fill_notches(shapes, fixed)
+    return drawn, shapes
 
 
 def describe(problem):
@@ -139,7 +143,7 @@ def shared_text(layout, outcome, limit=12):
 # PIN ACCESS
 
 def access_points(cell, net):
-    """Met1 access points of a pin on the block's track grid, free of in-cell met1."""
+    """Met1 access points of a pin on the block's track grid, clear of other nets' met1 and mcons."""
     half = tech.rule("ct.1") // 2
     pad = (half + tech.rule("m1.5"), half + tech.rule("m1.4"))
     shapes = cell.on("li1", net)
