@@ -96,6 +96,18 @@ def drawn(names):
               f"{time.perf_counter() - start:.1f} |")
 
 
+def orders(cases):
+    """What each column order asks of the router before it runs."""
+    print("| case | transistors | gate columns | split columns | least sites |")
+    print("|---|---|---|---|---|")
+    for case in cases:
+        subckt, lines = columns.load(CASES / f"{netlist_of(case)}.cdl", CASES / f"{case}.cols")
+        placed = columns.place(subckt.name, subckt, lines)
+        gate_lines = [line for line in range(1, len(lines), 2) if any(item != columns.EMPTY for item in lines[line])]
+        print(f"| {case} | {len(subckt.devices)} | {len(gate_lines)} | {len(placed.split)} | "
+              f"{placed.cell.width // template.SITE_WIDTH} |")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ivdex.router_study")
     parser.add_argument("cases", nargs="*", help="column orders in tests/cases/router (default: every one)")
@@ -106,11 +118,15 @@ def main(argv=None):
     parser.add_argument("--first", type=int, default=0, help="sites over the least width to start from")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="cases routed at once, one process each")
     parser.add_argument("--drawn", action="store_true", help="time the drawn cells' generators instead")
+    parser.add_argument("--orders", action="store_true", help="count the columns of each order instead")
     args = parser.parse_args(argv)
     if args.drawn:
         drawn(cells.CELLS)
         return 0
     cases = args.cases or sorted(p.stem for p in CASES.glob("*.cols"))
+    if args.orders:
+        orders(cases)
+        return 0
     jobs = [(case, grid, args.passes, args.widen, args.first, args.out)
             for case in cases for grid in args.grid or sorted(GRIDS)]
     # a worker that dies breaks the pool, and the study fails rather than waits

@@ -54,3 +54,11 @@ def test_study_of_a_garbled_order_fails(tmp_path, monkeypatch):
     (tmp_path / "bad.cols").write_text("B B\nXN0\n")
     monkeypatch.setattr(router_study, "CASES", tmp_path)
     assert router_study.main(["bad", "--grid", "rows", "--widen", "0", "--out", str(tmp_path / "out")]) == 1
+
+
+def test_order_counts_of_the_split_case(capsys, monkeypatch):
+    monkeypatch.setattr(router_study, "CASES", UNIT)
+    router_study.orders(["split", "chain3"])
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| split") or
+            line.startswith("| chain3")]
+    assert rows == ["| split | 6 | 3 | 1 | 8 |", "| chain3 | 6 | 3 | 0 | 6 |"]
