@@ -24,9 +24,11 @@ Plan review
        0.17 um + 0.235 um (licon.9 with psdm.5a), so an inverter fails DRC.
      - high
      - Bands at 0.235 to 0.79 um and 1.39 to 2.145 um leave a 0.60 um channel. The rule values
-       live in ``ivdex.tech`` under their manual names, and ``devices.check_gate_contact``
-       refuses a contact that breaks them.
-     - ``tests/test_devices.py`` (contact accepted, 0.01 um closer to either band refused),
+       live in ``ivdex.tech`` under their manual names, and the router's
+       ``grid.implant_shapes`` refuses a contact that breaks licon.14, or that licon.9 would
+       need a psdm cut for where psdm.5a forbids one.
+     - ``tests/test_devices.py`` (contact accepted at the contact row, 5 nm closer to the n band
+       refused, 10 nm closer to psdm beside full-width pfets refused),
        ``tests/test_tech.py::test_channel_width_limit_for_a_poly_contact``, and ``signoff run``
        drc on ``iv_inv_1`` in CI. Closed.
    * - R2
@@ -41,12 +43,12 @@ Plan review
      - The channel holds a gate contact or one horizontal li1 wire at any x, so CK, CKB and D
        cannot all run on li1.
      - medium
-     - The router puts a net that finds the channel taken on an inner met1 track (y = 0.51 to
-       1.87 um), and refuses a layout that leaves a pin fewer than two met1 access points.
-     - ``tests/test_router.py`` (blocked access refused, a channel-blocked net moved to met1,
-       two nets that swap bands). The same swap with the gate contact between the nets is a
-       listed miss (``test_crossing_nets``). Open until the router runs on the dual-edge
-       cell's nets and the block's ``routed`` check passes.
+     - The router wires all nets together on li1 and met1, with poly contacts at several
+       heights, and every pin reserves two met1 access points that it reaches without met1.
+       A pin that cannot is refused.
+     - ``tests/test_router.py`` (access points covered or left at one refused, two nets that
+       swap bands with the gate's contact between them); the latch and cores in
+       ``doc/layout.md``. Open until the block's ``routed`` check passes.
    * - R4
      - With met1 rails alone, the routed block's VPWR splits into one net per pair of rows and
        LVS reports opens.
@@ -94,7 +96,8 @@ Plan review
        layout that breaks LVS, which counts as no catch.
      - medium
      - Each fault's build reruns only its cell's generator. The halved-N2 patch also turns off
-       the generator's own comparison with the netlist, which would otherwise refuse the layout
+       the placer's check that every device is placed and the generator's own comparison with
+       the netlist, either of which would otherwise refuse the layout
        (``tests/test_schmitt_cell.py::test_halved_feedback_nfet_is_refused_by_the_generator``).
      - ``signoff run`` faults: both ``iv_schmitt_1`` entries are caught. Open for the two
        flip-flop faults.

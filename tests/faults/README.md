@@ -5,4 +5,4 @@ Patches that `signoff run` applies to a copy of the project for its `[[fault]]` 
 | patch | part | must fail |
 |---|---|---|
 | `liberty_swapped_edges.patch` | the Liberty writer, which then puts each arc's fall delay and slew tables under the rise names and the rise tables under the fall names | arcs |
-| `schmitt_feedback_half.patch` | the `iv_schmitt_1` generator, which then draws one N2 finger instead of two and no longer compares its devices with the netlist, so that the layout reaches `signoff` | lvs, and the spec row `hysteresis_iv_schmitt_1` at ss (two `[[fault]]` entries) |
+| `schmitt_feedback_half.patch` | the `iv_schmitt_1` column order, which then leaves out one N2 finger, with the placer's check that every device is placed and the generator's comparison with the netlist both switched off, so that the layout reaches `signoff` | lvs, and the spec row `hysteresis_iv_schmitt_1` at ss (two `[[fault]]` entries) |
