@@ -2,7 +2,7 @@ import argparse
 from concurrent.futures import ProcessPoolExecutor
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, columns, lef, netlist, router, template
@@ -27,7 +27,7 @@ class Attempt:
     met1: list
     shared: int
     cell: object = None
-    error: str = ""
+    clashing: list = field(default_factory=list)
 
 
 def attempt(case, subckt, lines, extra, off_grid, passes):
@@ -41,7 +41,7 @@ def attempt(case, subckt, lines, extra, off_grid, passes):
                                off_grid=off_grid, passes=passes)
     except router.NotConverged as error:
         return Attempt(case, grid, cell.width // template.SITE_WIDTH, False, passes,
-                       time.perf_counter() - start, [], error.shared, error=str(error))
+                       time.perf_counter() - start, [], error.shared, clashing=error.nets)
     return Attempt(case, grid, cell.width // template.SITE_WIDTH, True, result.passes, time.perf_counter() - start,
                    result.nets_on_met1, 0, cell)
 
@@ -132,8 +132,8 @@ def main(argv=None):
     # a worker that dies breaks the pool, and the study fails rather than waits
     with ProcessPoolExecutor(max_workers=min(args.jobs, len(jobs))) as pool:
         results = list(pool.map(run_one, jobs))
-    print("| case | grid | sites | converged | passes | search s | nets on met1 | positions still shared |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("| case | grid | sites | converged | passes | search s | nets on met1 | positions still shared | nets in clashes |")
+    print("|---|---|---|---|---|---|---|---|---|")
     failed = False
     for case, grid, tried, error in results:
         if error:
@@ -141,7 +141,7 @@ def main(argv=None):
             failed = True
         for item in tried:
             print(f"| {case} | {grid} | {item.sites} | {'yes' if item.converged else 'no'} | {item.passes} | "
-                  f"{item.seconds:.1f} | {', '.join(item.met1) or '-'} | {item.shared} |")
+                  f"{item.seconds:.1f} | {', '.join(item.met1) or '-'} | {item.shared} | {', '.join(item.clashing) or '-'} |")
     return 1 if failed else 0
 
 

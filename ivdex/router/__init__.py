@@ -14,9 +14,10 @@ class RoutingError(ValueError):
 
 
 class NotConverged(RoutingError):
-    def __init__(self, message, shared=0):
+    def __init__(self, message, shared=0, nets=()):
         super().__init__(message)
         self.shared = shared
+        self.nets = list(nets)
 
 
 @dataclass
@@ -98,7 +99,8 @@ def route(cell, terminals, ports, gates=(), off_grid=False, passes=search.PASSES
     if not outcome.converged:
         raise NotConverged(f"{cell.name}: no wiring found within {passes} passes at "
                            f"{cell.width // template.SITE_WIDTH} sites; still shared: " + shared_text(layout, outcome),
-                           len({node for node, _ in outcome.shared}))
+                           len({node for node, _ in outcome.shared}),
+                           sorted({net for _, nets in outcome.shared for net in nets if net != "drawn"}))
     _, shapes = drawing(layout, outcome.routes, fixed)
     after = draw.problems(draw.with_cuts(fixed + shapes))
     if after:

@@ -14,7 +14,7 @@ Every ivdex cell is drawn on a 2.38 um row (seven 0.34 um tracks) by a Python ge
 | VPWR rail, met1 over li1 | 2.14 to 2.62 |
 | inner met1 tracks | 0.51, 0.85, 1.19, 1.53, 1.87 |
 
-Logic cells carry nsdm from -0.19 to 0.915 um and psdm from 1.265 to 2.57 um across their whole width, and npc from 0.88 to 1.25 um. The tap cell has psdm around its substrate tap and nsdm around its well tap, each held a full 0.38 um from the logic cells' implant of the same type (nsdm.1, psdm.1), so that a tap can abut any logic cell. The strips within 0.19 um of each rail carry the same implant in every cell, which keeps flipped rows clean.
+Logic cells carry nsdm from -0.19 to 0.915 um and psdm from 1.265 to 2.57 um across their whole width, and npc from 0.88 to 1.25 um. The tap cell has psdm around its substrate tap and nsdm around its well tap, each held a full 0.38 um from the logic cells' implant of the same type (nsdm.1, psdm.1), so that a tap can abut any logic cell. The strips within 0.19 um of each rail carry the same implant in every cell, which keeps flipped rows clean. Where the router puts a poly contact outside the npc strip, it adds an npc square around it and may cut the psdm back (see Router).
 
 Diffusion, poly and li1 keep half their spacing rule from the cell's sides, so that abutted cells meet the full rule.
 
@@ -28,11 +28,46 @@ Diffusion, poly and li1 keep half their spacing rule from the cell's sides, so t
 
 The router wires every net of a cell together. It has three parts.
 
-- `router.grid` lays positions over the cell: li1 every 0.115 um across and 0.085 um up, met1 at the same places with horizontal wire on the block's five rows (or, off-grid, on every row), an mcon with its landing and pad wherever li1 and met1 meet, the poly contacts that each gate may take, and two candidate access points for each pin. A poly contact may sit up to 0.3 um beside its gate, joined by a poly strap, at the template's contact row or at any height centred on an li1 row that licon.14 allows. Away from the template's npc band it brings its own npc square, and near the template's psdm a cut in the psdm, as long as npc.4, psdm.5a and psdm.2 still hold. Each position carries the shapes that using it draws, and two positions whose shapes on one layer stand closer than the rule are a conflict. A position that a placed shape of another net forbids is left out.
-- `router.search` is PathFinder. On each pass every net in a clash is ripped up and wired again, the most often blocked first, as a Steiner tree grown by Dijkstra searches from its terminals. A position that another net crowds costs more with each pass, and a history cost grows where clashes repeat. Pins reach their access points without met1. Once nothing is shared, each net is wired once more through free positions at its base cost, and the cheaper wiring is kept where it still passes. The limit is `search.PASSES` passes, and the search is deterministic.
+- `router.grid` lays positions over the cell: li1 every 0.115 um across and 0.085 um up, met1 at the same places with horizontal wire on the block's five rows (or, off-grid, on every row), an mcon with its li1 landing and met1 pad wherever li1 and met1 meet (on either grid an mcon may land between the block's rows, and its pad then blocks what it crowds), the poly contacts that each gate may take, and the candidate access points of each pin, at the block's li1 and met1 track crossings with its met1 rows. A poly contact may sit up to 0.3 um beside its gate, joined by a poly strap, at the template's contact row or at any height centred on an li1 row that licon.14 allows. Away from the template's npc band it brings its own npc square, and near the template's psdm a cut in the psdm, as long as npc.4, psdm.5a and psdm.2 still hold. Each position carries the shapes that using it draws, and two positions whose shapes on one layer stand closer than the rule are a conflict. A position that a placed shape of another net forbids is left out.
+- `router.search` is PathFinder. On each pass every net in a clash is ripped up and wired again, the most often blocked first, as a Steiner tree grown by Dijkstra searches from its terminals. A position that another net crowds costs more with each pass, and a history cost grows where clashes repeat. Each pin reserves two access points, which it reaches without met1. Once nothing is shared, each net is wired once more through free positions at its base cost, and the cheaper wiring is kept where it still passes. The limit is `search.PASSES` passes, and the search is deterministic.
 - `router.draw` turns the routes into rectangles, fills gaps and narrow junctions between pieces of one net, and checks spacing, notches, junction widths, shorts, least widths and least areas again. A drawing that breaks one of them counts as a clash for the search, so the router never hands back a wiring that its own check refuses.
 
 A generator that calls `common.place_and_route` widens its cell by one site at a time, up to its own count, when no wiring is found within the passes, and otherwise fails its build with "no wiring found". `iv_inv_1` and `iv_tap_1` place their devices themselves and call the router directly.
+
+## Router study
+
+`tests/cases/router/` holds three hand netlists with column orders, drawn with 0.42 um devices and the plan's longer loop pfets (a study sizing only):
+
+- `rt_latch`: a 12-transistor latch, an input inverter, a transmission gate on CK and CKB, a forward inverter, a clocked feedback inverter and an output inverter;
+- `rt_core22`: a 22-transistor dual-edge core, two such latches with inverter storage, a transmission-gate multiplexer and an output inverter, with CK and CKB as pins;
+- `rt_core30`: the same with the Schmitt-trigger inverter as each latch's forward element and the multiplexer on its own balanced phases CKM and CKMB, 30 transistors.
+
+Each core has a second order (`_b`) that groups the clocked gates of both latches together at the cost of two split columns. `python -m ivdex.router_study --orders` counts them:
+
+| order | transistors | gate columns | split columns | least width (sites) |
+|---|---|---|---|---|
+| rt_latch | 12 | 7 | 0 | 10 |
+| rt_core22 | 22 | 14 | 0 | 16 |
+| rt_core22_b | 22 | 12 | 2 | 19 |
+| rt_core30 | 30 | 19 | 0 | 22 |
+| rt_core30_b | 30 | 16 | 2 | 25 |
+
+`python -m ivdex.router_study -j 6` on the router change routed each order on both grids from its least width up, one site at a time and twelve sites at most, with 80 passes at each width. "Rows" keeps horizontal met1 on the block's five rows; "offgrid" lets it run on every 0.085 um row as well.
+
+| order | grid | converged | nets on met1 | positions still shared after 80 passes, one figure per width from the least |
+|---|---|---|---|---|
+| rt_latch | rows | at 11 sites, pass 44 | DB, M, Y | 48 at 10 sites |
+| rt_latch | offgrid | at 11 sites, pass 35 | DB, M, Y | 26 at 10 sites |
+| rt_core22 | rows | no, 16 to 28 sites | | 241, 260, 268, 250, 300, 257, 197, 255, 167, 144, 92, 233, 260 |
+| rt_core22 | offgrid | no, 16 to 28 sites | | 307, 260, 244, 283, 239, 221, 171, 192, 252, 167, 147, 157, 110 |
+| rt_core22_b | rows | no, 19 to 31 sites | | 226, 258, 271, 192, 225, 218, 205, 216, 168, 197, 244, 131, 202 |
+| rt_core22_b | offgrid | no, 19 to 31 sites | | 306, 221, 227, 175, 174, 193, 136, 183, 180, 123, 82, 107, 101 |
+| rt_core30 | rows | no, 22 to 34 sites | | 570, 451, 372, 473, 571, 518, 431, 408, 430, 381, 435, 414, 274 |
+| rt_core30 | offgrid | no, 22 to 34 sites | | 438, 481, 445, 401, 362, 463, 489, 332, 356, 321, 363, 316, 267 |
+| rt_core30_b | rows | no, 25 to 37 sites | | 424, 364, 429, 376, 338, 387, 278, 368, 188, 391, 310, 283, 298 |
+| rt_core30_b | offgrid | no, 25 to 37 sites | | 416, 348, 390, 407, 351, 433, 220, 327, 393, 294, 280, 243, 285 |
+
+The latch converges at 11 sites on both grids, and `signoff run signoff/router_study.toml --only drc,lvs` passes it for each (`-D grid=offgrid` for the second). Neither core converges at any width tried, so no core reached `signoff`. At 27 sites (`python -m ivdex.router_study ORDER --first N --widen 0`, which also names the nets in the clashes left after the last pass), the 22-transistor cores end with CK, CKB, D, the latch nodes M_P (and M_N in the second order), the latch outputs Y_N and Y_P and the multiplexer node Z in clashes, each of which joins columns far apart in its order. The 30-transistor cores end with 14 to 16 of their nets in clashes, the Schmitt nodes and both supplies among them. Widening thins the clashes slowly and unevenly, and the off-grid rows help the 22-transistor core a little and the 30-transistor core hardly at all. We read this as the shortage of horizontal tracks through the whole cell that the plan's probe found, not as a lack of room at any one column. The search may add to it: its present cost grows without bound from pass to pass, and it has not been tuned on cells of this size. The target of 27 sites for both cores is not met, and `signoff/pending` carries it.
 
 ## iv_inv_1
 
