@@ -320,3 +320,12 @@ def test_broken_orders_are_refused(lines, message):
     subckt, _ = columns.load(UNIT / "chain3.cdl", UNIT / "chain3.cols")
     with pytest.raises(columns.OrderError, match=message):
         columns.runs_of(lines, subckt)
+
+
+def test_a_net_left_in_a_clash_is_named():
+    subckt, lines = columns.load(UNIT / "chain3.cdl", UNIT / "chain3.cols")
+    placed = columns.place("chain3", subckt, lines)
+    with pytest.raises(router.NotConverged) as caught:
+        router.route(placed.cell, placed.terminals, ["A", "D"], placed.gates, passes=1)
+    assert caught.value.shared > 0
+    assert caught.value.nets and set(caught.value.nets) <= {"A", "B", "C", "D", "VGND", "VPWR"}
