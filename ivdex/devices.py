@@ -23,7 +23,6 @@ class Gate:
 @dataclass
 class Terminal:
     net: str
-    where: str                  # "n", "p" or "channel"
     li: Rect
     x: int
 
@@ -167,7 +166,7 @@ def diffusion_run(band, kind, width, gates, nets, name="", ends=(None, None)):
             run.shapes.append(Rect("licon1", x - half, low, x + half, high, net))
         li = Rect("li1", x - half, spans[0][0] - li_over, x + half, spans[-1][1] + li_over, net)
         run.shapes.append(li)
-        run.terminals.append(Terminal(net, band, li, x))
+        run.terminals.append(Terminal(net, li, x))
     return run
 
 
@@ -202,7 +201,7 @@ def tap(kind, x, y0, y1, net):
         shapes.append(Rect("licon1", x - half, low, x + half, low + size, net))
     li = Rect("li1", x - half, start - tech.rule("li.5"), x + half, start + used + tech.rule("li.5"), net)
     shapes.append(li)
-    return shapes, Terminal(net, "n" if kind == "ptap" else "p", li, x)
+    return shapes, Terminal(net, li, x)
 
 
 def check_spacing(shapes, width):

@@ -62,10 +62,8 @@ class Rect:
         return math.hypot(dx, dy)
 
 
-def connected(shapes, joins=None):
-    """Map the id of each shape to a label shared by every shape that it joins, directly or not.
-    Shapes join where they touch, unless joins(first, second) says otherwise."""
-    joins = joins or Rect.touches
+def connected(shapes):
+    """Map the id of each shape to a label shared by every shape that it touches, directly or not."""
     parent = list(range(len(shapes)))
 
     def root(index):
@@ -76,7 +74,7 @@ def connected(shapes, joins=None):
 
     for i, first in enumerate(shapes):
         for j in range(i + 1, len(shapes)):
-            if joins(first, shapes[j]):
+            if first.touches(shapes[j]):
                 parent[root(i)] = root(j)
     return {id(shape): root(i) for i, shape in enumerate(shapes)}
 

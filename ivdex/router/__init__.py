@@ -29,10 +29,8 @@ class AccessPoint:
 
 @dataclass
 class Result:
-    cell: object
     passes: int
     nets_on_met1: list
-    contact_heights: list = field(default_factory=list)
     access: dict = field(default_factory=dict)
     log: list = field(default_factory=list)
 
@@ -106,8 +104,7 @@ def route(cell, terminals, ports, gates=(), off_grid=False, passes=search.PASSES
     if after:
         raise RoutingError(f"{cell.name}: the drawn wiring breaks a rule: " + describe(after[0]))
     cell.shapes[:] = draw.with_cuts(cell.shapes + shapes)
-    result = Result(cell, outcome.passes, sorted({r.net for r in shapes if r.layer == "met1"}),
-                    sorted({r.y0 for r in shapes if r.layer == "licon1"}))
+    result = Result(outcome.passes, sorted({r.net for r in shapes if r.layer == "met1"}))
     for net in ports:
         points = [layout.nodes[n] for n in outcome.routes[net].nodes if layout.nodes[n].kind == "access"]
         result.access[net] = [AccessPoint(net, p.x, p.y) for p in sorted(points, key=lambda p: (p.x, p.y))]

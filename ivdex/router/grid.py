@@ -65,14 +65,12 @@ class Node:
 
 @dataclass
 class Grid:
-    cell: object
     nodes: list = field(default_factory=list)
     edges: list = field(default_factory=list)
     conflicts: list = field(default_factory=list)
     foes: list = field(default_factory=list)
     terminals: dict = field(default_factory=dict)       # net: list of frozensets of node indices
     access: dict = field(default_factory=dict)          # net: access node indices
-    groups: list = field(default_factory=list)
 
     def add(self, node):
         self.nodes.append(node)
@@ -303,7 +301,7 @@ def build(cell, terminals, gates, ports, off_grid=False):
     width = cell.width
     fixed_shapes = [r for r in cell.shapes if r.layer in WIRED]
     fixed = ShapeIndex((None, r) for r in fixed_shapes)
-    grid = Grid(cell)
+    grid = Grid()
     near = surroundings(cell)
     fixed_poly = cell.on("poly")
 
@@ -379,9 +377,10 @@ def build(cell, terminals, gates, ports, off_grid=False):
 
     # GATE CONTACTS
     columns = set(xs)
+    if len(gates) > 64 * GROUP_WORDS:
+        raise GridError(f"{len(gates)} gate groups are more than the router handles")
     hubs = []
     for number, group in enumerate(gates):
-        grid.groups.append(group)
         hubs.append(grid.add(Node("group", group.polys[0].x0, group.polys[0].y0, (), 0.0, group.net, number)))
         grid.terminals.setdefault(group.net, []).append(frozenset([hubs[-1]]))
     served = [(number,) for number in range(len(gates))]
@@ -482,8 +481,6 @@ def find_conflicts(grid):
     net_code = numpy.array([-1 if n.net is None else codes.setdefault(n.net, len(codes)) for n in grid.nodes])
     contact = numpy.array([n.kind == "contact" for n in grid.nodes])
     access = numpy.array([n.kind == "access" for n in grid.nodes])
-    if len(grid.groups) > 64 * GROUP_WORDS:
-        raise GridError(f"{len(grid.groups)} gate groups are more than the router handles")
     masks = numpy.zeros((len(grid.nodes), GROUP_WORDS), dtype=numpy.uint64)
     for number, node in enumerate(grid.nodes):
         if node.kind == "contact":
