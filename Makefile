@@ -1,21 +1,30 @@
-PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
+# Everything runs in build/venv, which the first make creates from requirements.txt.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/ivdex.toml
 
 SOURCES := $(wildcard ivdex/*.py ivdex/cells/*.py) $(wildcard cells/*.cdl)
 LIB_SOURCES := $(wildcard ivdex/liberty/*.py) $(CONFIG) signoff/ivdex.limits.toml
 CELLS = $(shell $(PYTHON) -c 'import ivdex.cells; print(*ivdex.cells.CELLS)')
 
-.PHONY: all cells extract lib views unit signoff test clean
+.PHONY: all venv cells extract lib views unit signoff test clean
 
 all: cells lib
 
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 cells: build/gds/.done build/lef/.done
 
-build/gds/.done: $(SOURCES)
+build/gds/.done: $(SOURCES) $(VENV)/.done
 	$(PYTHON) -m ivdex gds --out build/gds
 	touch $@
 
-build/lef/.done: $(SOURCES)
+build/lef/.done: $(SOURCES) $(VENV)/.done
 	$(PYTHON) -m ivdex lef --out build/lef
 	touch $@
 
@@ -28,7 +37,7 @@ build/extracted/.done: build/gds/.done $(CONFIG)
 
 lib: build/lib/.done
 
-build/lib/.done: build/extracted/.done $(LIB_SOURCES)
+build/lib/.done: build/extracted/.done $(LIB_SOURCES) $(VENV)/.done
 	$(PYTHON) -m ivdex lib --out build
 	touch $@
 
@@ -38,7 +47,7 @@ views: build/lef/.done build/lib/.done
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-unit: build/extracted/.done
+unit: build/extracted/.done $(VENV)/.done
 	$(PYTHON) -m pytest -q -rx tests
 
 signoff: cells lib
