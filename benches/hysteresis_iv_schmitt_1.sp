@@ -3,6 +3,7 @@ iv_schmitt_1 hysteresis from a slow input triangle
 * cell switches in about a millisecond, so each ramp takes 20 s; a 0.2 s ramp read the tt width
 * 4% wide. A DC sweep is not used because, under ngbehavior=hsa, some of its points restart
 * from gmin stepping and land on the other branch of the loop.
+.option gmin=1e-15 itl1=100 itl2=50 itl4=10
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 vsweep sweep 0 pwl(0 0 20 1 40 0)

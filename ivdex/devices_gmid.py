@@ -115,7 +115,7 @@ def run(text, folder, program="ngspice"):
     No time-out is set: the sweep is bounded by its point count and ngspice's own iteration limits."""
     folder = Path(folder)
     try:
-        ngspice.run(text, folder, [POINT], timeout=None, program=program, models=ACCEPTED)
+        ngspice.run(text, folder, [POINT], program=program, models=ACCEPTED)
     except ngspice.SimulationError as error:
         raise GmidError(f"{folder}: {error}") from None
     return ngspice.model_warnings((folder / "run.log").read_text(), ACCEPTED)[1]

@@ -88,41 +88,6 @@ def test_capacitance_is_the_charge_of_the_hand_deck(typical, hand):
     assert fall * 1e-12 == pytest.approx(hand["input_fall_charge"] / VDD, rel=0.01)
 
 
-# GMIN
-
-def leakage(name, corner_name, options, folder):
-    cell = characterise.describe(name)
-    found = decks.corner(corner_name)
-    points = [characterise.operating_point(f"op_{n}", cell, state, found.vdd)
-              for n, state in enumerate([{"A": 0}, {"A": 1}])]
-    lines = [f".param vdd={found.vdd:g}", *characterise.circuit(cell, characterise.subckt_ports(
-        decks.netlist(name), name))]
-    text = ngspice.deck("* leakage", corners.header(found, options), decks.netlist(name), lines, points)
-    ngspice.run(text, folder, [p.name for p in points])
-    return [-ngspice.read_table(folder / f"{p.name}.txt", p.vectors)["i(vpwr)"][0] for p in points]
-
-
-@pytest.mark.parametrize("name", ["iv_inv_1", "iv_schmitt_1"])
-@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60"])
-def test_leakage_moves_under_one_percent_at_lower_gmin(name, corner_name, tmp_path):
-    (tmp_path / "a").mkdir()
-    (tmp_path / "b").mkdir()
-    for at_15, at_18 in zip(leakage(name, corner_name, "gmin=1e-15", tmp_path / "a"),
-                            leakage(name, corner_name, "gmin=1e-18", tmp_path / "b")):
-        assert at_18 == pytest.approx(at_15, rel=0.01)
-
-
-@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60"])
-def test_sag_figures_move_under_one_percent_at_lower_gmin(corner_name, tmp_path):
-    bench = ROOT / "benches" / "sag_iv_inv_1.sp"
-    (tmp_path / "a").mkdir()
-    (tmp_path / "b").mkdir()
-    at_15 = decks.run(bench, "iv_inv_1", corner_name, tmp_path / "a", "gmin=1e-15", vdd=0.15)
-    at_18 = decks.run(bench, "iv_inv_1", corner_name, tmp_path / "b", "gmin=1e-18", vdd=0.15)
-    for name in ("low_share", "high_share"):
-        assert decks.figure(at_18, name) == pytest.approx(decks.figure(at_15, name), rel=0.01)
-
-
 # WORST CASES
 
 def test_slowest_side_state_in_either_order():

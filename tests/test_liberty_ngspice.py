@@ -63,9 +63,9 @@ def test_table_with_other_columns_or_none_fails(tmp_path):
         ngspice.read_table(tmp_path / "empty.txt", ["v(a)"])
 
 
-def test_time_out_is_a_failure(tmp_path):
-    with pytest.raises(SimulationError, match="timed out after 1 s"):
-        ngspice.run("* deck\n", tmp_path, ["p0"], timeout=1, program=str(CASES / "stalled_ngspice"))
+def test_run_that_stops_before_its_last_point_fails(tmp_path):
+    with pytest.raises(SimulationError, match=r"finished points \['p0'\], expected \['p0', 'p1'\]; missing \['p1'\]"):
+        ngspice.run("* deck\n", tmp_path, ["p0", "p1"], program=str(CASES / "early_ngspice"))
 
 
 def test_stray_line_from_the_simulator_fails(tmp_path):

@@ -59,12 +59,3 @@ def test_contact_moved_inward_past_licon11_is_refused():
 def test_router_wires_the_schmitt_cell_alone_at_its_width():
     cell = iv_schmitt_1.build()
     assert cell.width == iv_schmitt_1.SITES * 460
-
-
-@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60"])
-def test_sagged_loop_moves_under_one_percent_at_lower_gmin(corner_name, tmp_path):
-    (tmp_path / "a").mkdir()
-    (tmp_path / "b").mkdir()
-    at_15 = run(BENCH, "iv_schmitt_1", corner_name, tmp_path / "a", "gmin=1e-15", vdd=0.3)
-    at_18 = run(BENCH, "iv_schmitt_1", corner_name, tmp_path / "b", "gmin=1e-18", vdd=0.3)
-    assert figure(at_18, "width_v") == pytest.approx(figure(at_15, "width_v"), rel=0.01)

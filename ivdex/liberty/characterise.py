@@ -204,7 +204,7 @@ def slowest(candidates):
     return max(candidates, key=lambda found: found["delay"])
 
 
-def run_job(cell, corner, netlist, folder, points_per_process=None, timeout=ngspice.TIMEOUT_S):
+def run_job(cell, corner, netlist, folder, points_per_process=None):
     options = corners.spice_options()
     header = corners.header(corner, options)
     ports = subckt_ports(netlist, cell.name)
@@ -218,7 +218,7 @@ def run_job(cell, corner, netlist, folder, points_per_process=None, timeout=ngsp
         where = Path(folder) if len(groups) == 1 else Path(folder) / f"part{number}"
         names = [p.name for p in group]
         text = ngspice.deck(f"* {cell.name} at {corner.name}", header, Path(netlist).resolve(), lines, group)
-        ngspice.run(text, where, names, timeout=timeout)
+        ngspice.run(text, where, names)
         for point in group:
             data[point.name] = ngspice.read_table(where / f"{point.name}.txt", point.vectors)
     return collect(cell, corner, points, meta, data)

@@ -7,6 +7,9 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ivdex.limits.toml"
 CONFIG = ROOT / "signoff" / "ivdex.toml"
 MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
+# ngspice's iteration limits for an operating point, a DC sweep point and a transient time point,
+# stated so that every run of ours is bounded by count whatever the simulator's defaults become.
+ITERATIONS = "itl1=100 itl2=50 itl4=10"
 RESCAP = {"nominal": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
 
 
@@ -86,5 +89,5 @@ def header(corner, options):
              (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
               ("mismatch_factor", 1))]
     lines += [f".include {path}" for path in files]
-    lines += [f".option {options}", f".temp {corner.temp:g}"]
+    lines += [f".option {options} {ITERATIONS}", f".temp {corner.temp:g}"]
     return lines

@@ -7,7 +7,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 TAG = "ivdex"
-TIMEOUT_S = 600
 
 # Every line that ngspice prints in batch mode must be one of these or one of ours.
 # Anything else (a warning, an error, a changed message) fails the job.
@@ -132,8 +131,12 @@ def read_table(path, vectors):
     return {name: [row[i] for row in rows] for i, name in enumerate(columns)}
 
 
-def run(text, folder, names, timeout=TIMEOUT_S, program="ngspice", chatter=(), models=()):
+def run(text, folder, names, program="ngspice", chatter=(), models=()):
     """Run a deck in its own folder and return its stdout after checking every line.
+
+    No clock bounds the run: ngspice's iteration limits (corners.ITERATIONS) and each point's own
+    count of steps do, and a hang fails CI as a whole. A run that exits before its last point's
+    'done' line fails.
 
     chatter adds line patterns to accept, and models the parameters whose negative-value warnings
     from a model check are accepted (model_warnings)."""
@@ -143,11 +146,8 @@ def run(text, folder, names, timeout=TIMEOUT_S, program="ngspice", chatter=(), m
         raise SimulationError(f"{program} is not on PATH")
     (folder / "run.sp").write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([program, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, env=env, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice in {folder} timed out after {timeout} s") from None
+    result = subprocess.run([program, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=env, stdin=subprocess.DEVNULL)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]

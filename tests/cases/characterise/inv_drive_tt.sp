@@ -1,5 +1,6 @@
 iv_inv_1 saturation currents for the propagation-time estimate
 * The output is held at the rail it leaves, with the input at the rail that turns the driving device fully on.
+.option gmin=1e-15 itl1=100 itl2=50 itl4=10
 vpwr vpwr 0 1.8
 va a 0 1.8
 vy y 0 1.8

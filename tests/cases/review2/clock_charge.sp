@@ -1,4 +1,5 @@
 ideal clock source into a 4.8 fF pin, energy counted two ways
+.option gmin=1e-15 itl1=100 itl2=50 itl4=10
 .param c=4.8f vdd=1.8
 vclk clk 0 pulse(0 {vdd} 0.1n 50p 50p 0.45n 1n)
 cpin clk 0 {c}

@@ -1,6 +1,7 @@
 iv_inv_1 schematic output levels at a sagged supply, tt corner
 * Length pairs (nfet, pfet): the plan's 0.15/0.15, a longer pfet alone, and the drawn 0.20/0.22.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.option gmin=1e-15 itl1=100 itl2=50 itl4=10
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25
 .param vs=0.15 lpp=0.15 lnn=0.15
 vdd vdd 0 {vs}

@@ -1,5 +1,6 @@
 iv_schmitt_1 thresholds from DC sweeps, the second method for the hysteresis bench
 * Without ngbehavior=hsa each sweep point starts from the last one, so the output follows its branch.
+.option gmin=1e-15 itl1=100 itl2=50 itl4=10
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 vin a 0 0
