@@ -141,18 +141,29 @@ Second review
      - test or run, status
    * - C1
      - A clock driver whose supply sags flips its output and clocks the flip-flops. With both
-       lengths at 0.15 um, an inverter with its input high puts out 0.94 of a 0.15 V supply at
-       tt and 0.98 at ss, and 0.94 of 0.2 V at ss (``tests/cases/review2/inv_sag_lengths_tt.sp``
-       and ``_ss.sp``, schematic). A longer pfet alone is not enough: with a 0.30 um pfet the
-       output with its input low is only 0.65 of 0.15 V at tt.
+       lengths at 0.15 um, an inverter with its input high puts out 0.955 of a 0.15 V supply at
+       tt and 0.978 at ss, 0.945 of 0.2 V at ss and 0.136 of 0.3 V at ss
+       (``tests/cases/review2/inv_sag_lengths_tt.sp`` and ``_ss.sp``, schematic, gmin 1e-15 S,
+       run on the gmin change). A longer pfet alone does hold the rails: with a 0.15 um nfet
+       and a 0.30 um pfet the outputs at 0.15 V are 0.0064 and 0.947 of the supply at tt and
+       0.011 and 0.992 at ss. The tt deck with only its gmin line set to ngspice's default of
+       1e-12 S reads 0.650 for that high output (and 0.091 for the low one), the figure that
+       this row gave before gmin was set in the decks.
      - high
      - ``iv_inv_1`` uses L = 0.20 um for the nfet and 0.22 um for the pfet, which keeps both
-       outputs within 10% of their rails at 0.15, 0.2 and 0.3 V at both corners. ``iv_inv_2``
-       and ``iv_buf_2`` must do the same.
+       outputs within 10% of their rails at 0.15, 0.2 and 0.3 V at both corners (0.0035 and
+       0.993 at 0.15 V at tt, 0.033 and 0.997 at ss, in the same run). The lengths cost speed:
+       in a side-by-side fanout-of-4 run of the extracted cells at tt
+       (``tests/cases/review2/inv_fo4_tt.sp``, run on the gmin change) the rise delay is
+       187.5 ps against 115.0 ps for ``sky130_fd_sc_hd__inv_1`` (1.63 times) and the fall delay
+       116.4 ps against 84.7 ps (1.37 times). The 0.15/0.30 um pair has not been simulated for
+       delay. ``iv_inv_2`` and ``iv_buf_2`` must hold the rails too; their lengths are to be
+       chosen by running both pairs for sag and delay.
      - Spec rows ``sag_low_iv_inv_1`` and ``sag_high_iv_inv_1`` (bench
-       ``benches/sag_iv_inv_1.sp``) on the extracted netlist in every ``signoff run``. Closed
-       for ``iv_inv_1``. Open: the other clock-capable cells, and the retention run with CLK
-       driven by each of them.
+       ``benches/sag_iv_inv_1.sp``) on the extracted netlist in every ``signoff run``, and
+       ``tests/test_review_cases.py::test_sagged_inverter_lengths_of_row_c1`` on the schematic
+       decks. Closed for ``iv_inv_1``. Open: the other clock-capable cells, and the retention
+       run with CLK driven by each of them.
    * - C2
      - The Liberty model of a dual-edge cell reads, to a tool that ignores
        ``clocked_on_also``, as a rising-edge flop. Yosys's ``dfflibmap`` maps

@@ -22,14 +22,16 @@ Every cell is wired by our negotiated-congestion router (`ivdex/router/`), descr
 
 ## Setting up and running
 
-The EDA tools (`signoff`, Magic, Netgen, KLayout, ngspice) and the SKY130 kit in `$PDK_ROOT` must be installed. On a fresh machine:
+The EDA tools (`signoff`, Magic, Netgen, KLayout, ngspice, Yosys) and the SKY130 kit in `$PDK_ROOT` must be installed, with Python 3 and its `venv` module. On a fresh machine:
 
 ```
-python3 -m pip install -r requirements.txt
+make
 make test
 ```
 
-`make` builds every drawn cell's GDS under `build/gds/` and its LEF under `build/lef/`, extracts each cell with `signoff extract` into `build/extracted/`, and characterises those netlists into Liberty under `build/lib/` and Verilog under `build/verilog/` (`make lib`). `make views` copies the LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`, and `signoff`'s `rebuilt` check holds each pair equal. `make test` extracts the cells, runs the unit tests, builds the views and ends with `signoff run signoff/ivdex.toml`, which fails the target when it fails. CI runs `.ci/run`, which installs the Python packages into `build/venv` (and any missing Debian package) and then calls `make test`.
+The first `make` creates `build/venv` and installs `requirements.txt` into it; every target runs the package from there. `make` builds every drawn cell's GDS under `build/gds/` and its LEF under `build/lef/`, extracts each cell with `signoff extract` into `build/extracted/`, and characterises those netlists into Liberty under `build/lib/` and Verilog under `build/verilog/` (`make lib`). `make views` copies the LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`, and `signoff`'s `rebuilt` check holds each pair equal. `make test` extracts the cells, runs the unit tests, builds the views and ends with `signoff run signoff/ivdex.toml`, which fails the target when it fails. CI runs `.ci/run`, which installs any missing Debian package (`make`, `python3`, `python3-venv`) and then calls `make test`.
+
+Every ngspice deck of ours sets gmin to 1e-15 S and ngspice's iteration limits in an `.option` line, and takes the kit from `$PDK_ROOT`. No run is bounded by a clock: the iteration limits and each analysis's own step count bound it, a run that ends without its last expected line fails, and a hang fails CI as a whole. `tests/test_gmin.py` holds the leakage, sag and 0.3 V hysteresis figures within 1% when gmin falls to 1e-18 S.
 
 ## Sign-off
 

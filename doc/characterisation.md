@@ -8,7 +8,7 @@ A job is one cell at one corner. It writes a single ngspice deck that loads the 
 
 The model lines are the files that a section of the kit's `libs.tech/combined/sky130.lib.spice` includes, with the corner's res and cap parameter files, the same list that `signoff` writes into its own decks. Loading the models through `.lib ... tt` instead took 9.8 s in one ngspice run against 0.3 s for the files themselves, with the same device currents apart from the temperature. The corners come from the locked limits file and the simulator options from `[spice]` in `signoff/ivdex.toml`, so both tools simulate at the same gmin (1e-15 S).
 
-Every line that ngspice prints must be ordinary progress output or one of our own `ivdex done POINT` lines, in the order of the points. Any other line, a missing point, a non-zero exit or a time-out fails the job, as does a data row that is not a full row of finite numbers.
+Every line that ngspice prints must be ordinary progress output or one of our own `ivdex done POINT` lines, in the order of the points. Any other line, a missing point (a run that ends before its last `done` line), or a non-zero exit fails the job, as does a data row that is not a full row of finite numbers. No clock bounds a job: the header states ngspice's iteration limits (`itl1=100 itl2=50 itl4=10`) beside gmin, each point has its own count of steps, and a hang fails CI as a whole.
 
 ## Tables
 
@@ -39,7 +39,7 @@ The Verilog models take their `specify` delays from the tt tables at slew 0.15 n
 | internal energy at slew 0.15 ns, 6 fF, tt | `.meas integ` of the supply current on the hand deck | 3% (rise), 0.1 fJ (fall) |
 | supply energy at slew 0.01 ns, 50 fF, tt | C VDD^2 (Behaviour of a MOS Transistor, dynamic power) | rise between 1.0 and 1.15 of C VDD^2, fall under 5% of it |
 | input capacitance, tt | small-signal capacitance at 1 MHz averaged over 37 input levels | 3% |
-| leakage, both corners | the same operating points at gmin 1e-18 S | 1% |
+| leakage, both corners | the same operating points at gmin 1e-18 S (`tests/test_gmin.py`) | 1% |
 
 In one run of the same decks the operating points gave 228 uA for the nfet and 81.2 uA for the pfet, so the estimate at 50 fF is 197 ps (fall) and 554 ps (rise), and the tt tables hold 220 ps and 619 ps, both 1.12 times the estimate. The small-signal capacitance was 2.517 fF against 2.524 fF from charge over swing.
 

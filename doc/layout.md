@@ -71,7 +71,7 @@ The latch converges at 11 sites on both grids, and `signoff run signoff/router_s
 
 ## iv_inv_1
 
-The inverter is three sites wide (1.38 by 2.38 um, 3.28 um2 in `signoff run`'s lvs figure) against 3.75 um2 for `sky130_fd_sc_hd__inv_1`. Its nfet is 0.555 um wide and 0.20 um long, and its pfet 0.755 um wide and 0.22 um long. The lengths hold the output within 10% of its rail when the supply and input sag together to 0.15 V, at tt and 25 C and at ss and 100 C, because the cell may drive a flip-flop clock. In `signoff run`'s spec rows `sag_low_iv_inv_1` and `sag_high_iv_inv_1` on the extracted netlist, with gmin at 1e-15 S, the worst values at 0.15 V are 0.040 of the supply for a low output and 0.994 for a high output, both at ss. The longer devices cost drive strength: at tt the rise delay at a 0.15 ns input and 6 fF is 166 ps against 131 ps for `sky130_fd_sc_hd__inv_1` characterised the same way (`doc/characterisation.md`).
+The inverter is three sites wide (1.38 by 2.38 um, 3.28 um2 in `signoff run`'s lvs figure) against 3.75 um2 for `sky130_fd_sc_hd__inv_1`. Its nfet is 0.555 um wide and 0.20 um long, and its pfet 0.755 um wide and 0.22 um long. The lengths hold the output within 10% of its rail when the supply and input sag together to 0.15 V, at tt and 25 C and at ss and 100 C, because the cell may drive a flip-flop clock. In `signoff run`'s spec rows `sag_low_iv_inv_1` and `sag_high_iv_inv_1` on the extracted netlist, with gmin at 1e-15 S, the worst values at 0.15 V are 0.040 of the supply for a low output and 0.994 for a high output, both at ss. The longer devices cost drive strength: at tt the rise delay at a 0.15 ns input and 6 fF is 166 ps against 131 ps for `sky130_fd_sc_hd__inv_1` characterised the same way (`doc/characterisation.md`), and in a fanout-of-4 chain of the extracted cells at tt (`tests/cases/review2/inv_fo4_tt.sp`, one run on the gmin change) the rise delay is 187.5 ps against 115.0 ps (1.63 times) and the fall delay 116.4 ps against 84.7 ps (1.37 times). With gmin at 1e-15 S a 0.15 um nfet with a 0.30 um pfet also holds both rails at 0.15 V on the schematic (row C1 of `doc/design_review.rst`); the 0.15 um pair does not.
 
 ## iv_schmitt_1
 

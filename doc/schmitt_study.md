@@ -180,7 +180,7 @@ The 0.15 um and 0.16 um pfets that give the pull-up network its strength leak ab
 
 ## On the layout
 
-`signoff run` judges the spec rows on the extracted layout with the bench `benches/hysteresis_iv_schmitt_1.sp`, which drives the input with a triangle of 20 s each way and reads the thresholds where the output crosses half the supply. A DC sweep would be quicker, but under the `ngbehavior=hsa` setting that `signoff` gives ngspice for SKY130, some sweep points restart from gmin stepping and land on the other branch. One `signoff sim --schematic` run of a DC-sweep version of the bench read the thresholds at ss as 0.66 V and 0.98 V, with the loop reversed. `tests/test_schmitt_cell.py` compares the bench's thresholds on the extracted cell with two DC sweeps run without that setting, within 3 mV at ss, and holds the 0.3 V loop to within 1% when gmin goes from 1e-15 S to 1e-18 S at both corners.
+`signoff run` judges the spec rows on the extracted layout with the bench `benches/hysteresis_iv_schmitt_1.sp`, which drives the input with a triangle of 20 s each way and reads the thresholds where the output crosses half the supply. A DC sweep would be quicker, but under the `ngbehavior=hsa` setting that `signoff` gives ngspice for SKY130, some sweep points restart from gmin stepping and land on the other branch. One `signoff sim --schematic` run of a DC-sweep version of the bench read the thresholds at ss as 0.66 V and 0.98 V, with the loop reversed. `tests/test_schmitt_cell.py` compares the bench's thresholds on the extracted cell with two DC sweeps run without that setting, within 3 mV at ss, and `tests/test_gmin.py` holds the 0.3 V loop to within 1% when gmin goes from 1e-15 S to 1e-18 S at both corners.
 
 In `signoff run signoff/ivdex.toml` on the router change, which redrew the cell at 10 sites (spec rows and fault entries; the 12-site layout before it read the same to 0.1 mV):
 
