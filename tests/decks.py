@@ -34,9 +34,10 @@ def with_last_line(lines):
 
 
 def run(deck, cell, corner_name, folder, gmin_value=gmin.GMIN, vdd=None, program="ngspice"):
-    """Run a deck of ours with the corner's models and the extracted cell (or cells, a tuple) at the gmin given, and
-    return its stdout. The deck's own gmin line is set to that gmin too. ngspice's iteration limits
-    bound the run, not a clock; one that ends without the last line fails."""
+    """Run a deck of ours with the corner's models and the extracted cell (or a tuple of cells) at
+    the gmin given, and return its stdout. The deck's own gmin line is set to that gmin too.
+    ngspice's iteration limits bound the run, not a clock; one that ends without the last line
+    fails."""
     found = corner(corner_name)
     lines = with_last_line(gmin.with_gmin(Path(deck).read_text(), gmin_value).splitlines())
     text = "\n".join([lines[0], *corners.header(found, f"gmin={gmin_value}"), f".param vdd={vdd or found.vdd:g}",

@@ -3,18 +3,18 @@ import re
 import subprocess
 from pathlib import Path
 
-DECK = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
 
 
-def violations(gds, top, folder):
+def violations(gds, top, folder, program="klayout"):
     """Items that the kit's KLayout deck reports on a GDS, by rule; a deck that cannot run fails, and
     so does a report that KLayout did not finish."""
     if not os.environ.get("PDK_ROOT"):
         raise AssertionError("PDK_ROOT is not set")
-    if not DECK.is_file():
-        raise AssertionError(f"the kit's KLayout deck {DECK} is missing")
+    deck = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    if not deck.is_file():
+        raise AssertionError(f"the kit's KLayout deck {deck} is missing")
     report = Path(folder) / f"{top}.lyrdb"
-    result = subprocess.run(["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}",
+    result = subprocess.run([program, "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
                              "-rd", f"top_cell={top}", "-rd", f"topcell={top}", "-rd", "thr=1", "-rd", "threads=1",
                              "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)

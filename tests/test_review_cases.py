@@ -9,10 +9,10 @@ import decks
 CASES = Path(__file__).resolve().parent / "cases" / "review2"
 
 
-def mapped_cells(liberty, tmp_path):
+def mapped_cells(liberty, tmp_path, program="yosys"):
     script = (f"read_verilog {CASES / 'posedge_register.v'}; synth -top posedge_register; "
               f"dfflibmap -liberty {liberty}; stat")
-    run = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, cwd=tmp_path,
+    run = subprocess.run([program, "-p", script], capture_output=True, text=True, cwd=tmp_path,
                          env={"TMPDIR": "/tmp", "PATH": subprocess.os.environ["PATH"]}, stdin=subprocess.DEVNULL)
     log = run.stdout + run.stderr
     if run.returncode == 0 and "End of script." not in log:
@@ -34,6 +34,11 @@ def test_dont_use_keeps_the_dual_edge_cell_out(tmp_path):
     code, log = mapped_cells(liberty, tmp_path)
     assert "is a direct match" not in log
     assert code != 0 and "cannot be legalized" in log
+
+
+def test_yosys_run_that_stops_before_the_end_of_its_script_fails(tmp_path):
+    with pytest.raises(AssertionError, match="before the end of its script"):
+        mapped_cells(CASES / "dual_edge.lib", tmp_path, program=str(CASES / "early_yosys"))
 
 
 def figures(log, names):

@@ -226,6 +226,17 @@ def test_kit_deck_that_cannot_run_fails(tmp_path):
         kit_drc.violations(tmp_path / "missing.gds", "t", tmp_path)
 
 
+def test_kit_deck_run_that_stops_before_the_end_of_its_report_fails(tmp_path):
+    with pytest.raises(AssertionError, match="is no KLayout report"):
+        kit_drc.violations(tmp_path / "t.gds", "t", tmp_path, program=str(UNIT / "early_klayout"))
+
+
+def test_kit_deck_without_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(AssertionError, match="PDK_ROOT is not set"):
+        kit_drc.violations(tmp_path / "t.gds", "t", tmp_path)
+
+
 # RULE CHECK OF THE DRAWN WIRING
 
 def test_problems_find_a_notch_and_its_filling_removes_it():
