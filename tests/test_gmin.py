@@ -10,6 +10,7 @@ from ivdex.liberty import characterise, corners, ngspice
 
 ROOT = decks.ROOT
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
+LIMITS = ("itl1=100", "itl2=50", "itl4=10")
 
 
 # THE CHECK
@@ -71,8 +72,8 @@ def our_decks():
 def test_every_deck_of_ours_sets_gmin_and_the_iteration_limits(name):
     text = (ROOT / name).read_text()
     assert gmin.deck_gmin(text) == gmin.GMIN
-    option = next(line for line in text.splitlines() if re.match(r"\.options?\b.*\bgmin=", line))
-    for limit in ("itl1=100", "itl2=50", "itl4=10"):
+    option = gmin.OPTION.search(text).group(0)
+    for limit in LIMITS:
         assert limit in option.split(), f"{name} does not set {limit}"
 
 
@@ -84,10 +85,10 @@ def test_every_deck_of_ours_takes_the_kit_from_pdk_root(name):
 
 
 def test_the_characteriser_and_study_header_sets_gmin_and_the_iteration_limits():
-    header = corners.header(decks.corner("tt_025C_1v80"), corners.spice_options())
-    assert gmin.deck_gmin("\n".join(header)) == gmin.GMIN
-    option = next(line for line in header if line.startswith(".option"))
-    for limit in ("itl1=100", "itl2=50", "itl4=10"):
+    header = "\n".join(corners.header(decks.corner("tt_025C_1v80"), corners.spice_options()))
+    assert gmin.deck_gmin(header) == gmin.GMIN
+    option = gmin.OPTION.search(header).group(0)
+    for limit in LIMITS:
         assert limit in option.split()
 
 

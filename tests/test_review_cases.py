@@ -41,18 +41,9 @@ def test_yosys_run_that_stops_before_the_end_of_its_script_fails(tmp_path):
         mapped_cells(CASES / "dual_edge.lib", tmp_path, program=str(CASES / "early_yosys"))
 
 
-def figures(log, names):
-    found = {}
-    for name in names:
-        match = re.search(rf"^{name} = ([-+0-9.eE]+)$", log, re.MULTILINE)
-        if not match:
-            raise AssertionError(f"ngspice printed no {name}")
-        found[name] = float(match.group(1))
-    return found
-
-
 def test_ideal_clock_source_hides_the_pin_energy(tmp_path):
-    energy = figures(decks.run_plain(CASES / "clock_charge.sp", tmp_path), ("source_vi", "driver_energy"))
+    log = decks.run_plain(CASES / "clock_charge.sp", tmp_path)
+    energy = {name: decks.figure(log, name) for name in ("source_vi", "driver_energy")}
     cv2 = 4.8e-15 * 1.8 ** 2
     assert energy["driver_energy"] == pytest.approx(2 * cv2, rel=0.02)
     assert abs(energy["source_vi"]) < 0.01 * cv2
@@ -60,7 +51,7 @@ def test_ideal_clock_source_hides_the_pin_energy(tmp_path):
 
 def test_missing_figure_fails():
     with pytest.raises(AssertionError, match="printed no driver_energy"):
-        figures("source_vi = 1e-17\n", ("source_vi", "driver_energy"))
+        decks.figure("source_vi = 1e-17\n", "driver_energy")
 
 
 SAG = re.compile(r"^(tt|ss) ln=(\S+) lp=(\S+) vdd=(\S+) low_share=(\S+) high_share=(\S+)$", re.MULTILINE)
