@@ -7,7 +7,7 @@ SOURCES := $(wildcard ivdex/*.py ivdex/cells/*.py) $(wildcard cells/*.cdl)
 LIB_SOURCES := $(wildcard ivdex/liberty/*.py) $(CONFIG) signoff/ivdex.limits.toml
 CELLS = $(shell $(PYTHON) -c 'import ivdex.cells; print(*ivdex.cells.CELLS)')
 
-.PHONY: all venv cells extract lib views unit signoff test clean
+.PHONY: all venv cells extract lib views unit router signoff test clean
 
 all: cells lib
 
@@ -50,13 +50,23 @@ views: build/lef/.done build/lib/.done
 unit: build/extracted/.done $(VENV)/.done
 	$(PYTHON) -m pytest -q -rx tests
 
+# Study cases routed at the width where the router study first wired them, on the library's grid,
+# then judged on drc and lvs. rt_core22 has no such width yet, so its items stand in signoff/pending.
+ROUTER_GRID := offgrid
+FLOP_ORDER := a
+FLOP_SITES := 24
+
+router: cells
+	$(PYTHON) -m ivdex.router_study rt_flop24 --grid $(ROUTER_GRID) --sites $(FLOP_SITES)
+	signoff run signoff/router_study.toml --only drc,lvs -D grid=$(ROUTER_GRID) -D flop=$(FLOP_ORDER)
+
 signoff: cells lib
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
-test: unit signoff
+test: unit router signoff
 
 clean:
 	rm -rf build

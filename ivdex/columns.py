@@ -239,7 +239,10 @@ def place(name, subckt, lines, sites=None, widen=(), pitch=GATE_PITCH):
     if widen and sites:
         room = sites * template.SITE_WIDTH - right
         share = room // len(widen) // tech.GRID_NM * tech.GRID_NM
-        xs, split = positions(lines, bands, pitch, {line: share for line in widen})
+        extra = {}
+        for line in widen:
+            extra[line] = extra.get(line, 0) + share
+        xs, split = positions(lines, bands, pitch, extra)
     cell = template.new_cell(name, sites or least)
     if any(x > cell.width - SIDE_CONTACT for x in xs):
         raise DeviceError(f"{name}: the columns do not fit {sites} sites")

@@ -9,6 +9,11 @@ DEVICE_KINDS = {
 }
 
 
+# diffusion contacts keep their li1 li.3 from the rails' li1
+CONTACT_LI1 = (template.LI_RAIL_HALF + tech.rule("li.3"),
+               template.ROW_HEIGHT - template.LI_RAIL_HALF - tech.rule("li.3"))
+
+
 class DeviceError(ValueError):
     pass
 
@@ -81,15 +86,25 @@ def check_device(band, kind, width, length):
         raise DeviceError(f"{kind}: W = {tech.um(width)} um does not fit the {tech.um(high - low)} um band")
 
 
-def _licon_column(y0, y1):
-    """Licon y ranges for a diffusion column spanning y0..y1, centred and on grid."""
+def _licon_column(y0, y1, low=None, high=None):
+    """Licon y ranges for a diffusion column spanning y0..y1, centred and on grid. low and high bound
+    the li1 that covers the column, which reaches li.5 beyond its end licons."""
     size, space, enclosure = tech.rule("licon.1"), tech.rule("licon.2"), tech.rule("licon.5a")
     room = y1 - y0 - 2 * enclosure
-    count = (room + space) // (size + space)
-    if count < 1:
+    if room < size:
         raise DeviceError(f"diffusion {tech.um(y1 - y0)} um wide cannot hold a licon (licon.5a)")
+    bottom, top = y0 + enclosure, y1 - enclosure
+    if low is not None:
+        bottom = max(bottom, low + tech.rule("li.5"))
+    if high is not None:
+        top = min(top, high - tech.rule("li.5"))
+    count = (top - bottom + space) // (size + space)
+    if count < 1:
+        raise DeviceError(f"diffusion from {tech.um(y0)} to {tech.um(y1)} um holds no licon whose li1 keeps "
+                          "li.3 from the rail")
     used = count * size + (count - 1) * space
     start = y0 + enclosure + ((room - used) // 2 // tech.GRID_NM) * tech.GRID_NM
+    start = max(bottom, min(start, top - used))
     return [(start + i * (size + space), start + i * (size + space) + size) for i in range(count)]
 
 
@@ -161,7 +176,7 @@ def diffusion_run(band, kind, width, gates, nets, name="", ends=(None, None)):
 
     li_over = tech.rule("li.5")
     for net, x in columns:
-        spans = _licon_column(y0, y1)
+        spans = _licon_column(y0, y1, *CONTACT_LI1)
         for low, high in spans:
             run.shapes.append(Rect("licon1", x - half, low, x + half, high, net))
         li = Rect("li1", x - half, spans[0][0] - li_over, x + half, spans[-1][1] + li_over, net)

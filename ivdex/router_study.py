@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, columns, lef, netlist, router, template
+from . import cells, columns, density, lef, netlist, router, template
 from .cells import common
 from .devices import DeviceError
 from .router import search
@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "router"
 GRIDS = {"rows": False, "offgrid": True}
 WIDEN = 12                      # sites added, one at a time, before a case is given up
+FAILURES = (DeviceError, netlist.NetlistError, router.RoutingError)
 
 
 @dataclass
@@ -23,26 +24,28 @@ class Attempt:
     sites: int
     converged: bool
     passes: int
-    seconds: float
+    grid_seconds: float
+    search_seconds: float
     met1: list
     shared: int
     cell: object = None
     clashing: list = field(default_factory=list)
+    error: str = ""
 
 
 def attempt(case, subckt, lines, extra, off_grid, passes):
+    grid = "offgrid" if off_grid else "rows"
     placed = columns.place(subckt.name, subckt, lines, columns.least_sites(subckt, lines) + extra)
     cell = placed.cell
+    sites = cell.width // template.SITE_WIDTH
     directions = {p: "OUTPUT" if p in ("Q", "Y") else "INPUT" for p in common.signal_ports(subckt)}
-    start = time.perf_counter()
-    grid = "offgrid" if off_grid else "rows"
     try:
         result = common.finish(cell, subckt, placed.runs, placed.terminals, directions, placed.gates,
                                off_grid=off_grid, passes=passes)
     except router.NotConverged as error:
-        return Attempt(case, grid, cell.width // template.SITE_WIDTH, False, passes,
-                       time.perf_counter() - start, [], error.shared, clashing=error.nets)
-    return Attempt(case, grid, cell.width // template.SITE_WIDTH, True, result.passes, time.perf_counter() - start,
+        return Attempt(case, grid, sites, False, passes, error.grid_seconds, error.search_seconds, [],
+                       error.shared, clashing=error.nets)
+    return Attempt(case, grid, sites, True, result.passes, result.grid_seconds, result.search_seconds,
                    result.nets_on_met1, 0, cell)
 
 
@@ -54,25 +57,42 @@ def netlist_of(case):
     return names[-1]
 
 
-def study(case, off_grid, passes=search.PASSES, widen=WIDEN, first=0):
-    subckt, lines = columns.load(CASES / f"{netlist_of(case)}.cdl", CASES / f"{case}.cols")
+def load(case):
+    return columns.load(CASES / f"{netlist_of(case)}.cdl", CASES / f"{case}.cols")
+
+
+def study(case, off_grid, passes=search.PASSES, widen=WIDEN, first=0, sites=None):
+    """Route one order from its least width plus first, one site wider at a time, until it converges.
+    A width that fails for another reason is kept as a row and the next width is tried."""
+    subckt, lines = load(case)
+    least = columns.least_sites(subckt, lines)
+    if sites is not None:
+        if sites < least:
+            raise DeviceError(f"{case}: the columns need {least} sites, not {sites}")
+        first, widen = sites - least, 0
     tried = []
     for extra in range(first, first + widen + 1):
-        tried.append(attempt(case, subckt, lines, extra, off_grid, passes))
+        try:
+            tried.append(attempt(case, subckt, lines, extra, off_grid, passes))
+        except FAILURES as error:
+            tried.append(Attempt(case, "offgrid" if off_grid else "rows", least + extra, False, 0, 0.0, 0.0, [], 0,
+                                 error=f"{type(error).__name__}: {error}"))
+            continue
         if tried[-1].converged:
             break
     return tried
 
 
 def variant(case):
-    return "b" if case.endswith("_b") else "a"
+    """Folder of an order's layout: the part of its name after the netlist's, or a for none."""
+    return case[len(netlist_of(case)) + 1:] or "a"
 
 
 def run_one(job):
-    case, grid, passes, widen, first, out = job
+    case, grid, passes, widen, first, sites, out = job
     try:
-        tried = study(case, GRIDS[grid], passes, widen, first)
-    except (columns.OrderError, DeviceError, netlist.NetlistError, router.RoutingError) as error:
+        tried = study(case, GRIDS[grid], passes, widen, first, sites)
+    except (columns.OrderError, *FAILURES) as error:
         return case, grid, [], str(error)
     last = tried[-1]
     if last.converged:
@@ -96,16 +116,76 @@ def drawn(names):
               f"{time.perf_counter() - start:.1f} |")
 
 
-def orders(cases):
-    """What each column order asks of the router before it runs."""
-    print("| case | transistors | gate columns | split columns | least sites |")
-    print("|---|---|---|---|---|")
+def counts(case, off_grid):
+    subckt, lines = load(case)
+    counted = density.count(subckt, lines, off_grid)
+    return counted, density.tightest(counted)
+
+
+def orders(cases, grids=None, per_column=False):
+    """What each column order asks of the router before it runs. Returns whether an order failed."""
+    print("| order | grid | transistors | gate columns | split columns | least sites | density | capacity | margin "
+          "| tightest columns |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    failed = False
+    notes = []
     for case in cases:
-        subckt, lines = columns.load(CASES / f"{netlist_of(case)}.cdl", CASES / f"{case}.cols")
-        placed = columns.place(subckt.name, subckt, lines)
+        try:
+            subckt, lines = load(case)
+            placed = columns.place(subckt.name, subckt, lines)
+            found = {grid: counts(case, GRIDS[grid]) for grid in grids or list(GRIDS)}
+        except (columns.OrderError, *FAILURES) as error:
+            print(f"router_study: {case}: {error}", file=sys.stderr)
+            failed = True
+            continue
         gate_lines = [line for line in range(1, len(lines), 2) if any(item != columns.EMPTY for item in lines[line])]
-        print(f"| {case} | {len(subckt.devices)} | {len(gate_lines)} | {len(placed.split)} | "
-              f"{placed.cell.width // template.SITE_WIDTH} |")
+        for grid, (counted, tight) in found.items():
+            lines_named = ", ".join(str(c.line + 1) for c in sorted(tight, key=lambda c: c.line))
+            print(f"| {case} | {grid} | {len(subckt.devices)} | {len(gate_lines)} | {len(placed.split)} | "
+                  f"{placed.cell.width // template.SITE_WIDTH} | {tight[0].density} | {tight[0].capacity} | "
+                  f"{tight[0].margin} | {lines_named} |")
+            if per_column:
+                notes.append(f"{case} {grid} density  " + " ".join(f"{c.density:2d}" for c in counted))
+                notes.append(f"{case} {grid} capacity " + " ".join(f"{c.capacity:2d}" for c in counted))
+    if notes:
+        print()
+        print("\n".join(notes))
+    return failed
+
+
+def report(results):
+    """Every width tried, then one line for each order and grid. Returns whether a width failed."""
+    failed = False
+    print("| order | grid | sites | converged | passes | grid s | search s | nets on met1 | positions still shared "
+          "| nets in clashes | error |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for case, grid, tried, error in results:
+        if error:
+            print(f"router_study: {case}: {error}", file=sys.stderr)
+            failed = True
+        for item in tried:
+            failed |= bool(item.error)
+            print(f"| {case} | {grid} | {item.sites} | {'yes' if item.converged else 'no'} | {item.passes} | "
+                  f"{item.grid_seconds:.1f} | {item.search_seconds:.1f} | {', '.join(item.met1) or '-'} | "
+                  f"{item.shared} | {', '.join(item.clashing) or '-'} | {item.error or '-'} |")
+    print()
+    print("| order | grid | density | capacity | converged at | passes | grid s, all widths | search s, all widths "
+          "| nets on met1 |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for case, grid, tried, error in results:
+        if error:
+            print(f"| {case} | {grid} | - | - | error | - | - | - | - |")
+            continue
+        tight = counts(case, GRIDS[grid])[1][0]
+        done = [item for item in tried if item.converged]
+        spent = f"{sum(i.grid_seconds for i in tried):.1f} | {sum(i.search_seconds for i in tried):.1f}"
+        if done:
+            print(f"| {case} | {grid} | {tight.density} | {tight.capacity} | {done[0].sites} sites | {done[0].passes} | "
+                  f"{spent} | {', '.join(done[0].met1) or '-'} |")
+        else:
+            widths = f"{tried[0].sites} to {tried[-1].sites}" if len(tried) > 1 else f"{tried[0].sites}"
+            print(f"| {case} | {grid} | {tight.density} | {tight.capacity} | none, {widths} sites | - | {spent} | - |")
+    return failed
 
 
 def main(argv=None):
@@ -116,32 +196,31 @@ def main(argv=None):
     parser.add_argument("--passes", type=int, default=search.PASSES)
     parser.add_argument("--widen", type=int, default=WIDEN)
     parser.add_argument("--first", type=int, default=0, help="sites over the least width to start from")
+    parser.add_argument("--sites", type=int, help="route at this width only")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="cases routed at once, one process each")
     parser.add_argument("--drawn", action="store_true", help="time the drawn cells' generators instead")
     parser.add_argument("--orders", action="store_true", help="count the columns of each order instead")
+    parser.add_argument("--columns", action="store_true", help="with --orders, the density and capacity of every line")
     args = parser.parse_args(argv)
     if args.drawn:
         drawn(cells.CELLS)
         return 0
     cases = args.cases or sorted(p.stem for p in CASES.glob("*.cols"))
     if args.orders:
-        orders(cases)
-        return 0
-    jobs = [(case, grid, args.passes, args.widen, args.first, args.out)
+        return 1 if orders(cases, args.grid, args.columns) else 0
+    jobs = [(case, grid, args.passes, args.widen, args.first, args.sites, args.out)
             for case in cases for grid in args.grid or sorted(GRIDS)]
-    # a worker that dies breaks the pool, and the study fails rather than waits
-    with ProcessPoolExecutor(max_workers=min(args.jobs, len(jobs))) as pool:
-        results = list(pool.map(run_one, jobs))
-    print("| case | grid | sites | converged | passes | search s | nets on met1 | positions still shared | nets in clashes |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    failed = False
-    for case, grid, tried, error in results:
-        if error:
-            print(f"router_study: {case}: {error}", file=sys.stderr)
-            failed = True
-        for item in tried:
-            print(f"| {case} | {grid} | {item.sites} | {'yes' if item.converged else 'no'} | {item.passes} | "
-                  f"{item.seconds:.1f} | {', '.join(item.met1) or '-'} | {item.shared} | {', '.join(item.clashing) or '-'} |")
+    if args.jobs == 1:
+        results = [run_one(job) for job in jobs]
+    else:
+        # a worker that dies breaks the pool, and the study fails rather than waits
+        with ProcessPoolExecutor(max_workers=min(args.jobs, len(jobs))) as pool:
+            results = list(pool.map(run_one, jobs))
+    failed = report(results)
+    # a fixed width is a check of the router, so one that does not converge fails
+    if args.sites is not None and any(not tried or not tried[-1].converged for _, _, tried, _ in results):
+        print(f"router_study: no wiring found at {args.sites} sites", file=sys.stderr)
+        failed = True
     return 1 if failed else 0
 
 

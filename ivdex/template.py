@@ -19,7 +19,9 @@ TRACK_X0 = 230                  # li1 and met2 x tracks of the block lie on site
 TRACK_PITCH_X = 460
 MET1_X0 = 170                   # the block's met1 tracks, which cross the row every 0.34 um
 MET1_PITCH = 340
-EDGE_KEEP = {"li1": tech.rule("li.3") // 2, "met1": tech.rule("m1.2") // 2}   # abutted cells stay clean
+# abutted cells stay clean
+EDGE_KEEP = {"li1": tech.rule("li.3") // 2, "met1": tech.rule("m1.2") // 2, "mcon": tech.rule("ct.2") // 2,
+             "poly": tech.rule("poly.2") // 2, "licon1": tech.rule("licon.2") // 2, "npc": tech.rule("npc.2") // 2}
 
 # poly contacts sit licon.14 above the n band and at least licon.9 below psdm
 GATE_CONTACT_Y0 = NBAND[1] + tech.rule("licon.14")

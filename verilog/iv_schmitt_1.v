@@ -16,7 +16,7 @@ module iv_schmitt_1 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.442, 0.294);
+    (A => Y) = (0.447, 0.296);
   endspecify
 endmodule
 `endcelldefine

@@ -1,3 +1,4 @@
+import time
 from dataclasses import dataclass, field
 
 from .. import tech, template
@@ -14,10 +15,12 @@ class RoutingError(ValueError):
 
 
 class NotConverged(RoutingError):
-    def __init__(self, message, shared=0, nets=()):
+    def __init__(self, message, shared=0, nets=(), grid_seconds=0.0, search_seconds=0.0):
         super().__init__(message)
         self.shared = shared
         self.nets = list(nets)
+        self.grid_seconds = grid_seconds
+        self.search_seconds = search_seconds
 
 
 @dataclass
@@ -33,6 +36,8 @@ class Result:
     nets_on_met1: list
     access: dict = field(default_factory=dict)
     log: list = field(default_factory=list)
+    grid_seconds: float = 0.0
+    search_seconds: float = 0.0
 
     def access_points(self, net):
         return self.access.get(net, [])
@@ -53,58 +58,66 @@ def route(cell, terminals, ports, gates=(), off_grid=False, passes=search.PASSES
     for net, count in sorted(counts.items()):
         if count == 1 and net not in ports and net not in ("VGND", "VPWR"):
             raise RoutingError(f"net {net} has a single terminal and is not a port")
+    start = time.perf_counter()
     try:
         layout = grid.build(cell, terminals, list(gates), list(ports), off_grid)
     except GridError as error:
         raise RoutingError(str(error)) from None
+    grid_seconds = time.perf_counter() - start
     fixed = [r for r in cell.shapes if r.layer in draw.CHECKED]
     before = draw.problems(fixed)
     if before:
         raise RoutingError("the placed cell already breaks a rule: " + describe(before[0]))
 
     def judge(routes):
+        """The positions to blame for each rule that the drawing breaks, as two sets, one for each
+        of the two pieces that break it."""
         drawn, shapes = drawing(layout, routes, fixed)
         owners = {id(rect): node for node, rect in drawn}
-        bad = set()
+        found = []
         for problem in draw.problems(draw.with_cuts(fixed + shapes)):
             layer, first, second, reason = problem
-            blamed = set()
-            for rect, other in ((first, second), (second, first)):
+            sides = (set(), set())
+            for side, (rect, other) in zip(sides, ((first, second), (second, first))):
                 if id(rect) in owners:
-                    blamed.add(owners[id(rect)])
+                    side.add(owners[id(rect)])
                 # every routed position of the net that stands near the other piece shares the blame
                 for number in routes.get(rect.net, search.Route()).nodes:
                     node = layout.nodes[number]
-                    if any(shape.layer == other.layer and shape.distance(other) < draw.RULE_SPACING[other.layer]
+                    if any(checked(shape.layer) == other.layer and shape.distance(other) < draw.RULE_SPACING[other.layer]
                            for shape in node.shapes):
-                        blamed.add(number)
-            if not blamed:
+                        side.add(number)
+            if not any(sides):
                 # a filled gap: the positions of its net around it take the blame
-                for rect in (first, second):
+                for side, rect in zip(sides, (first, second)):
                     for number in routes.get(rect.net, search.Route()).nodes:
                         if any(shape.distance(rect) < BLAME_REACH for shape in layout.nodes[number].shapes):
-                            blamed.add(number)
-            if not blamed:
+                            side.add(number)
+            if not any(sides):
                 raise RoutingError(f"{cell.name}: a rule breaks where no wire of the router stands: " + describe(problem))
-            bad |= blamed
-        return sorted(bad)
+            found.append((sorted(sides[0]), sorted(sides[1])))
+        return found
 
+    start = time.perf_counter()
     finder = search.PathFinder(layout, ports, passes)
     try:
         outcome = finder.run(judge)
     except search.NoPath as error:
         raise RoutingError(str(error)) from None
+    search_seconds = time.perf_counter() - start
     if not outcome.converged:
         raise NotConverged(f"{cell.name}: no wiring found within {passes} passes at "
                            f"{cell.width // template.SITE_WIDTH} sites; still shared: " + shared_text(layout, outcome),
                            len({node for node, _ in outcome.shared}),
-                           sorted({net for _, nets in outcome.shared for net in nets if net != "drawn"}))
+                           sorted({net for _, nets in outcome.shared for net in nets if net != "drawn"}),
+                           grid_seconds, search_seconds)
     _, shapes = drawing(layout, outcome.routes, fixed)
     after = draw.problems(draw.with_cuts(fixed + shapes))
     if after:
         raise RoutingError(f"{cell.name}: the drawn wiring breaks a rule: " + describe(after[0]))
     cell.shapes[:] = draw.with_cuts(cell.shapes + shapes)
-    result = Result(outcome.passes, sorted({r.net for r in shapes if r.layer == "met1"}))
+    result = Result(outcome.passes, sorted({r.net for r in shapes if r.layer == "met1"}),
+                    grid_seconds=grid_seconds, search_seconds=search_seconds)
     for net in ports:
         points = [layout.nodes[n] for n in outcome.routes[net].nodes if layout.nodes[n].kind == "access"]
         result.access[net] = [AccessPoint(net, p.x, p.y) for p in sorted(points, key=lambda p: (p.x, p.y))]
@@ -112,6 +125,11 @@ def route(cell, terminals, ports, gates=(), off_grid=False, passes=search.PASSES
                       f"passes; met1 carries {', '.join(result.nets_on_met1) or 'no net'}")
     cell.log += result.log
     return result
+
+
+def checked(layer):
+    """The drawn layer that a node's shape ends up on: a psdm cut shapes the psdm around it."""
+    return "psdm" if layer == "psdm.cut" else layer
 
 
 def drawing(layout, routes, fixed):

@@ -30,7 +30,7 @@ def wires(grid, routes):
             item = grid.nodes[node]
             if item.kind in ("li1", "met1") and node not in joined:
                 drawn.append((node, item.shapes[0].on(item.kind, net)))
-            elif item.kind in ("via", "contact"):
+            elif item.kind in ("via", "contact", "strap"):
                 drawn += [(node, shape.on(shape.layer, None if shape.layer in MERGING else net)) for shape in item.shapes]
     return merge(drawn)
 

@@ -2,9 +2,11 @@ from dataclasses import dataclass, field
 from itertools import combinations, product
 
 import numpy
+from scipy import sparse
 
 from .. import tech, template
-from ..layout import Rect, covered, gap_box
+from ..layout import Rect, covered, gap_box, subtract
+from . import straps
 
 LI_HALF = tech.rule("li.1") // 2
 M1_HALF = tech.rule("m1.1") // 2
@@ -20,7 +22,6 @@ SPACING = {"li1": tech.rule("li.3"), "met1": tech.rule("m1.2"), "mcon": tech.rul
 MERGING = ("npc", "psdm.cut")   # shapes that may overlap, whatever their nets, but not stand closer than the rule
 WIRED = ("li1", "met1", "mcon", "poly", "licon1")
 BIN = 500
-GROUP_WORDS = 2
 CONTACT_REACH = 300             # how far a pad may sit beside its gate
 CONTACT_STEP = 40
 SHARED_PAD_REACH = 700         # gap between two gates of one net that a shared pad may span
@@ -114,12 +115,17 @@ def square(layer, x, y, half_x, half_y=None):
 
 # FIXED SHAPES
 
+def at_side(rect, width):
+    """A shape closer to a cell side than half its layer's spacing, which an abutted cell could break."""
+    keep = template.EDGE_KEEP.get(rect.layer)
+    return keep is not None and (rect.x0 < keep or rect.x1 > width - keep)
+
+
 def owner(shapes, fixed, width):
     """The net a node is tied to by fixed shapes: None when free, False when no net may use it."""
     nets = set()
     for rect in shapes:
-        keep = template.EDGE_KEEP.get(rect.layer)
-        if keep is not None and (rect.x0 < keep or rect.x1 > width - keep):
+        if at_side(rect, width):
             return False
         if rect.layer not in WIRED:
             continue
@@ -176,7 +182,15 @@ def implant_shapes(licon, near):
     """npc and psdm changes that a poly licon needs, or None where the rules leave no way.
     Outside the template's npc band the licon gets its own npc square (npc.5), which keeps npc.4
     from every gate; near the template's psdm it gets a psdm cut-out (licon.9) that keeps
-    psdm.5a around p diffusion and psdm.2 from the cell's sides."""
+    psdm.5a around p diffusion and leaves no psdm narrower than psdm.2."""
+    extra = implants(licon, near)
+    if extra is None or not implants_clear(extra, near):
+        return None
+    return extra
+
+
+def implants(licon, near):
+    """implant_shapes without the checks that look at the cell's sides or its whole psdm."""
     if any(licon.distance(d) < tech.rule("licon.14") for d in near.diffusion):
         return None
     extra = []
@@ -193,13 +207,42 @@ def implant_shapes(licon, near):
         if cut.width < tech.rule("psdm.1"):
             grow = (tech.rule("psdm.1") - cut.width + 2 * tech.GRID_NM - 1) // (2 * tech.GRID_NM) * tech.GRID_NM
             cut = Rect(cut.layer, cut.x0 - grow, cut.y0, cut.x1 + grow, cut.y1)
-        # the psdm left beside the cut must be psdm.2 wide in the cell alone
-        if cut.x0 < tech.rule("psdm.2") or cut.x1 > near.width - tech.rule("psdm.2"):
-            return None
         if any(cut.distance(d) < tech.rule("psdm.5a") or cut.overlaps(d) for d in near.p_diffusion):
             return None
         extra.append(cut)
     return extra
+
+
+def implants_clear(extra, near, slivers=None):
+    """The psdm beside each cut is psdm.2 wide in the cell alone, and no piece of the psdm is narrower.
+    slivers may hold the answers for cuts already seen in this cell."""
+    slivers = {} if slivers is None else slivers
+    for cut in extra:
+        if cut.layer != "psdm.cut":
+            continue
+        if cut.x0 < tech.rule("psdm.2") or cut.x1 > near.width - tech.rule("psdm.2"):
+            return False
+        if cut not in slivers:
+            slivers[cut] = sliver(cut, near.psdm)
+        if slivers[cut]:
+            return False
+    return True
+
+
+def sliver(cut, psdm):
+    """True where the psdm that a cut leaves has a piece narrower than psdm.2 that no other piece widens."""
+    width = tech.rule("psdm.2")
+    pieces = [Rect("psdm", *part) for rect in psdm for part in subtract((rect.x0, rect.y0, rect.x1, rect.y1), cut)]
+    for piece in pieces:
+        if piece.width < width:
+            boxes = [(x0, piece.y0, x0 + width, piece.y1) for x0 in (piece.x0, piece.x1 - width)]
+        elif piece.height < width:
+            boxes = [(piece.x0, y0, piece.x1, y0 + width) for y0 in (piece.y0, piece.y1 - width)]
+        else:
+            continue
+        if not any(covered(box, pieces) for box in boxes):
+            return True
+    return False
 
 
 def contact_shapes(gates, x, y0, tall_poly, tall_li):
@@ -276,8 +319,20 @@ def close_gaps(rects):
 
 def legal_contact(shapes, net, fixed_poly, near):
     """The implant changes that a contact needs, or None where it breaks a rule against the placed cell."""
+    extra = contact_extras(shapes, net, fixed_poly, near)
+    if extra is None or not clear_of_sides(shapes, extra, near):
+        return None
+    return extra
+
+
+def clear_of_sides(shapes, extra, near, slivers=None):
+    return not any(at_side(r, near.width) for r in shapes + tuple(extra)) and implants_clear(extra, near, slivers)
+
+
+def contact_extras(shapes, net, fixed_poly, near):
+    """legal_contact without the checks that look at the cell's sides or its whole psdm."""
     licon = next(r for r in shapes if r.layer == "licon1")
-    extra = implant_shapes(licon, near)
+    extra = implants(licon, near)
     if extra is None:
         return None
     space = tech.rule("poly.2")
@@ -293,6 +348,77 @@ def legal_contact(shapes, net, fixed_poly, near):
         if any(rect.distance(p) < space for p in fixed_poly if p.net != net):
             return None
     return extra + fills
+
+
+# CONTACT CACHE
+
+OWN = "own net"                 # the gate group's net in a column view, where other nets have none
+CONTACT_CACHE = {}              # column views: the contacts worked out in each, by offset, height and shape
+CACHE_VIEWS = 256
+LICON_HALF = tech.rule("licon.1") // 2
+CONTACT_SPAN = LICON_HALF + max(tech.rule("licon.8a"), tech.rule("li.5"), tech.rule("npc.5"), tech.rule("licon.9"),
+                                tech.rule("psdm.1") // 2 + tech.GRID_NM - LICON_HALF)   # pad, li1, npc and cut from x
+REACH = max(tech.rule(name) for name in ("licon.9", "licon.14", "npc.2", "npc.4", "poly.2", "poly.4", "psdm.5a"))
+
+
+def shifted(rect, dx, net=None):
+    return Rect(rect.layer, rect.x0 + dx, rect.y0, rect.x1 + dx, rect.y1, net)
+
+
+class ColumnView:
+    """The placed shapes that can decide a contact for one set of gates, moved so that the gates start
+    at x = 0. Contacts are worked out once for each view and reused wherever the same view comes back,
+    in another cell or at another width. The checks against the cell's sides are left to the caller."""
+
+    def __init__(self, polys, net, left, right, fixed_poly, near):
+        self.origin = origin = min(p.x0 for p in polys)
+        low, high = left - CONTACT_SPAN, right + CONTACT_SPAN
+        own = [p for p in fixed_poly if p.net == net and p.x1 > low - REACH and p.x0 < high + REACH]
+        low = min([low] + [p.x0 for p in own]) - REACH
+        high = max([high] + [p.x1 for p in own]) + REACH
+
+        # Shapes are cut back to the view, so that a long diffusion run that grows elsewhere leaves
+        # the view alone. The gates' own poly stays whole because gap fills may take its full extent.
+        def clipped(rect):
+            return Rect(rect.layer, max(rect.x0, low) - origin, rect.y0, min(rect.x1, high) - origin, rect.y1)
+
+        def inside(rects):
+            return [clipped(r) for r in rects if r.x1 > low and r.x0 < high]
+
+        # Template implants that reach a side are taken to run on past it. A contact close enough to the
+        # side to tell the difference breaks the side keep of its poly pad, which the caller checks.
+        def bands(rects):
+            return [clipped(Rect(r.layer, low if r.x0 <= 0 else r.x0, r.y0, high if r.x1 >= near.width else r.x1, r.y1))
+                    for r in rects if r.x1 > low and r.x0 < high]
+
+        self.polys = tuple(shifted(p, -origin) for p in polys)
+        self.poly = tuple(shifted(p, -origin, OWN) if p.net == net else clipped(p) for p in fixed_poly
+                          if p.x1 > low and p.x0 < high)
+        self.near = Surroundings(inside(near.diffusion), inside(near.gates), bands(near.psdm), bands(near.npc),
+                                 inside(near.p_diffusion), None)
+        self.results = {}
+        # a psdm cut reaches down to the lowest psdm, so a view that misses some psdm is not kept
+        if len(self.near.psdm) == len(near.psdm):
+            key = (self.polys, self.poly) + tuple(tuple(getattr(self.near, name)) for name in
+                                                  ("diffusion", "gates", "psdm", "npc", "p_diffusion"))
+            if key not in CONTACT_CACHE and len(CONTACT_CACHE) >= CACHE_VIEWS:
+                CONTACT_CACHE.clear()
+            self.results = CONTACT_CACHE.setdefault(key, {})
+
+    def contact(self, x, y0, tall_poly, tall_li):
+        """The contact's shapes and the implants and fills it needs, or None where it breaks a rule."""
+        dx = x - self.origin
+        key = (dx, y0, tall_poly, tall_li)
+        if key not in self.results:
+            shapes = contact_shapes(self.polys, dx, y0, tall_poly, tall_li)
+            extra = contact_extras(shapes, OWN, self.poly, self.near)
+            self.results[key] = None if extra is None else (shapes, tuple(extra))
+        result = self.results[key]
+        if result is None:
+            return None
+        shapes, extra = result
+        return (tuple(shifted(r, self.origin, r.net) for r in shapes),
+                tuple(shifted(r, self.origin, r.net) for r in extra))
 
 
 # BUILD
@@ -377,8 +503,6 @@ def build(cell, terminals, gates, ports, off_grid=False):
 
     # GATE CONTACTS
     columns = set(xs)
-    if len(gates) > 64 * GROUP_WORDS:
-        raise GridError(f"{len(gates)} gate groups are more than the router handles")
     hubs = []
     for number, group in enumerate(gates):
         hubs.append(grid.add(Node("group", group.polys[0].x0, group.polys[0].y0, (), 0.0, group.net, number)))
@@ -389,19 +513,25 @@ def build(cell, terminals, gates, ports, off_grid=False):
         if gates[first].net == gates[second].net and reach(gates[first], gates[second]) <= SHARED_PAD_REACH:
             served.append((first, second))
     found = {number: 0 for number in range(len(gates))}
+    slivers = {}
     for numbers in served:
         polys = tuple(p for number in numbers for p in gates[number].polys)
         net = gates[numbers[0]].net
         left = min(g.x0 for g in polys) - CONTACT_REACH
         right = max(g.x1 for g in polys) + CONTACT_REACH
-        sweep = set(range(left // CONTACT_STEP * CONTACT_STEP, right + 1, CONTACT_STEP))
+        # the sweep starts at the gates, so that a column moved by widening keeps its views
+        sweep = set(range(left, right + 1, CONTACT_STEP))
+        view = ColumnView(polys, net, left, right, fixed_poly, near)
         for x in sorted(sweep | {x for x in xs if left <= x <= right}):
             for y0 in heights:
                 # a tall li1 pad needs an li1 column at its own x; a wide one reaches the nearest
                 for tall_poly, tall_li in product((True, False), (True, False) if x in columns else (False,)):
-                    shapes = contact_shapes(polys, x, y0, tall_poly, tall_li)
-                    extra = legal_contact(shapes, net, fixed_poly, near)
-                    if extra is None:
+                    option = view.contact(x, y0, tall_poly, tall_li)
+                    if option is None:
+                        continue
+                    shapes, extra = option
+                    extra = tuple(r.on(r.layer, net) if r.net == OWN else r for r in extra)
+                    if not clear_of_sides(shapes, extra, near, slivers):
                         continue
                     pad = next(r for r in shapes if r.layer == "li1")
                     pinned = owner([pad], fixed, width)
@@ -427,6 +557,7 @@ def build(cell, terminals, gates, ports, off_grid=False):
         if not count:
             group = gates[number]
             raise GridError(f"gate group {group.name or group.net} has no legal poly contact position")
+    straps.add(grid, gates, hubs, fixed, near, fixed_poly, width)
 
     # TERMINALS
     for terminal in terminals:
@@ -481,73 +612,73 @@ def find_conflicts(grid):
     net_code = numpy.array([-1 if n.net is None else codes.setdefault(n.net, len(codes)) for n in grid.nodes])
     contact = numpy.array([n.kind == "contact" for n in grid.nodes])
     access = numpy.array([n.kind == "access" for n in grid.nodes])
-    masks = numpy.zeros((len(grid.nodes), GROUP_WORDS), dtype=numpy.uint64)
+    shapes = {layer: ([], []) for layer in SPACING}
     for number, node in enumerate(grid.nodes):
-        if node.kind == "contact":
-            for group in node.group:
-                masks[number, group // 64] |= numpy.uint64(1) << numpy.uint64(group % 64)
+        for rect in node.shapes:
+            if rect.layer in shapes:
+                owners, boxes = shapes[rect.layer]
+                owners.append(number)
+                boxes.append((rect.x0, rect.y0, rect.x1, rect.y1))
     for layer, space in SPACING.items():
-        owners, boxes = [], []
-        for number, node in enumerate(grid.nodes):
-            for rect in node.shapes:
-                if rect.layer == layer:
-                    owners.append(number)
-                    boxes.append((rect.x0, rect.y0, rect.x1, rect.y1))
+        owners, boxes = shapes[layer]
         if len(boxes) < 2:
             continue
         owners = numpy.array(owners)
-        boxes = numpy.array(boxes, dtype=float)
-        pairs = near_pairs(boxes, space)
-        if not len(pairs):
-            continue
-        first, second = boxes[pairs[:, 0]], boxes[pairs[:, 1]]
-        dx = numpy.maximum(numpy.maximum(second[:, 0] - first[:, 2], first[:, 0] - second[:, 2]), 0)
-        dy = numpy.maximum(numpy.maximum(second[:, 1] - first[:, 3], first[:, 1] - second[:, 3]), 0)
-        distance = numpy.hypot(dx, dy)
-        a, b = owners[pairs[:, 0]], owners[pairs[:, 1]]
-        keep = (distance < space) & (a != b)
+        boxes = numpy.array(boxes, dtype=numpy.int64)
+        first, second, squared = near_pairs(boxes, space)
+        keep = owners[first] != owners[second]
         if layer in MERGING:
-            keep &= distance > 0
+            keep &= squared > 0
+        first, second, squared = first[keep], second[keep], squared[keep]
+        a, b = owners[first], owners[second]
         same = (net_code[a] == net_code[b]) & (net_code[a] >= 0)
+        pads = contact[a] & contact[b]
         if layer in ("mcon", "licon1"):
             # an access point is where the block may land, not a cut of ours, so it clashes with no cut of its net
-            clash = numpy.any(first != second, axis=1) & ~(access[a] | access[b])
+            clash = (boxes[first] != boxes[second]).any(axis=1) & ~(access[a] | access[b])
         elif layer == "poly":
-            clash = contact[a] & contact[b] & (distance > 0)
+            clash = pads & (squared > 0)
         elif layer in MERGING:
             clash = numpy.ones(len(a), dtype=bool)
         else:
             clash = numpy.zeros(len(a), dtype=bool)
-        # two pads for the same gates are alternatives, which a route uses one at a time
-        clash &= ~(contact[a] & contact[b] & (((masks[a] & masks[b]) != 0).any(axis=1)))
-        pairs_found.append(numpy.stack((a[keep & ~same], b[keep & ~same])))
-        foes_found.append(numpy.stack((a[keep & same & clash], b[keep & same & clash])))
+        # two pads of one gate still clash, because a net may cross its gate in poly with a pad on each side
+        pairs_found.append(numpy.stack((a[~same], b[~same])))
+        foes_found.append(numpy.stack((a[same & clash], b[same & clash])))
     grid.conflicts = neighbours(pairs_found, len(grid.nodes))
     grid.foes = neighbours(foes_found, len(grid.nodes))
 
 
 def near_pairs(boxes, space):
-    """Index pairs of boxes that come within space of each other in both x and y, by a sweep in x."""
+    """Index pairs of boxes closer than space, found by a sweep in x, and their squared distances."""
     count = len(boxes)
     order = numpy.argsort(boxes[:, 0], kind="stable")
-    stop = numpy.searchsorted(boxes[order, 0], boxes[order, 2] + space, side="left")
+    x0, y0, x1, y1 = (numpy.ascontiguousarray(boxes[order, column], dtype=numpy.int32) for column in range(4))
+    stop = numpy.searchsorted(x0, x1 + space, side="left")
     counts = numpy.maximum(stop - numpy.arange(count) - 1, 0)
-    first = numpy.repeat(numpy.arange(count), counts)
-    second = first + 1 + numpy.arange(counts.sum()) - numpy.repeat(numpy.cumsum(counts) - counts, counts)
-    a, b = order[first], order[second]
-    close = (boxes[b, 1] < boxes[a, 3] + space) & (boxes[a, 1] < boxes[b, 3] + space)
-    return numpy.column_stack((a[close], b[close]))
+    starts = numpy.cumsum(counts) - counts
+    first = numpy.repeat(numpy.arange(count, dtype=numpy.int32), counts)
+    second = numpy.arange(counts.sum(), dtype=numpy.int32)
+    second += numpy.repeat((numpy.arange(count) + 1 - starts).astype(numpy.int32), counts)
+    dy = numpy.maximum(numpy.maximum(y0[second] - y1[first], y0[first] - y1[second]), 0)
+    close = dy < space
+    first, second, dy = first[close], second[close], dy[close]
+    dx = numpy.maximum(x0[second] - x1[first], 0)
+    squared = dx * dx + dy * dy
+    close = squared < space * space
+    return order[first[close]], order[second[close]], squared[close]
 
 
 def neighbours(found, count):
     """Sorted lists of the partners of every node, from arrays of pairs in either order."""
-    lists = [[] for _ in range(count)]
     if not found:
-        return lists
-    pairs = numpy.concatenate(found + [numpy.zeros((2, 0), dtype=int)], axis=1).astype(numpy.int64)
-    keys = numpy.unique(numpy.concatenate((pairs[0] * count + pairs[1], pairs[1] * count + pairs[0])))
-    starts = numpy.searchsorted(keys // count, numpy.arange(count + 1))
-    partners = (keys % count).tolist()
-    for node in range(count):
-        lists[node] = partners[starts[node]:starts[node + 1]]
-    return lists
+        return [[] for _ in range(count)]
+    pairs = numpy.concatenate(found + [numpy.zeros((2, 0), dtype=int)], axis=1).astype(numpy.int32)
+    rows = numpy.concatenate((pairs[0], pairs[1]))
+    columns = numpy.concatenate((pairs[1], pairs[0]))
+    # a sparse matrix sorts and merges the pairs by rows, far faster than numpy.unique on the keys
+    matrix = sparse.csr_matrix((numpy.ones(len(rows), dtype=numpy.int32), (rows, columns)), shape=(count, count))
+    matrix.sum_duplicates()
+    starts = matrix.indptr.tolist()
+    partners = matrix.indices.tolist()
+    return [partners[starts[node]:starts[node + 1]] for node in range(count)]

@@ -1,12 +1,23 @@
-import heapq
 from dataclasses import dataclass, field
+
+import numpy
+from scipy import sparse
+from scipy.sparse import csgraph
+
+from .. import template
 
 PASSES = 80
 PRESENT_START = 0.5
 PRESENT_GROWTH = 1.5
+PRESENT_CEILING = 8.0           # history can still move a net once the present cost stops growing
 HISTORY_STEP = 1.0
 DRAWN_WEIGHT = 4                # positions whose drawn shapes break a rule of one net
+RIP_UP_EVERY = 10               # every net is wired again on these passes, not only those in a clash
+TRACK_BIAS = 0.9                # cost factor on a net's assigned track within its span
 ACCESS_NEEDED = 2
+SUPPLIES = ("VGND", "VPWR")     # their rails are their tracks
+FLOOR = 1e-6                    # zero-cost hubs still count as edges in the graph search
+WIRES = ("li1", "met1", "access")   # a net may need any two of its wire positions at once
 
 
 class NoPath(ValueError):
@@ -27,86 +38,178 @@ class Outcome:
     shared: list                # (node index, nets) still shared after the last pass
 
 
+def tracks(grid, names, rows=template.MET1_TRACKS):
+    """A horizontal track for each net whose terminals lie on both sides of some column, by a
+    left-edge pass over the nets' spans: {net: (y, x0, x1)}. The tracks are the block's met1 rows,
+    taken from the middle of the cell outward."""
+    middle = (min(rows) + max(rows)) / 2
+    ys = sorted(rows, key=lambda y: (abs(y - middle), y))
+    spans = []
+    for net in names:
+        if net in SUPPLIES:
+            continue
+        ends = [(min(grid.nodes[n].x for n in item), max(grid.nodes[n].x for n in item)) for item in grid.terminals[net]]
+        if len(ends) > 1 and max(left for left, _ in ends) > min(right for _, right in ends):
+            spans.append((min(left for left, _ in ends), max(right for _, right in ends), net))
+    spans.sort()
+    assigned = {}
+    for y in ys:
+        end = None
+        for x0, x1, net in spans:
+            if net in assigned or end is not None and x0 <= end:
+                continue
+            assigned[net] = (y, x0, x1)
+            end = x1
+    return assigned
+
+
 class PathFinder:
     """Negotiated congestion over a grid. The first pass wires every net; each later pass rips up and
-    wires again the nets in a clash. A node that two nets crowd costs more on each pass, and a
-    history cost grows where clashes repeat."""
+    wires again the nets in a clash, and every net on every RIP_UP_EVERY-th pass. A node that two
+    nets crowd costs more on each pass, up to a ceiling, and a history cost grows where clashes
+    repeat. Each net is drawn toward its own track by a small discount."""
 
-    def __init__(self, grid, ports=(), passes=PASSES):
+    def __init__(self, grid, ports=(), passes=PASSES, track_bias=None):
+        track_bias = TRACK_BIAS if track_bias is None else track_bias
         self.grid = grid
         self.ports = set(ports)
         self.passes = passes
-        self.near = [{} for _ in grid.nodes]
-        self.crowd = [0] * len(grid.nodes)         # nets that use a node or one in conflict with it
-        self.users = [{} for _ in grid.nodes]
+        self.names = sorted(set(grid.terminals) | {n.net for n in grid.nodes if n.net is not None})
+        self.index = {net: number for number, net in enumerate(self.names)}
+        count = len(grid.nodes)
+        self.base = numpy.array([n.cost for n in grid.nodes], dtype=float)
+        self.owner = numpy.array([-1 if n.net is None else self.index[n.net] for n in grid.nodes])
+        self.kind = numpy.array([n.kind for n in grid.nodes])
+        self.group = self.kind == "group"
+
+        # GRAPH AND CONFLICTS
+        starts, ends = [], []
+        for node, partners in enumerate(grid.edges):
+            starts += [node] * len(partners)
+            ends += partners
+        self.graph = sparse.csr_matrix((numpy.ones(len(starts)), (starts, ends)), shape=(count, count))
+        self.graph.sort_indices()
+        self.edge_rows = numpy.repeat(numpy.arange(count), numpy.diff(self.graph.indptr))
+        self.conflicts = [list(partners) for partners in grid.conflicts]
+        self.foes = [list(partners) for partners in grid.foes]
+        self.conflict = self.pairs(self.conflicts, count, with_self=True)
+        self.foe = self.pairs(self.foes, count)
+        self.learned = set()
+
+        self.users = numpy.zeros((len(self.names), count), dtype=numpy.int32)
+        self.near = numpy.zeros((len(self.names), count), dtype=numpy.int32)
+        self.crowd = numpy.zeros(count, dtype=numpy.int32)
+        self.history = numpy.zeros(count)
+        self.present = PRESENT_START
+        self.polishing = False
         self.trace = []
         self.blocked = {}
-        self.polishing = False
-        self.history = [0.0] * len(grid.nodes)
         self.routes = {}
-        self.present = PRESENT_START
+        self.bias = {}
+        for net, (y, x0, x1) in tracks(grid, sorted(grid.terminals)).items():
+            factor = numpy.ones(count)
+            on = numpy.array([n.kind in ("met1", "li1") and n.y == y and x0 <= n.x <= x1 for n in grid.nodes])
+            factor[on] = track_bias
+            self.bias[net] = factor
+
+    @staticmethod
+    def pairs(lists, count, with_self=False):
+        starts, ends = [], []
+        for node, partners in enumerate(lists):
+            starts += [node] * len(partners)
+            ends += partners
+        if with_self:
+            starts += range(count)
+            ends += range(count)
+        return sparse.csr_matrix((numpy.ones(len(starts), dtype=numpy.int32), (starts, ends)), shape=(count, count))
 
     # OCCUPANCY
 
     def occupy(self, net, nodes, sign):
-        for node in set(nodes):
-            self.users[node][net] = self.users[node].get(net, 0) + sign
-            for other in self.grid.conflicts[node] + [node]:
-                near = self.near[other]
-                before = near.get(net, 0)
-                near[net] = before + sign
-                if before == 0 and sign > 0:
-                    self.crowd[other] += 1
-                elif before == 1 and sign < 0:
-                    self.crowd[other] -= 1
+        nodes = sorted(set(nodes))
+        if not nodes:
+            return
+        row = self.index[net]
+        used = numpy.zeros(len(self.grid.nodes), dtype=numpy.int32)
+        used[nodes] = 1
+        self.users[row] += sign * used
+        before = self.near[row] > 0
+        self.near[row] += sign * (self.conflict @ used).astype(numpy.int32)
+        self.crowd += (self.near[row] > 0).astype(numpy.int32) - before
 
-    def crowding(self, node, net):
-        count = self.crowd[node] - (1 if self.near[node].get(net, 0) > 0 else 0)
-        for foe in self.grid.foes[node]:
-            if self.users[foe].get(net, 0) > 0:
-                count += 1
-        return count
+    def crowding(self, net):
+        """For every node, how many other nets crowd it, and how many of its foes this net uses."""
+        row = self.index[net]
+        foes = self.foe @ (self.users[row] > 0).astype(numpy.int32)
+        return self.crowd - (self.near[row] > 0) + foes
 
-    def cost(self, node, net):
+    def costs(self, net):
+        crowded = self.crowding(net)
         if self.polishing:
-            return float("inf") if self.crowding(node, net) else self.grid.nodes[node].cost
-        base = self.grid.nodes[node].cost + self.history[node]
-        return base * (1.0 + self.present * self.crowding(node, net))
+            cost = numpy.where(crowded > 0, numpy.inf, self.base)
+        else:
+            cost = (self.base + self.history) * (1.0 + self.present * crowded)
+            if net in self.bias:
+                cost = cost * self.bias[net]
+        return cost
+
+    def learn(self, problems):
+        """Pairs of positions whose drawing together breaks a rule become a conflict (two nets) or
+        a foe pair (one net) for the rest of the search."""
+        added = False
+        for first, second in problems:
+            for a in first:
+                for b in second:
+                    if a == b or (min(a, b), max(a, b)) in self.learned:
+                        continue
+                    nets_a = set(numpy.nonzero(self.users[:, a] > 0)[0])
+                    nets_b = set(numpy.nonzero(self.users[:, b] > 0)[0])
+                    if not nets_a or not nets_b:
+                        continue
+                    one = nets_a == nets_b and len(nets_a) == 1
+                    if one and (self.kind[a] in WIRES or self.kind[b] in WIRES):
+                        continue
+                    self.learned.add((min(a, b), max(a, b)))
+                    table = self.foes if one else self.conflicts
+                    table[a].append(b)
+                    table[b].append(a)
+                    added = True
+        if not added:
+            return
+        count = len(self.grid.nodes)
+        self.conflict = self.pairs(self.conflicts, count, with_self=True)
+        self.foe = self.pairs(self.foes, count)
+        self.near = numpy.stack([(self.conflict @ row).astype(numpy.int32) for row in self.users])
+        self.crowd = (self.near > 0).sum(axis=0).astype(numpy.int32)
 
     # SEARCH
 
-    def allowed(self, node, net):
-        owner = self.grid.nodes[node].net
-        return owner is None or owner == net
-
-    def path(self, net, sources, targets, kinds=None):
+    def path(self, net, sources, targets, kinds=None, cost=None):
         """Cheapest path from any source to any target, through nodes of the kinds given (default:
-        every kind); Dijkstra with a fixed tie order."""
-        best = {}
-        came = {}
-        heap = []
-        for node in sorted(sources):
-            best[node] = 0.0
-            heap.append((0.0, node))
-        heapq.heapify(heap)
-        while heap:
-            distance, node = heapq.heappop(heap)
-            if distance > best.get(node, float("inf")):
-                continue
-            if node in targets:
-                steps = [node]
-                while steps[-1] in came:
-                    steps.append(came[steps[-1]])
-                return steps[::-1]
-            for other in self.grid.edges[node]:
-                if not self.allowed(other, net) or kinds is not None and self.grid.nodes[other].kind not in kinds:
-                    continue
-                value = distance + self.cost(other, net)
-                if value < best.get(other, float("inf")) and value != float("inf"):
-                    best[other] = value
-                    came[other] = node
-                    heapq.heappush(heap, (value, other))
-        return None
+        every kind); each step costs the node it enters."""
+        if cost is None:
+            cost = self.costs(net)
+        allowed = ((self.owner < 0) | (self.owner == self.index[net])) & numpy.isfinite(cost)
+        if kinds is not None:
+            allowed &= numpy.isin(self.kind, kinds)
+        kept = allowed[self.graph.indices]
+        ends = self.graph.indices[kept]
+        starts = numpy.concatenate(([0], numpy.cumsum(numpy.bincount(self.edge_rows[kept], minlength=len(cost)))))
+        graph = sparse.csr_matrix((numpy.maximum(cost, FLOOR)[ends], ends, starts), shape=self.graph.shape)
+        sources = sorted(sources)
+        distance, previous, _ = csgraph.dijkstra(graph, directed=True, indices=sources, return_predecessors=True,
+                                                 min_only=True)
+        candidates = sorted(targets)
+        if not candidates:
+            return None
+        reached = distance[candidates]
+        best = int(numpy.argmin(reached))
+        if not numpy.isfinite(reached[best]):
+            return None
+        steps = [candidates[best]]
+        while previous[steps[-1]] >= 0:
+            steps.append(int(previous[steps[-1]]))
+        return steps[::-1]
 
     def route_net(self, net):
         route = Route()
@@ -149,7 +252,7 @@ class PathFinder:
         see its own cuts and pads."""
         added = []
         for node in steps:
-            if self.grid.nodes[node].kind != "group" and node not in route.nodes:
+            if not self.group[node] and node not in route.nodes:
                 route.nodes.append(node)
                 added.append(node)
         route.edges += list(zip(steps, steps[1:]))
@@ -163,9 +266,13 @@ class PathFinder:
     def shared(self):
         found = []
         for net, route in sorted(self.routes.items()):
+            if not route.nodes:
+                continue
+            crowded = self.crowding(net)
+            row = self.index[net]
             for node in route.nodes:
-                if self.crowding(node, net):
-                    others = sorted(n for n, used in self.near[node].items() if used > 0 and n != net)
+                if crowded[node]:
+                    others = sorted(self.names[n] for n in numpy.nonzero(self.near[:, node] > 0)[0] if n != row)
                     found.append((node, [net] + others))
         return found
 
@@ -197,6 +304,8 @@ class PathFinder:
         shared = []
         order = self.nets()
         for number in range(1, self.passes + 1):
+            if number > 1 and number % RIP_UP_EVERY == 0:
+                order = sorted(self.nets(), key=lambda net: (-self.blocked.get(net, 0), net))
             for net in order:
                 if net in self.routes:
                     self.occupy(net, self.routes[net].nodes, -1)
@@ -204,17 +313,22 @@ class PathFinder:
             shared = self.shared()
             self.trace.append(len({node for node, _ in shared}))
             if not shared and judge is not None:
-                shared = [(node, ["drawn"]) for node in judge(self.routes)]
+                problems = judge(self.routes)
+                shared = [(node, ["drawn"]) for node in sorted({n for pair in problems for side in pair for n in side})]
+                self.learn(problems)
             if not shared:
                 self.polish(judge)
                 return Outcome(True, number, self.routes, [])
             for node, nets in shared:
                 self.history[node] += HISTORY_STEP * (DRAWN_WEIGHT if nets == ["drawn"] else 1)
-            self.present *= PRESENT_GROWTH
+            self.present = min(self.present * PRESENT_GROWTH, PRESENT_CEILING)
             # only the nets in a clash are wired again, those blocked most often first
             involved = set()
             for node, nets in shared:
-                involved |= {n for n, used in self.users[node].items() if used > 0} if nets == ["drawn"] else set(nets)
+                if nets == ["drawn"]:
+                    involved |= {self.names[n] for n in numpy.nonzero(self.users[:, node] > 0)[0]}
+                else:
+                    involved |= set(nets)
             for net in involved:
                 self.blocked[net] = self.blocked.get(net, 0) + 1
             order = sorted(involved, key=lambda net: (-self.blocked[net], net))

@@ -1,0 +1,127 @@
+from dataclasses import dataclass, field
+
+from . import columns, devices, tech, template
+
+SUPPLIES = ("VGND", "VPWR")
+OWN_RAIL = {"n": "VGND", "p": "VPWR"}
+
+
+@dataclass
+class Column:
+    line: int                   # index into the order, comments left out
+    gate: bool
+    density: int
+    met1: int                   # met1 rows free of drop pads
+    li1: int                    # channel li1 tracks free of joins and gate contacts
+    crossing: list = field(default_factory=list)
+    poly: list = field(default_factory=list)      # nets crossing in a poly strap
+
+    @property
+    def capacity(self):
+        return self.met1 + self.li1
+
+    @property
+    def margin(self):
+        return self.capacity - self.density
+
+
+def met1_rows(off_grid=False):
+    """Horizontal met1 rows between the rails: the block's rows, or off the grid as many as m1.1 and m1.2 allow."""
+    if not off_grid:
+        return len(template.MET1_TRACKS)
+    low = template.RAIL_HALF + tech.rule("m1.2")
+    high = template.ROW_HEIGHT - template.RAIL_HALF - tech.rule("m1.2")
+    return (high - low - tech.rule("m1.1")) // (tech.rule("m1.1") + tech.rule("m1.2")) + 1
+
+
+def contact_li1(band, width):
+    """The y range of the li1 that a diffusion contact of a device width wide draws."""
+    if band == "n":
+        y0, y1 = template.NBAND[0], template.NBAND[0] + width
+    else:
+        y0, y1 = template.PBAND[1] - width, template.PBAND[1]
+    spans = devices._licon_column(y0, y1, *devices.CONTACT_LI1)
+    return spans[0][0] - tech.rule("li.5"), spans[-1][1] + tech.rule("li.5")
+
+
+def channel_tracks(n_width=None, p_width=None):
+    """li1 wires, li.1 wide and li.3 apart, that fit between the n and p diffusion contacts. A band
+    without a device is taken as full, so that the count never grows where a band is empty."""
+    n_width = n_width or template.NBAND[1] - template.NBAND[0]
+    p_width = p_width or template.PBAND[1] - template.PBAND[0]
+    room = contact_li1("p", p_width)[0] - contact_li1("n", n_width)[1] - 2 * tech.rule("li.3")
+    if room < tech.rule("li.1"):
+        return 0
+    return (room - tech.rule("li.1")) // (tech.rule("li.1") + tech.rule("li.3")) + 1
+
+
+def terminals(bands):
+    """Lines at which each net has a terminal, and the items of every line by band."""
+    found, items = {}, {}
+    for band, runs in bands.items():
+        for run in runs:
+            for line, item in run:
+                items[line, band] = item
+                if isinstance(item, str):
+                    if not item.startswith(columns.UNCONTACTED):
+                        found.setdefault(item, set()).add(line)
+                else:
+                    found.setdefault(item.gate, set()).add(line)
+    return found, items
+
+
+def count(subckt, lines, off_grid=False, straps=()):
+    """Density and capacity of every line of a column order. straps holds (net, first, last) for a
+    gate net joined in poly from gate line first to gate line last."""
+    bands = columns.runs_of(lines, subckt)
+    found, items = terminals(bands)
+    rows = met1_rows(off_grid)
+    for net, first, last in straps:
+        if not {first, last} <= found.get(net, set()) or first % 2 == 0 or last % 2 == 0:
+            raise columns.OrderError(f"a strap of {net} must join two of its gate lines, not {first + 1} and {last + 1}")
+
+    result = []
+    for line in range(len(lines)):
+        here = {band: items.get((line, band)) for band in "np"}
+        gate = line % 2 == 1
+        crossing, poly = [], []
+        for net, places in sorted(found.items()):
+            if net in SUPPLIES or line in places or not (min(places) < line < max(places)):
+                continue
+            if any(net == strap and first < line < last for strap, first, last in straps):
+                poly.append(net)
+            else:
+                crossing.append(net)
+
+        # CHANNEL LI1
+        widths = {}
+        for band in "np":
+            near = [items.get((other, band)) for other in (line - 1, line, line + 1)]
+            sizes = [item.w for item in near if item is not None and not isinstance(item, str)]
+            widths[band] = max(sizes) if sizes else None
+        li1 = channel_tracks(widths["n"], widths["p"])
+        met1 = rows
+        if gate:
+            li1 -= len({item.gate for item in here.values() if item is not None})
+        else:
+            contacted = {band: item for band, item in here.items()
+                         if item is not None and not item.startswith(columns.UNCONTACTED)}
+            joined = len(contacted) == 2 and contacted["n"] == contacted["p"]
+            crossed = any(item in SUPPLIES and item != OWN_RAIL[band] for band, item in contacted.items())
+            if joined or crossed:
+                li1 = 0
+
+            # MET1 DROPS
+            # a joined net leaves in the li1 of its own join, which already takes the channel
+            if not joined:
+                met1 -= len({item for item in contacted.values() if item not in SUPPLIES and found[item] - {line}})
+        result.append(Column(line, gate, len(crossing), max(met1, 0), max(li1, 0), crossing, poly))
+    return result
+
+
+def tightest(counted):
+    """The columns with the least margin, the densest of them first."""
+    if not counted:
+        raise ValueError("no columns to rank")
+    least = min(column.margin for column in counted)
+    return sorted((column for column in counted if column.margin == least), key=lambda c: (-c.density, c.line))
