@@ -51,14 +51,14 @@ unit: build/extracted/.done $(VENV)/.done
 	$(PYTHON) -m pytest -q -rx tests
 
 # Study cases routed at the width where the router study first wired them, on the library's grid,
-# then judged on drc and lvs. rt_core22 has no such width yet, so its items stand in signoff/pending.
-ROUTER_GRID := offgrid
+# then judged on drc, lvs and abutment. rt_core22 has no such width yet, so its items stand in signoff/pending.
+ROUTER_GRID := rows
 FLOP_ORDER := a
 FLOP_SITES := 24
 
 router: cells
 	$(PYTHON) -m ivdex.router_study rt_flop24 --grid $(ROUTER_GRID) --sites $(FLOP_SITES)
-	signoff run signoff/router_study.toml --only drc,lvs -D grid=$(ROUTER_GRID) -D flop=$(FLOP_ORDER)
+	signoff run signoff/router_study.toml --only drc,lvs,abutment -D grid=$(ROUTER_GRID) -D flop=$(FLOP_ORDER)
 
 signoff: cells lib
 	@echo "Open items (signoff/pending):"

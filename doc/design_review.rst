@@ -270,3 +270,63 @@ grid. Widths and pass counts are those of the runs named in ``doc/layout.md``.
        latch and cores are study figures in ``doc/layout.md``, not gates.
      - ``python -m ivdex.router_study`` and ``signoff run signoff/router_study.toml --only
        drc,lvs``. Closed.
+   * - U1
+     - The kit's diagonal poly crossover needs 1.435 um of channel and ours is 1.07 um beside
+       0.42 um devices, so a crossover pair of a transmission gate needs a local pitch of at
+       least 0.72 um with rectangles, and only one of its two clocks can cross.
+     - high
+     - Split columns are avoided by the order: each transmission gate's nfet shares its column
+       with the clocked feedback pfet on the same clock, as every study order except the
+       split ones does. ``router.straps`` offers a poly strap between gate groups of one net
+       in neighbouring gate columns only where poly.2, poly.4, licon.11 and half of poly.2 from
+       the cell sides hold at the pitch placed. A strap never crosses diffusion and spans two
+       columns at most. It carries no licon, so no npc rule applies.
+     - ``tests/test_straps.py``: the crossover accepted at 0.720 um and refused at 0.715 um
+       (5 nm inside poly.2 of another net's gate), refused across diffusion, exactly poly.4
+       from diffusion and never closer, no strap across another net's column, and a strapped
+       pair routed clean in the kit's KLayout deck. Closed.
+   * - U2
+     - The 30-transistor core takes its four clock phases as pins, so its clock stage was
+       left out of the 27-site area count.
+     - high
+     - ``rt_core30ck`` is the core with its clock stage, CLK in and the four phases made
+       inside, routed as a case of its own.
+     - The router study in ``doc/layout.md``; its width against 27 sites stays on the
+       pending list while it is not met. Open.
+   * - U3
+     - Building the grid of a 30-transistor core took most of its first pass, and widening
+       paid for it again at every width.
+     - medium
+     - Contact legality is worked out once for each column's surroundings, moved to the
+       gate's x, and reused across widths (``grid.ColumnView``). Strap legality is cached
+       the same way, and the conflict lists are built with sparse matrices.
+     - ``tests/test_router_faults.py::test_grid_is_the_same_whatever_the_contact_cache_holds``
+       and ``test_a_wider_cell_works_out_again_only_the_columns_whose_surroundings_changed``;
+       grid and search seconds for every case in ``doc/layout.md``. Closed.
+   * - U4
+     - ``signoff`` extracts capacitance only by default, so a poly strap or a long li1 clock
+       wire on one multiplexer phase never reaches the skew bench.
+     - medium
+     - Dual-edge cells are extracted with ``parasitics = "rc"`` and characterised on that
+       netlist.
+     - ``iv_dedfxtp_1``'s ``[[cell]]`` entry and its skew bench, which come with its layout.
+       Open.
+   * - U5
+     - Density counted every net with terminals on both sides of a column, including a net
+       with its own pad or join in the column, so a routable order could look unwireable.
+     - medium
+     - ``ivdex.density`` leaves out of a column's density every net with a terminal in that
+       column, counts a net that crosses in a poly strap apart from the tracks, and only ranks
+       orders. The definitions are in ``doc/layout.md``.
+     - ``tests/test_density.py::test_latch_counted_by_hand`` (rt_latch counted line by line
+       against the code), the tightest column found first and last, and garbled orders
+       refused. Closed.
+   * - U6
+     - The grid offered a poly pad 0.095 um from the cell side, so two abutted cells could
+       stand 0.19 um apart against poly.2.
+     - low
+     - Every router position keeps half its layer's spacing from the cell sides (li1, met1,
+       poly, licon, mcon and npc), as the placed devices do.
+     - ``tests/test_router_faults.py``: no position of ``rt_latch`` at 11 sites within half a
+       spacing of a side, a pad at half of poly.2 accepted and 5 nm closer refused, and
+       routed cells checked shape by shape. Closed.

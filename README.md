@@ -16,7 +16,7 @@ The Liberty files are `lib/ivdex__tt_025C_1v80.lib` and `lib/ivdex__ss_100C_1v60
 
 `doc/schmitt_study.md` ports the node equations of the reference thesis to a solver (`ivdex/schmitt.py`), compares it with the thesis's tables and closed forms, extracts the SKY130 device parameters by the thesis's gm/ID method (`ivdex/devices_gmid.py`) and sizes `iv_schmitt_1` (`ivdex/schmitt_sizing.py`). `python3 -m ivdex.schmitt_study` and `python3 -m ivdex.schmitt_sizing` print its tables again.
 
-Every cell is wired by our negotiated-congestion router (`ivdex/router/`), described in `doc/layout.md` with the widths at which it wires a transmission-gate latch and two dual-edge cores. `python -m ivdex.router_study` routes those study cases again, and `signoff run signoff/router_study.toml --only drc,lvs` checks what it wrote. `block/probe/run.sh` places and routes a small block of the drawn cells on `unitiv` rows in OpenROAD and fails unless detailed routing ends with no violation.
+Every cell is wired by our negotiated-congestion router (`ivdex/router/`), described in `doc/layout.md` with the widths at which it wires a latch, a master-slave flip-flop and three dual-edge cores. `python -m ivdex.router_study` routes those study cases again (`--orders` counts the density and capacity of each column order first), and `signoff run signoff/router_study.toml --only drc,lvs,abutment` and `signoff/router_cases.toml` check what it wrote. `block/probe/run.sh` places and routes a small block of the drawn cells on `unitiv` rows in OpenROAD and fails unless detailed routing ends with no violation.
 
 `signoff/pending` lists every cell, specification row, check and fault of the plan that is not built or met yet.
 
@@ -29,7 +29,7 @@ make
 make test
 ```
 
-The first `make` creates `build/venv` and installs `requirements.txt` into it; every target runs the package from there. `make` builds every drawn cell's GDS under `build/gds/` and its LEF under `build/lef/`, extracts each cell with `signoff extract` into `build/extracted/`, and characterises those netlists into Liberty under `build/lib/` and Verilog under `build/verilog/` (`make lib`). `make views` copies the LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`, and `signoff`'s `rebuilt` check holds each pair equal. `make test` extracts the cells, runs the unit tests, builds the views and ends with `signoff run signoff/ivdex.toml`, which fails the target when it fails. CI runs `.ci/run`, which installs any missing Debian package (`make`, `python3`, `python3-venv`) and then calls `make test`.
+The first `make` creates `build/venv` and installs `requirements.txt` into it; every target runs the package from there. `make` builds every drawn cell's GDS under `build/gds/` and its LEF under `build/lef/`, extracts each cell with `signoff extract` into `build/extracted/`, and characterises those netlists into Liberty under `build/lib/` and Verilog under `build/verilog/` (`make lib`). `make views` copies the LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`, and `signoff`'s `rebuilt` check holds each pair equal. `make test` extracts the cells, runs the unit tests, routes the flip-flop study case at its routed width and checks it (`make router`), builds the views and ends with `signoff run signoff/ivdex.toml`, which fails the target when it fails. CI runs `.ci/run`, which installs any missing Debian package (`make`, `python3`, `python3-venv`) and then calls `make test`.
 
 Every ngspice deck of ours sets gmin to 1e-15 S and ngspice's iteration limits in an `.option` line, and takes the kit from `$PDK_ROOT`. No run is bounded by a clock: the iteration limits and each analysis's own step count bound it, a run that ends without its last expected line fails, and a hang fails CI as a whole. `tests/test_gmin.py` holds the leakage, sag and 0.3 V hysteresis figures within 1% when gmin falls to 1e-18 S.
 
@@ -43,13 +43,13 @@ The specification in `signoff/ivdex.limits.toml` is a locked copy of the shared 
 
 | path | contents |
 |---|---|
-| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `columns` (placement from a column order), `router` (grid, search and drawing), `router_study`, `netlist` (CDL reader), `lef`, one generator per cell in `ivdex/cells/`, the characteriser with its Liberty and Verilog writers in `ivdex/liberty/`, and the Schmitt-trigger study (`schmitt`, `devices_gmid`, `schmitt_sizing`, `schmitt_study`) |
+| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `columns` (placement from a column order), `router` (grid, poly straps, search and drawing), `density` (density and capacity of a column order), `router_study`, `netlist` (CDL reader), `lef`, one generator per cell in `ivdex/cells/`, the characteriser with its Liberty and Verilog writers in `ivdex/liberty/`, and the Schmitt-trigger study (`schmitt`, `devices_gmid`, `schmitt_sizing`, `schmitt_study`) |
 | `cells/` | hand-written CDL netlists |
 | `lef/` | generated LEF, the `unitiv` site and the track file |
 | `lib/` | generated Liberty, one file per corner |
 | `verilog/` | generated functional models with `specify` delays |
 | `benches/` | ngspice decks for the specification rows |
-| `signoff/` | `ivdex.toml`, the locked limits, the pending list and `router_study.toml` |
+| `signoff/` | `ivdex.toml`, the locked limits, the pending list, `router_study.toml` and `router_cases.toml` |
 | `block/probe/` | a small OpenROAD place-and-route run of the drawn cells |
 | `tests/` | unit tests, with inputs in `tests/cases/` |
 | `doc/` | design notes and the design review table |

@@ -20,55 +20,126 @@ Diffusion, poly and li1 keep half their spacing rule from the cell's sides, so t
 
 ## Devices and columns
 
-`devices.diffusion_run` draws one strip of diffusion crossed by gates, with a contacted or shared source/drain region between each pair. Narrow devices sit against the outer edge of their band, which leaves the channel side free. `devices.gate_column` joins the n and p poly of one column straight through the channel. The generators refuse a pfet under 0.42 um, an nfet under 0.36 um, an nfet_01v8 below 0.42 um (it must be special_nfet_01v8), and any spacing that breaks the rules in `tech`.
+`devices.diffusion_run` draws one strip of diffusion crossed by gates, with a contacted or shared source/drain region between each pair. Narrow devices sit against the outer edge of their band, which leaves the channel side free. `devices.gate_column` joins the n and p poly of one column straight through the channel. The generators refuse a pfet under 0.42 um, an nfet under 0.36 um, an nfet_01v8 below 0.42 um (it must be special_nfet_01v8), and any spacing that breaks the rules in `tech`. A diffusion contact keeps its li1 li.3 from the rail's li1: the licon column is centred where that holds, moved away from the rail where it does not, and drops to one licon where two no longer fit (pfets from 0.59 to 0.645 um). A device whose contact cannot keep li.3 at all is refused.
 
 `columns.place` draws a cell from a netlist and a column order, one line for each column with its n-band and p-band item (a net, a device, an uncontacted inner node or nothing). It checks that every device sits between its own source and drain, places each column as far left as licon.11, poly.2, difftap.3 and the gate pitch of 0.46 um allow, and gives a split column (n and p gates on different nets) room for a pad on each side. `iv_schmitt_1` and the router study cases are drawn this way.
 
 ## Router
 
-The router wires every net of a cell together. It has three parts.
+The router wires every net of a cell together. It has four parts.
 
-- `router.grid` lays positions over the cell: li1 every 0.115 um across and 0.085 um up, met1 at the same places with horizontal wire on the block's five rows (or, off-grid, on every row), an mcon with its li1 landing and met1 pad wherever li1 and met1 meet (on either grid an mcon may land between the block's rows, and its pad then blocks what it crowds), the poly contacts that each gate may take, and the candidate access points of each pin, at the block's li1 and met1 track crossings with its met1 rows. A poly contact may sit up to 0.3 um beside its gate, joined by a poly strap, at the template's contact row or at any height centred on an li1 row that licon.14 allows. Away from the template's npc band it brings its own npc square, and near the template's psdm a cut in the psdm, as long as npc.4, psdm.5a and psdm.2 still hold. Each position carries the shapes that using it draws, and two positions whose shapes on one layer stand closer than the rule are a conflict. A position that a placed shape of another net forbids is left out.
-- `router.search` is PathFinder. On each pass every net in a clash is ripped up and wired again, the most often blocked first, as a Steiner tree grown by Dijkstra searches from its terminals. A position that another net crowds costs more with each pass, and a history cost grows where clashes repeat. Each pin reserves two access points, which it reaches without met1. Once nothing is shared, each net is wired once more through free positions at its base cost, and the cheaper wiring is kept where it still passes. The limit is `search.PASSES` passes, and the search is deterministic.
+- `router.grid` lays positions over the cell: li1 every 0.115 um across and 0.085 um up, met1 at the same places with horizontal wire on the block's five rows (or, off-grid, on every row), an mcon with its li1 landing and met1 pad wherever li1 and met1 meet (on either grid an mcon may land between the block's rows, and its pad then blocks what it crowds), the poly contacts that each gate may take, and the candidate access points of each pin, at the block's li1 and met1 track crossings with its met1 rows. A poly contact may sit up to 0.3 um beside its gate, joined by a poly strap, at the template's contact row or at any height centred on an li1 row that licon.14 allows. Away from the template's npc band it brings its own npc square, and near the template's psdm a cut in the psdm, as long as npc.4, psdm.5a and psdm.2 still hold for the psdm left around the cut. Each position carries the shapes that using it draws, and two positions whose shapes on one layer stand closer than the rule are a conflict. Two pads of one gate conflict as well, because a net may cross its gate in poly with a pad on each side. A position that a placed shape of another net forbids is left out, and every position keeps half its layer's spacing from the cell sides. Contact legality is worked out once for the placed shapes around each gate group, moved to the gate's x, and reused when the cell is widened.
+- `router.straps` offers a poly strap between gates of one net in neighbouring gate columns, through the channel and in rectangles only, where poly.2, poly.4 and licon.11 hold at the pitch placed. A strap never crosses diffusion and spans two columns at most. At our 0.46 um gate pitch a strap between two gates of one band fits from 0.36 um, and the diagonal crossover of a transmission-gate pair from 0.72 um beside full-width devices (0.715 um is refused). A strap is offered wherever an order puts gate columns of one net side by side (M_N and M_P in `rt_core30`, M across an empty gate line in `rt_latch`), and the search takes it where it costs less than two contacts. Split columns are avoided by the order first, so the straps are a local tool.
+- `router.search` is PathFinder. On each pass the nets in a clash are ripped up and wired again, the most often blocked first, and every tenth pass (`RIP_UP_EVERY`) every net is. Each net is a Steiner tree grown by graph searches (scipy's Dijkstra) from its terminals. A position that another net crowds costs more with each pass, by a factor of 1.5 up to a ceiling of 8 (`PRESENT_CEILING`), so that the history cost, which grows where clashes repeat, can still move nets late in the search. Before the first pass a left-edge pass over the spans of the nets that cross columns gives each a met1 row, and a net's positions on its own row within its span cost 0.9 of their price (`TRACK_BIAS`), a bias and not a rule. Two positions of one net whose drawing together breaks a rule (a cut too close, a poly notch) become a pair that the net may not use together for the rest of the search, and two of different nets become a conflict. Each pin reserves two access points, which it reaches without met1. Once nothing is shared, each net is wired once more through free positions at its base cost, and the cheaper wiring is kept where it still passes. The limit is `search.PASSES` passes, and the search is deterministic.
 - `router.draw` turns the routes into rectangles, fills gaps and narrow junctions between pieces of one net, and checks spacing, notches, junction widths, shorts, least widths and least areas again. A drawing that breaks one of them counts as a clash for the search, so the router never hands back a wiring that its own check refuses.
 
-A generator that calls `common.place_and_route` widens its cell by one site at a time, up to its own count, when no wiring is found within the passes, and otherwise fails its build with "no wiring found". `iv_inv_1` and `iv_tap_1` place their devices themselves and call the router directly.
+A generator that calls `common.place_and_route` widens its cell by one site at a time, up to its own count, when no wiring is found within the passes, and otherwise fails its build with "no wiring found". `iv_inv_1` and `iv_tap_1` place their devices themselves and call the router directly. Extra sites are shared out over the gate lines, and when there are more extra sites than gate lines some lines take more than one share.
 
 ## Router study
 
-`tests/cases/router/` holds three hand netlists with column orders, drawn with 0.42 um devices and the plan's longer loop pfets (a study sizing only):
+`tests/cases/router/` holds five hand netlists with column orders, drawn with 0.42 um devices (a study sizing only):
 
-- `rt_latch`: a 12-transistor latch, an input inverter, a transmission gate on CK and CKB, a forward inverter, a clocked feedback inverter and an output inverter;
-- `rt_core22`: a 22-transistor dual-edge core, two such latches with inverter storage, a transmission-gate multiplexer and an output inverter, with CK and CKB as pins;
-- `rt_core30`: the same with the Schmitt-trigger inverter as each latch's forward element and the multiplexer on its own balanced phases CKM and CKMB, 30 transistors.
+- `rt_latch`: a 12-transistor latch, an input inverter, a transmission gate on CK and CKB, a forward inverter, a clocked feedback inverter and an output inverter, with the plan's longer loop pfets;
+- `rt_flop24`: our 24-transistor master-slave flip-flop of the textbook transmission-gate kind, the router's calibration case. CLK drives an inverter pair (CKB, then CK), D an input inverter (DB), and each latch is a transmission gate, a forward inverter and a clocked feedback inverter. The master passes DB while CLK is low and the slave passes Y_M while CLK is high, so Q takes D at the rising edge. All devices are 0.42/0.15 um;
+- `rt_core22`: a 22-transistor dual-edge core, two latches with inverter storage, a transmission-gate multiplexer and an output inverter, with CK and CKB as pins;
+- `rt_core30`: the same with the Schmitt-trigger inverter as each latch's forward element and the multiplexer on its own balanced phases CKM and CKMB, 30 transistors;
+- `rt_core30ck`: `rt_core30` with its clock stage, 34 transistors with CLK as the only clock pin. CKB comes from CLK through an inverter, and CK is CLK through an always-on transmission gate of the same size (nfet gate on VPWR, pfet gate on VGND), so that both phases have the same depth. The latches and the multiplexer share CK and CKB.
 
-Each core has a second order (`_b`) that groups the clocked gates of both latches together at the cost of two split columns. `python -m ivdex.router_study --orders` counts them:
+Every order keeps each transmission gate's nfet in one column with a clocked feedback pfet on the same clock, so that no column is split, except `rt_core22_b`, `rt_core30_b` and `rt_core22_d`. In `rt_flop24` the feedback stacks of the two latches are not drawn alike: the master's pfet stack and the slave's nfet stack have the clocked device at the rail, which lets both latches fold together into 13 gate columns. Its three orders differ in where the clock and output inverters sit. `rt_core22_c` puts the multiplexer and the output inverter between the two latches. `rt_core22_d` does the same with the multiplexer's inputs on straight diffusion (Y_P and Y_N each in one column, in both bands) at the cost of two split columns, because in the other orders Y_N and Y_P swap bands across the multiplexer and must cross each other in the few tracks there. The two `rt_core30ck` orders differ only in which way the clock stage faces.
 
-| order | transistors | gate columns | split columns | least width (sites) |
-|---|---|---|---|---|
-| rt_latch | 12 | 7 | 0 | 10 |
-| rt_core22 | 22 | 14 | 0 | 16 |
-| rt_core22_b | 22 | 12 | 2 | 19 |
-| rt_core30 | 30 | 19 | 0 | 22 |
-| rt_core30_b | 30 | 16 | 2 | 25 |
+### Density and capacity
 
-`python -m ivdex.router_study -j 6` on the router change routed each order on both grids from its least width up, one site at a time and twelve sites at most, with 80 passes at each width. "Rows" keeps horizontal met1 on the block's five rows; "offgrid" lets it run on every 0.085 um row as well.
+`ivdex.density` counts every line of a column order before it is routed, gate lines and diffusion lines alike, numbered from 1 as the router names them. A net has a terminal on a line where it is a contacted diffusion item there or the gate of a device there. VGND and VPWR are never counted, because their rails carry them along the cell.
 
-| order | grid | converged | nets on met1 | positions still shared after 80 passes, one figure per width from the least |
-|---|---|---|---|---|
-| rt_latch | rows | at 11 sites, pass 44 | DB, M, Y | 48 at 10 sites |
-| rt_latch | offgrid | at 11 sites, pass 35 | DB, M, Y | 26 at 10 sites |
-| rt_core22 | rows | no, 16 to 28 sites | | 241, 260, 268, 250, 300, 257, 197, 255, 167, 144, 92, 233, 260 |
-| rt_core22 | offgrid | no, 16 to 28 sites | | 307, 260, 244, 283, 239, 221, 171, 192, 252, 167, 147, 157, 110 |
-| rt_core22_b | rows | no, 19 to 31 sites | | 226, 258, 271, 192, 225, 218, 205, 216, 168, 197, 244, 131, 202 |
-| rt_core22_b | offgrid | no, 19 to 31 sites | | 306, 221, 227, 175, 174, 193, 136, 183, 180, 123, 82, 107, 101 |
-| rt_core30 | rows | no, 22 to 34 sites | | 570, 451, 372, 473, 571, 518, 431, 408, 430, 381, 435, 414, 274 |
-| rt_core30 | offgrid | no, 22 to 34 sites | | 438, 481, 445, 401, 362, 463, 489, 332, 356, 321, 363, 316, 267 |
-| rt_core30_b | rows | no, 25 to 37 sites | | 424, 364, 429, 376, 338, 387, 278, 368, 188, 391, 310, 283, 298 |
-| rt_core30_b | offgrid | no, 25 to 37 sites | | 416, 348, 390, 407, 351, 433, 220, 327, 393, 294, 280, 243, 285 |
+- Density at a line is the number of nets with terminals on both sides of it and none on the line itself. A net with a terminal on the line enters and leaves through its own contact or pad, so it is left out. A net joined across the line in a poly strap is counted as crossing in poly, apart from the density.
+- Capacity at a line is the number of horizontal tracks that can pass it. These are the met1 rows (the block's five, or six off-grid, as many as m1.1 and m1.2 fit between the rails), less one for each drop on the line, plus the li1 tracks of the channel. A drop is a signal net contacted on a diffusion line that also has a terminal elsewhere and is not joined across the bands there. The channel holds li1 wires at li.1 width and li.3 spacing between the li1 of the n and p diffusion contacts beside it (two beside 0.42 um devices, one beside full-width devices, and none counted where a band is empty). Each gate net on a gate line takes one channel track for its contact, so a split column takes two. A diffusion line with one net contacted in both bands (an n-to-p join in li1) or a supply contacted in the band opposite its rail leaves no channel track.
 
-The latch converges at 11 sites on both grids, and `signoff run signoff/router_study.toml --only drc,lvs` passes it for each (`-D grid=offgrid` for the second). Neither core converges at any width tried, so no core reached `signoff`. At 27 sites (`python -m ivdex.router_study ORDER --first N --widen 0`, which also names the nets in the clashes left after the last pass), the 22-transistor cores end with CK, CKB, D, the latch nodes M_P (and M_N in the second order), the latch outputs Y_N and Y_P and the multiplexer node Z in clashes, each of which joins columns far apart in its order. The 30-transistor cores end with 14 to 16 of their nets in clashes, the Schmitt nodes and both supplies among them. Widening thins the clashes slowly and unevenly, and the off-grid rows help the 22-transistor core a little and the 30-transistor core hardly at all. We read this as the shortage of horizontal tracks through the whole cell that the plan's probe found, not as a lack of room at any one column. The search may add to it: its present cost grows without bound from pass to pass, and it has not been tuned on cells of this size. The target of 27 sites for both cores is not met, and `signoff/pending` carries it.
+The margin is capacity less density, and the tightest lines are those with the least margin, the densest first. The counts rank orders and never declare a cell unroutable, because the router's model is not every layout. `python -m ivdex.router_study --orders` (`--columns` adds every line) gave, at this change:
 
+| order | grid | transistors | gate columns | split columns | least sites | density | capacity | margin | tightest columns |
+|---|---|---|---|---|---|---|---|---|---|
+| rt_core22 | rows | 22 | 14 | 0 | 16 | 5 | 5 | 0 | 15 |
+| rt_core22 | offgrid | 22 | 14 | 0 | 16 | 5 | 6 | 1 | 15 |
+| rt_core22_b | rows | 22 | 12 | 2 | 19 | 6 | 5 | -1 | 9 |
+| rt_core22_b | offgrid | 22 | 12 | 2 | 19 | 6 | 6 | 0 | 9 |
+| rt_core22_c | rows | 22 | 13 | 0 | 19 | 5 | 5 | 0 | 15 |
+| rt_core22_c | offgrid | 22 | 13 | 0 | 19 | 5 | 6 | 1 | 15 |
+| rt_core22_d | rows | 22 | 13 | 2 | 20 | 5 | 5 | 0 | 18 |
+| rt_core22_d | offgrid | 22 | 13 | 2 | 20 | 5 | 6 | 1 | 18 |
+| rt_core30 | rows | 30 | 19 | 0 | 22 | 6 | 6 | 0 | 15, 16, 17, 18, 20, 21, 22, 31, 32 |
+| rt_core30 | offgrid | 30 | 19 | 0 | 22 | 6 | 7 | 1 | 15, 16, 17, 18, 20, 21, 22, 31, 32 |
+| rt_core30_b | rows | 30 | 16 | 2 | 25 | 6 | 5 | -1 | 7 |
+| rt_core30_b | offgrid | 30 | 16 | 2 | 25 | 6 | 6 | 0 | 7 |
+| rt_core30ck | rows | 34 | 23 | 0 | 26 | 8 | 6 | -2 | 28, 29, 30 |
+| rt_core30ck | offgrid | 34 | 23 | 0 | 26 | 8 | 7 | -1 | 28, 29, 30 |
+| rt_core30ck_b | rows | 34 | 23 | 0 | 26 | 8 | 6 | -2 | 28, 29, 30 |
+| rt_core30ck_b | offgrid | 34 | 23 | 0 | 26 | 8 | 7 | -1 | 28, 29, 30 |
+| rt_flop24 | rows | 24 | 13 | 0 | 16 | 5 | 6 | 1 | 15, 16, 19 |
+| rt_flop24 | offgrid | 24 | 13 | 0 | 16 | 5 | 7 | 2 | 15, 16, 19 |
+| rt_flop24_b | rows | 24 | 14 | 0 | 16 | 5 | 5 | 0 | 15 |
+| rt_flop24_b | offgrid | 24 | 14 | 0 | 16 | 5 | 6 | 1 | 15 |
+| rt_flop24_c | rows | 24 | 13 | 0 | 16 | 5 | 5 | 0 | 19 |
+| rt_flop24_c | offgrid | 24 | 13 | 0 | 16 | 5 | 6 | 1 | 19 |
+| rt_latch | rows | 12 | 7 | 0 | 10 | 3 | 6 | 3 | 7, 8 |
+| rt_latch | offgrid | 12 | 7 | 0 | 10 | 3 | 7 | 4 | 7, 8 |
+
+In `rt_core22`, line 13 (`D ~SP_P`) counts a density of 4 against a capacity of 6, because D has its own contact there. Note that most orders have a margin of zero or more at their tightest line and still do not route at their least width, so the router, not the counts, is the limit.
+
+### Study run
+
+`python -m ivdex.router_study -j 7 --widen 8` on the router of commit b788a44 (seven workers on eight cores) routed every order on both grids from its least width up, one site at a time and eight sites at most, with 80 passes at each width. "Rows" keeps horizontal met1 on the block's five rows, and "offgrid" lets it run on every 0.085 um row as well. The run prints every width tried with the positions still shared and the nets in clashes. Its summary, with the tightest line's density and capacity, the seconds spent over all widths tried and the nets on met1 of the converged layout:
+
+| order | grid | density | capacity | converged at | passes | grid s, all widths | search s, all widths | nets on met1 |
+|---|---|---|---|---|---|---|---|---|
+| rt_core22 | offgrid | 5 | 6 | none, 16 to 24 sites | - | 58.6 | 392.8 | - |
+| rt_core22 | rows | 5 | 5 | none, 16 to 24 sites | - | 57.7 | 395.0 | - |
+| rt_core22_b | offgrid | 6 | 6 | none, 19 to 27 sites | - | 58.6 | 388.8 | - |
+| rt_core22_b | rows | 6 | 5 | none, 19 to 27 sites | - | 56.7 | 390.3 | - |
+| rt_core22_c | offgrid | 5 | 6 | none, 19 to 27 sites | - | 61.7 | 410.0 | - |
+| rt_core22_c | rows | 5 | 5 | none, 19 to 27 sites | - | 64.5 | 436.1 | - |
+| rt_core22_d | offgrid | 5 | 6 | none, 20 to 28 sites | - | 69.5 | 356.7 | - |
+| rt_core22_d | rows | 5 | 5 | none, 20 to 28 sites | - | 51.2 | 364.1 | - |
+| rt_core30 | offgrid | 6 | 7 | none, 22 to 30 sites | - | 127.8 | 893.2 | - |
+| rt_core30 | rows | 6 | 6 | none, 22 to 30 sites | - | 131.9 | 890.3 | - |
+| rt_core30_b | offgrid | 6 | 6 | none, 25 to 33 sites | - | 166.0 | 930.0 | - |
+| rt_core30_b | rows | 6 | 5 | none, 25 to 33 sites | - | 176.3 | 909.9 | - |
+| rt_core30ck | offgrid | 8 | 7 | none, 26 to 34 sites | - | 181.4 | 1246.7 | - |
+| rt_core30ck | rows | 8 | 6 | none, 26 to 34 sites | - | 175.3 | 1243.1 | - |
+| rt_core30ck_b | offgrid | 8 | 7 | none, 26 to 34 sites | - | 164.5 | 1175.3 | - |
+| rt_core30ck_b | rows | 8 | 6 | none, 26 to 34 sites | - | 150.6 | 1067.2 | - |
+| rt_flop24 | offgrid | 5 | 7 | none, 16 to 24 sites | - | 44.8 | 224.2 | - |
+| rt_flop24 | rows | 5 | 6 | 24 sites | 64 | 44.5 | 224.9 | CK, CKB, DB, M, S, Y_M, Y_S |
+| rt_flop24_b | offgrid | 5 | 6 | none, 16 to 24 sites | - | 51.8 | 266.9 | - |
+| rt_flop24_b | rows | 5 | 5 | none, 16 to 24 sites | - | 43.5 | 270.3 | - |
+| rt_flop24_c | offgrid | 5 | 6 | none, 16 to 24 sites | - | 28.1 | 210.9 | - |
+| rt_flop24_c | rows | 5 | 5 | none, 16 to 24 sites | - | 32.0 | 202.0 | - |
+| rt_latch | offgrid | 3 | 7 | 11 sites | 22 | 5.3 | 13.1 | DB, Y |
+| rt_latch | rows | 3 | 6 | 11 sites | 22 | 4.2 | 12.0 | DB, Y |
+
+Only `rt_latch` (11 sites on both grids) and `rt_flop24` (24 sites on the rows grid, seven nets on met1) converged. `signoff run signoff/router_study.toml --only drc,lvs,abutment -D grid=rows` passes the flop's layout (26.3 um2 in its lvs figure), and `signoff run signoff/router_cases.toml --only drc,lvs -D grid=rows` (and `-D grid=offgrid`) passes the latch's. The kit's `sky130_fd_sc_hd__dfxtp_1` takes 16 sites of its 2.72 um row (20.0 um2), so our calibration case is 31% larger and uses met1 for seven nets against the kit's two. No core converged at any width tried.
+
+What the figures show:
+
+- The counts give most orders a margin of zero or more at their tightest line, and the orders still fail by a wide margin at their least width (200 to 600 positions shared), so the router is the limit, not the tracks that the counts see. The positions left shared fall slowly and unevenly with width (for `rt_flop24` on rows, 253 at 16 sites, 169 at 19, 105 at 23 and converged at 24), and the same order converges on one grid and not on the other.
+- The clashes gather where several long nets must change bands in a few columns. In `rt_core22` and `rt_core22_b` the multiplexer's inputs Y_N and Y_P swap bands across its two columns and so must cross each other there. `rt_core22_d` keeps them straight with two split columns, and the clashes then shrink to CK and CKB at the split columns' pads (8 positions at 26 sites off-grid), because each clock must reach one gate below and one above in neighbouring columns. The diagonal poly strap that would serve one of them needs 0.72 um of local pitch beside full-width devices, and the order places 0.46 um.
+- Every width costs a fresh grid (3 to 7 s for the flop, 13 to 22 s for the 34-transistor case) and a search of 20 to 50 s (100 to 150 s for 30 transistors) at 80 passes. The contact cache made the grid build two to three times faster than the first router's (`grid.build` of `rt_core22` at 22 sites under `taskset -c 0,1`, timed before and after the cache on this change: 16.7 s against 5.8 to 6.5 s), but widening moves most columns against their neighbours, so reuse across widths is modest (in the same timing, 5,584 of 8,832 contact checks were redone at 23 sites after 22).
+
+### Grid and CI
+
+The library routes on the rows grid. It is the only grid on which the calibration flop converged at all, its horizontal met1 stays on the block's five rows, which is what the block probe below has shown to leave every pin its access, and the drawn cells already use it. CI (`make router`, part of `make test`) routes `rt_flop24` at 24 sites on that grid with `python -m ivdex.router_study rt_flop24 --grid rows --sites 24`, which fails if the router no longer converges there, and runs `signoff run signoff/router_study.toml --only drc,lvs,abutment -D grid=rows`. `rt_core22` has no routed width, so its three items stand in `signoff/pending` until one of its orders converges.
+
+### Targets
+
+| case | target | reached in this run |
+|---|---|---|
+| `iv_inv_1` | 3 sites | 3 sites, met |
+| `iv_schmitt_1` | 10 sites | 10 sites, met |
+| `rt_latch` | 10 sites | 11 sites |
+| `rt_flop24` | 18 sites, 3 nets on met1 | 24 sites, 7 nets on met1 |
+| `rt_core22` | 22 sites | no convergence up to 24 to 28 sites, by order |
+| `rt_core30ck` (core and clock stage) | 27 sites | no convergence up to 34 sites |
+
+Every target that is not met stands in `signoff/pending` with the figure reached.
 ## iv_inv_1
 
 The inverter is three sites wide (1.38 by 2.38 um, 3.28 um2 in `signoff run`'s lvs figure) against 3.75 um2 for `sky130_fd_sc_hd__inv_1`. Its nfet is 0.555 um wide and 0.20 um long, and its pfet 0.755 um wide and 0.22 um long. The lengths hold the output within 10% of its rail when the supply and input sag together to 0.15 V, at tt and 25 C and at ss and 100 C, because the cell may drive a flip-flop clock. In `signoff run`'s spec rows `sag_low_iv_inv_1` and `sag_high_iv_inv_1` on the extracted netlist, with gmin at 1e-15 S, the worst values at 0.15 V are 0.040 of the supply for a low output and 0.994 for a high output, both at ss. The longer devices cost drive strength: at tt the rise delay at a 0.15 ns input and 6 fF is 166 ps against 131 ps for `sky130_fd_sc_hd__inv_1` characterised the same way (`doc/characterisation.md`), and in a fanout-of-4 chain of the extracted cells at tt (`tests/cases/review2/inv_fo4_tt.sp`, one run on the gmin change) the rise delay is 187.5 ps against 115.0 ps (1.63 times) and the fall delay 116.4 ps against 84.7 ps (1.37 times). With gmin at 1e-15 S a 0.15 um nfet with a 0.30 um pfet also holds both rails at 0.15 V on the schematic (row C1 of `doc/design_review.rst`); the 0.15 um pair does not.
@@ -88,4 +159,4 @@ In `signoff run`, the cell passes drc, abutment, lvs, pex, lef, original, logic,
 
 ## Block probe
 
-`block/probe/run.sh` places 21 `iv_inv_1` and 8 `iv_schmitt_1` in four branching chains (`block/probe/probe.v`) on `unitiv` rows, 65 sites by 13 rows, with the tracks of `lef/ivdex.tracks`, `iv_tap_1` every 14 um and in every gap, met1 rails under met4 and met5 straps, and lets OpenROAD route them on met1 to met5. It fails unless the detailed router's report exists and lists no violation. On the router change's LEF it reported 0 violations, with no pin left without an access point (58 pins) and 46 mcon drops onto li1 pins, in under 2 s. This run covers pin access only. The block's own DRC and LVS in the kit's decks come with the shift register under `signoff run`'s routed check.
+`block/probe/run.sh` places 21 `iv_inv_1` and 8 `iv_schmitt_1` in four branching chains (`block/probe/probe.v`) on `unitiv` rows, 65 sites by 13 rows, with the tracks of `lef/ivdex.tracks`, `iv_tap_1` every 14 um and in every gap, met1 rails under met4 and met5 straps, and lets OpenROAD route them on met1 to met5. It fails unless the detailed router's report exists and lists no violation. On the router change's LEF it reported 0 violations, with no pin left without an access point (58 pins) and 46 mcon drops onto li1 pins, in under 2 s, and on the LEF of the router search change (both cells rewired) it again reported 0 violations. This run covers pin access only. The block's own DRC and LVS in the kit's decks come with the shift register under `signoff run`'s routed check.
