@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ivdex import columns
+from ivdex import columns, router
 from ivdex.router import grid, search
 
 UNIT = Path(__file__).resolve().parent / "cases" / "router" / "unit"
@@ -142,3 +142,8 @@ def test_a_terminal_that_nothing_reaches_fails():
     finder = search.PathFinder(finder.grid, ["A", "D"])
     with pytest.raises(search.NoPath, match="net B has a terminal"):
         finder.run()
+
+
+def test_a_psdm_problem_is_blamed_on_the_cut_that_shaped_it():
+    assert router.checked("psdm.cut") == "psdm"
+    assert [router.checked(layer) for layer in ("li1", "poly", "npc")] == ["li1", "poly", "npc"]
