@@ -116,13 +116,13 @@ In `rt_core22`, line 13 (`D ~SP_P`) counts a density of 4 against a capacity of 
 | rt_latch | offgrid | 3 | 7 | 11 sites | 22 | 5.3 | 13.1 | DB, Y |
 | rt_latch | rows | 3 | 6 | 11 sites | 22 | 4.2 | 12.0 | DB, Y |
 
-Only `rt_latch` (11 sites on both grids) and `rt_flop24` (24 sites on the rows grid, seven nets on met1) converged. `signoff run signoff/router_study.toml --only drc,lvs,abutment -D grid=rows` passes the flop's layout (26.3 um2 in its lvs figure), and `signoff run signoff/router_cases.toml --only drc,lvs -D grid=rows` (and `-D grid=offgrid`) passes the latch's. The kit's `sky130_fd_sc_hd__dfxtp_1` takes 16 sites of its 2.72 um row (20.0 um2), so our calibration case is 31% larger and uses met1 for seven nets against the kit's two. No core converged at any width tried.
+Only `rt_latch` (11 sites on both grids) and `rt_flop24` (24 sites on the rows grid, seven nets on met1) converged. `signoff run signoff/router_study.toml --only drc,lvs,abutment -D grid=rows` passes the flop's layout (26.3 um2 in its lvs figure), and `signoff run signoff/router_cases.toml --only drc,lvs -D grid=rows` (and `-D grid=offgrid`) passes the latch's drc and lvs items, while the items of the cores, which have no layout, fail there. The kit's `sky130_fd_sc_hd__dfxtp_1` takes 16 sites of its 2.72 um row (20.0 um2), so our calibration case is 31% larger and uses met1 for seven nets against the kit's two. No core converged at any width tried.
 
 What the figures show:
 
 - The counts give most orders a margin of zero or more at their tightest line, and the orders still fail by a wide margin at their least width (200 to 600 positions shared), so the router is the limit, not the tracks that the counts see. The positions left shared fall slowly and unevenly with width (for `rt_flop24` on rows, 253 at 16 sites, 169 at 19, 105 at 23 and converged at 24), and the same order converges on one grid and not on the other.
 - The clashes gather where several long nets must change bands in a few columns. In `rt_core22` and `rt_core22_b` the multiplexer's inputs Y_N and Y_P swap bands across its two columns and so must cross each other there. `rt_core22_d` keeps them straight with two split columns, and the clashes then shrink to CK and CKB at the split columns' pads (8 positions at 26 sites off-grid), because each clock must reach one gate below and one above in neighbouring columns. The diagonal poly strap that would serve one of them needs 0.72 um of local pitch beside full-width devices, and the order places 0.46 um.
-- Every width costs a fresh grid (3 to 7 s for the flop, 13 to 22 s for the 34-transistor case) and a search of 20 to 50 s (100 to 150 s for 30 transistors) at 80 passes. The contact cache made the grid build two to three times faster than the first router's (`grid.build` of `rt_core22` at 22 sites under `taskset -c 0,1`, timed before and after the cache on this change: 16.7 s against 5.8 to 6.5 s), but widening moves most columns against their neighbours, so reuse across widths is modest (in the same timing, 5,584 of 8,832 contact checks were redone at 23 sites after 22).
+- Every width costs a fresh grid (2 to 8 s for the flop, 4 to 10 s for the 22-transistor cores, 9 to 28 s for 30 and 34 transistors) and a search of 17 to 39 s for the flop, 31 to 61 s for the 22-transistor cores and 85 to 194 s for 30 and 34 transistors at 80 passes, with seven runs sharing eight cores. The contact cache made the grid build two to three times faster than the first router's (`grid.build` of `rt_core22` at 22 sites under `taskset -c 0,1`, timed before and after the cache on this change: 16.7 s against 5.8 to 6.5 s), but widening moves most columns against their neighbours, so reuse across widths is modest (in the same timing, 5,584 of 8,832 contact checks were redone at 23 sites after 22).
 
 ### Grid and CI
 
