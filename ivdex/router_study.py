@@ -13,6 +13,7 @@ from .router import search
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "router"
 GRIDS = {"rows": False, "offgrid": True}
+GRID_NAMES = {off_grid: name for name, off_grid in GRIDS.items()}
 WIDEN = 12                      # sites added, one at a time, before a case is given up
 FAILURES = (DeviceError, netlist.NetlistError, router.RoutingError)
 
@@ -34,7 +35,7 @@ class Attempt:
 
 
 def attempt(case, subckt, lines, extra, off_grid, passes):
-    grid = "offgrid" if off_grid else "rows"
+    grid = GRID_NAMES[off_grid]
     placed = columns.place(subckt.name, subckt, lines, columns.least_sites(subckt, lines) + extra)
     cell = placed.cell
     sites = cell.width // template.SITE_WIDTH
@@ -75,7 +76,7 @@ def study(case, off_grid, passes=search.PASSES, widen=WIDEN, first=0, sites=None
         try:
             tried.append(attempt(case, subckt, lines, extra, off_grid, passes))
         except FAILURES as error:
-            tried.append(Attempt(case, "offgrid" if off_grid else "rows", least + extra, False, 0, 0.0, 0.0, [], 0,
+            tried.append(Attempt(case, GRID_NAMES[off_grid], least + extra, False, 0, 0.0, 0.0, [], 0,
                                  error=f"{type(error).__name__}: {error}"))
             continue
         if tried[-1].converged:

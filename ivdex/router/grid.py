@@ -637,12 +637,12 @@ def find_conflicts(grid):
             # an access point is where the block may land, not a cut of ours, so it clashes with no cut of its net
             clash = (boxes[first] != boxes[second]).any(axis=1) & ~(access[a] | access[b])
         elif layer == "poly":
+            # two pads of one gate clash too, because a net may cross its gate in poly with a pad on each side
             clash = pads & (squared > 0)
         elif layer in MERGING:
             clash = numpy.ones(len(a), dtype=bool)
         else:
             clash = numpy.zeros(len(a), dtype=bool)
-        # two pads of one gate still clash, because a net may cross its gate in poly with a pad on each side
         pairs_found.append(numpy.stack((a[~same], b[~same])))
         foes_found.append(numpy.stack((a[same & clash], b[same & clash])))
     grid.conflicts = neighbours(pairs_found, len(grid.nodes))

@@ -69,8 +69,7 @@ class PathFinder:
     nets crowd costs more on each pass, up to a ceiling, and a history cost grows where clashes
     repeat. Each net is drawn toward its own track by a small discount."""
 
-    def __init__(self, grid, ports=(), passes=PASSES, track_bias=None):
-        track_bias = TRACK_BIAS if track_bias is None else track_bias
+    def __init__(self, grid, ports=(), passes=PASSES):
         self.grid = grid
         self.ports = set(ports)
         self.passes = passes
@@ -83,11 +82,7 @@ class PathFinder:
         self.group = self.kind == "group"
 
         # GRAPH AND CONFLICTS
-        starts, ends = [], []
-        for node, partners in enumerate(grid.edges):
-            starts += [node] * len(partners)
-            ends += partners
-        self.graph = sparse.csr_matrix((numpy.ones(len(starts)), (starts, ends)), shape=(count, count))
+        self.graph = self.pairs(grid.edges, count)
         self.graph.sort_indices()
         self.edge_rows = numpy.repeat(numpy.arange(count), numpy.diff(self.graph.indptr))
         self.conflicts = [list(partners) for partners in grid.conflicts]
@@ -109,7 +104,7 @@ class PathFinder:
         for net, (y, x0, x1) in tracks(grid, sorted(grid.terminals)).items():
             factor = numpy.ones(count)
             on = numpy.array([n.kind in ("met1", "li1") and n.y == y and x0 <= n.x <= x1 for n in grid.nodes])
-            factor[on] = track_bias
+            factor[on] = TRACK_BIAS
             self.bias[net] = factor
 
     @staticmethod
@@ -184,11 +179,10 @@ class PathFinder:
 
     # SEARCH
 
-    def path(self, net, sources, targets, kinds=None, cost=None):
+    def path(self, net, sources, targets, kinds=None):
         """Cheapest path from any source to any target, through nodes of the kinds given (default:
         every kind); each step costs the node it enters."""
-        if cost is None:
-            cost = self.costs(net)
+        cost = self.costs(net)
         allowed = ((self.owner < 0) | (self.owner == self.index[net])) & numpy.isfinite(cost)
         if kinds is not None:
             allowed &= numpy.isin(self.kind, kinds)

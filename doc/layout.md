@@ -29,7 +29,7 @@ Diffusion, poly and li1 keep half their spacing rule from the cell's sides, so t
 The router wires every net of a cell together. It has four parts.
 
 - `router.grid` lays positions over the cell: li1 every 0.115 um across and 0.085 um up, met1 at the same places with horizontal wire on the block's five rows (or, off-grid, on every row), an mcon with its li1 landing and met1 pad wherever li1 and met1 meet (on either grid an mcon may land between the block's rows, and its pad then blocks what it crowds), the poly contacts that each gate may take, and the candidate access points of each pin, at the block's li1 and met1 track crossings with its met1 rows. A poly contact may sit up to 0.3 um beside its gate, joined by a poly strap, at the template's contact row or at any height centred on an li1 row that licon.14 allows. Away from the template's npc band it brings its own npc square, and near the template's psdm a cut in the psdm, as long as npc.4, psdm.5a and psdm.2 still hold for the psdm left around the cut. Each position carries the shapes that using it draws, and two positions whose shapes on one layer stand closer than the rule are a conflict. Two pads of one gate conflict as well, because a net may cross its gate in poly with a pad on each side. A position that a placed shape of another net forbids is left out, and every position keeps half its layer's spacing from the cell sides. Contact legality is worked out once for the placed shapes around each gate group, moved to the gate's x, and reused when the cell is widened.
-- `router.straps` offers a poly strap between gates of one net in neighbouring gate columns, through the channel and in rectangles only, where poly.2, poly.4 and licon.11 hold at the pitch placed. A strap never crosses diffusion and spans two columns at most. At our 0.46 um gate pitch a strap between two gates of one band fits from 0.36 um, and the diagonal crossover of a transmission-gate pair from 0.72 um beside full-width devices (0.715 um is refused). A strap is offered wherever an order puts gate columns of one net side by side (M_N and M_P in `rt_core30`, M across an empty gate line in `rt_latch`), and the search takes it where it costs less than two contacts. Split columns are avoided by the order first, so the straps are a local tool.
+- `router.straps` offers a poly strap between gates of one net in neighbouring gate columns, through the channel and in rectangles only, where poly.2, poly.4 and licon.11 hold at the pitch placed. A strap never crosses diffusion and spans two columns at most. A strap between two gates of one band fits from a 0.36 um pitch, and the diagonal crossover of a transmission-gate pair from 0.72 um beside full-width devices, where 0.715 um is refused (`tests/test_straps.py`, the crossover checked at both pitches and drawn through the kit's KLayout deck). A strap is offered wherever an order puts gate columns of one net side by side (M_N and M_P in `rt_core30`, M across an empty gate line in `rt_latch`), and the search takes it where it costs less than two contacts. Split columns are avoided by the order first, so the straps are a local tool.
 - `router.search` is PathFinder. On each pass the nets in a clash are ripped up and wired again, the most often blocked first, and every tenth pass (`RIP_UP_EVERY`) every net is. Each net is a Steiner tree grown by graph searches (scipy's Dijkstra) from its terminals. A position that another net crowds costs more with each pass, by a factor of 1.5 up to a ceiling of 8 (`PRESENT_CEILING`), so that the history cost, which grows where clashes repeat, can still move nets late in the search. Before the first pass a left-edge pass over the spans of the nets that cross columns gives each a met1 row, and a net's positions on its own row within its span cost 0.9 of their price (`TRACK_BIAS`), a bias and not a rule. Two positions of one net whose drawing together breaks a rule (a cut too close, a poly notch) become a pair that the net may not use together for the rest of the search, and two of different nets become a conflict. Each pin reserves two access points, which it reaches without met1. Once nothing is shared, each net is wired once more through free positions at its base cost, and the cheaper wiring is kept where it still passes. The limit is `search.PASSES` passes, and the search is deterministic.
 - `router.draw` turns the routes into rectangles, fills gaps and narrow junctions between pieces of one net, and checks spacing, notches, junction widths, shorts, least widths and least areas again. A drawing that breaks one of them counts as a clash for the search, so the router never hands back a wiring that its own check refuses.
 
@@ -83,7 +83,7 @@ The margin is capacity less density, and the tightest lines are those with the l
 | rt_latch | rows | 12 | 7 | 0 | 10 | 3 | 6 | 3 | 7, 8 |
 | rt_latch | offgrid | 12 | 7 | 0 | 10 | 3 | 7 | 4 | 7, 8 |
 
-In `rt_core22`, line 13 (`D ~SP_P`) counts a density of 4 against a capacity of 6, because D has its own contact there. Note that most orders have a margin of zero or more at their tightest line and still do not route at their least width, so the router, not the counts, is the limit.
+In the same run with `--columns`, line 13 of `rt_core22` (`D ~SP_P`) counts a density of 4 against a capacity of 6, because D has its own contact there. Note that most orders have a margin of zero or more at their tightest line and still do not route at their least width, so the router, not the counts, is the limit.
 
 ### Study run
 
