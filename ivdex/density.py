@@ -15,6 +15,8 @@ class Column:
     li1: int                    # channel li1 tracks free of joins and gate contacts
     crossing: list = field(default_factory=list)
     poly: list = field(default_factory=list)      # nets crossing in a poly strap
+    joined: bool = False                          # one net contacted in both bands
+    supplies: list = field(default_factory=list)  # bands holding the other band's rail
 
     @property
     def capacity(self):
@@ -84,7 +86,7 @@ def count(subckt, lines, off_grid=False, straps=()):
     for line in range(len(lines)):
         here = {band: items.get((line, band)) for band in "np"}
         gate = line % 2 == 1
-        crossing, poly = [], []
+        crossing, poly, supplies, joined = [], [], [], False
         for net, places in sorted(found.items()):
             if net in SUPPLIES or line in places or not (min(places) < line < max(places)):
                 continue
@@ -107,16 +109,34 @@ def count(subckt, lines, off_grid=False, straps=()):
             contacted = {band: item for band, item in here.items()
                          if item is not None and not item.startswith(columns.UNCONTACTED)}
             joined = len(contacted) == 2 and contacted["n"] == contacted["p"]
-            crossed = any(item in SUPPLIES and item != OWN_RAIL[band] for band, item in contacted.items())
-            if joined or crossed:
+            supplies = [band for band, item in sorted(contacted.items()) if item in SUPPLIES and item != OWN_RAIL[band]]
+            if joined or supplies:
                 li1 = 0
 
             # MET1 DROPS
             # a joined net leaves in the li1 of its own join, which already takes the channel
             if not joined:
                 met1 -= len({item for item in contacted.values() if item not in SUPPLIES and found[item] - {line}})
-        result.append(Column(line, gate, len(crossing), max(met1, 0), max(li1, 0), crossing, poly))
+        result.append(Column(line, gate, len(crossing), max(met1, 0), max(li1, 0), crossing, poly,
+                             joined, supplies))
     return result
+
+
+# ORDER SUMMARY
+
+def long_nets(counted):
+    """The most nets that pass over one line without a terminal there."""
+    return max(column.density for column in counted)
+
+
+def joins(counted):
+    """Diffusion lines where one net is contacted in both bands."""
+    return sum(column.joined for column in counted)
+
+
+def crossings(counted):
+    """Supply contacts in the band opposite their own rail, two on a line that holds both."""
+    return sum(len(column.supplies) for column in counted)
 
 
 def tightest(counted):

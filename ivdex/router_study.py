@@ -50,22 +50,24 @@ def attempt(case, subckt, lines, extra, off_grid, passes):
                    result.nets_on_met1, 0, cell)
 
 
-def netlist_of(case):
+def netlist_of(case, folder=None):
     """The study netlist that a column order is for: the longest CDL name that begins the order's name."""
-    names = sorted((p.stem for p in CASES.glob("*.cdl") if case == p.stem or case.startswith(p.stem + "_")), key=len)
+    folder = folder or CASES
+    names = sorted((p.stem for p in folder.glob("*.cdl") if case == p.stem or case.startswith(p.stem + "_")), key=len)
     if not names:
-        raise columns.OrderError(f"no netlist in {CASES} for the column order {case}")
+        raise columns.OrderError(f"no netlist in {folder} for the column order {case}")
     return names[-1]
 
 
-def load(case):
-    return columns.load(CASES / f"{netlist_of(case)}.cdl", CASES / f"{case}.cols")
+def load(case, folder=None):
+    folder = folder or CASES
+    return columns.load(folder / f"{netlist_of(case, folder)}.cdl", folder / f"{case}.cols")
 
 
-def study(case, off_grid, passes=search.PASSES, widen=WIDEN, first=0, sites=None):
+def study(case, off_grid, passes=search.PASSES, widen=WIDEN, first=0, sites=None, folder=None):
     """Route one order from its least width plus first, one site wider at a time, until it converges.
     A width that fails for another reason is kept as a row and the next width is tried."""
-    subckt, lines = load(case)
+    subckt, lines = load(case, folder)
     least = columns.least_sites(subckt, lines)
     if sites is not None:
         if sites < least:
@@ -84,20 +86,20 @@ def study(case, off_grid, passes=search.PASSES, widen=WIDEN, first=0, sites=None
     return tried
 
 
-def variant(case):
+def variant(case, folder=None):
     """Folder of an order's layout: the part of its name after the netlist's, or a for none."""
-    return case[len(netlist_of(case)) + 1:] or "a"
+    return case[len(netlist_of(case, folder)) + 1:] or "a"
 
 
 def run_one(job):
-    case, grid, passes, widen, first, sites, out = job
+    case, grid, passes, widen, first, sites, out, cases_dir = job
     try:
-        tried = study(case, GRIDS[grid], passes, widen, first, sites)
+        tried = study(case, GRIDS[grid], passes, widen, first, sites, cases_dir)
     except (columns.OrderError, *FAILURES) as error:
         return case, grid, [], str(error)
     last = tried[-1]
     if last.converged:
-        folder = out / grid / variant(case)
+        folder = out / grid / variant(case, cases_dir)
         folder.mkdir(parents=True, exist_ok=True)
         last.cell.write_gds(folder / f"{last.cell.name}.gds")
         (folder / f"{last.cell.name}.lef").write_text(lef.macro(last.cell))
@@ -117,24 +119,24 @@ def drawn(names):
               f"{time.perf_counter() - start:.1f} |")
 
 
-def counts(case, off_grid):
-    subckt, lines = load(case)
+def counts(case, off_grid, folder=None):
+    subckt, lines = load(case, folder)
     counted = density.count(subckt, lines, off_grid)
     return counted, density.tightest(counted)
 
 
-def orders(cases, grids=None, per_column=False):
+def orders(cases, grids=None, per_column=False, folder=None):
     """What each column order asks of the router before it runs. Returns whether an order failed."""
     print("| order | grid | transistors | gate columns | split columns | least sites | density | capacity | margin "
-          "| tightest columns |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+          "| tightest columns | long nets | joins | supply crossings |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     failed = False
     notes = []
     for case in cases:
         try:
-            subckt, lines = load(case)
+            subckt, lines = load(case, folder)
             placed = columns.place(subckt.name, subckt, lines)
-            found = {grid: counts(case, GRIDS[grid]) for grid in grids or list(GRIDS)}
+            found = {grid: counts(case, GRIDS[grid], folder) for grid in grids or list(GRIDS)}
         except (columns.OrderError, *FAILURES) as error:
             print(f"router_study: {case}: {error}", file=sys.stderr)
             failed = True
@@ -144,7 +146,8 @@ def orders(cases, grids=None, per_column=False):
             lines_named = ", ".join(str(c.line + 1) for c in sorted(tight, key=lambda c: c.line))
             print(f"| {case} | {grid} | {len(subckt.devices)} | {len(gate_lines)} | {len(placed.split)} | "
                   f"{placed.cell.width // template.SITE_WIDTH} | {tight[0].density} | {tight[0].capacity} | "
-                  f"{tight[0].margin} | {lines_named} |")
+                  f"{tight[0].margin} | {lines_named} | {density.long_nets(counted)} | {density.joins(counted)} | "
+                  f"{density.crossings(counted)} |")
             if per_column:
                 notes.append(f"{case} {grid} density  " + " ".join(f"{c.density:2d}" for c in counted))
                 notes.append(f"{case} {grid} capacity " + " ".join(f"{c.capacity:2d}" for c in counted))
@@ -154,7 +157,7 @@ def orders(cases, grids=None, per_column=False):
     return failed
 
 
-def report(results):
+def report(results, folder=None):
     """Every width tried, then one line for each order and grid. Returns whether a width failed."""
     failed = False
     print("| order | grid | sites | converged | passes | grid s | search s | nets on met1 | positions still shared "
@@ -177,7 +180,7 @@ def report(results):
         if error:
             print(f"| {case} | {grid} | - | - | error | - | - | - | - |")
             continue
-        tight = counts(case, GRIDS[grid])[1][0]
+        tight = counts(case, GRIDS[grid], folder)[1][0]
         done = [item for item in tried if item.converged]
         spent = f"{sum(i.grid_seconds for i in tried):.1f} | {sum(i.search_seconds for i in tried):.1f}"
         if done:
@@ -191,7 +194,8 @@ def report(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ivdex.router_study")
-    parser.add_argument("cases", nargs="*", help="column orders in tests/cases/router (default: every one)")
+    parser.add_argument("cases", nargs="*", help="column orders in the cases folder (default: every one)")
+    parser.add_argument("--cases-dir", type=Path, help="folder of netlists and column orders (default: tests/cases/router)")
     parser.add_argument("--grid", choices=sorted(GRIDS), action="append")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "router_study")
     parser.add_argument("--passes", type=int, default=search.PASSES)
@@ -206,10 +210,17 @@ def main(argv=None):
     if args.drawn:
         drawn(cells.CELLS)
         return 0
-    cases = args.cases or sorted(p.stem for p in CASES.glob("*.cols"))
+    folder = args.cases_dir or CASES
+    if not folder.is_dir():
+        print(f"router_study: no folder {folder}", file=sys.stderr)
+        return 1
+    cases = args.cases or sorted(p.stem for p in folder.glob("*.cols"))
+    if not cases:
+        print(f"router_study: no column orders in {folder}", file=sys.stderr)
+        return 1
     if args.orders:
-        return 1 if orders(cases, args.grid, args.columns) else 0
-    jobs = [(case, grid, args.passes, args.widen, args.first, args.sites, args.out)
+        return 1 if orders(cases, args.grid, args.columns, folder) else 0
+    jobs = [(case, grid, args.passes, args.widen, args.first, args.sites, args.out, folder)
             for case in cases for grid in args.grid or sorted(GRIDS)]
     if args.jobs == 1:
         results = [run_one(job) for job in jobs]
@@ -217,7 +228,7 @@ def main(argv=None):
         # a worker that dies breaks the pool, and the study fails rather than waits
         with ProcessPoolExecutor(max_workers=min(args.jobs, len(jobs))) as pool:
             results = list(pool.map(run_one, jobs))
-    failed = report(results)
+    failed = report(results, folder)
     # a fixed width is a check of the router, so one that does not converge fails
     if args.sites is not None and any(not tried or not tried[-1].converged for _, _, tried, _ in results):
         print(f"router_study: no wiring found at {args.sites} sites", file=sys.stderr)

@@ -98,3 +98,13 @@ def test_orders_table_fails_on_a_garbled_order(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(router_study, "CASES", tmp_path)
     assert router_study.main(["--orders", "bad"]) == 1
     assert "bad" in capsys.readouterr().err
+
+
+def test_latch_summary_counted_by_hand():
+    counted = density.count(*latch())
+
+    # M, DB and Y cross line 8; DB, M, Y and Q each join the bands; every supply is on its own side
+    assert density.long_nets(counted) == 3
+    assert [c.line + 1 for c in counted if c.joined] == [1, 7, 13, 17]
+    assert density.joins(counted) == 4
+    assert density.crossings(counted) == 0

@@ -75,3 +75,15 @@ def test_converged_case_writes_its_layout(tmp_path, monkeypatch, capsys):
     assert (tmp_path / "rows" / "a" / "chain3.lef").read_text().count("MACRO chain3") == 1
     summary = rows_of(capsys.readouterr().out, "chain3")[-1]
     assert summary.split(" | ")[4] == "6 sites"
+
+
+def test_cases_from_another_folder(tmp_path, capsys):
+    assert router_study.main(["chain3", "--cases-dir", str(UNIT), "--grid", "rows", "--sites", "6",
+                              "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "rows" / "a" / "chain3.gds").stat().st_size > 0
+    assert rows_of(capsys.readouterr().out, "chain3")[-1].split(" | ")[4] == "6 sites"
+
+
+def test_an_order_missing_from_the_folder_fails(tmp_path, capsys):
+    assert router_study.main(["rt_latch", "--cases-dir", str(UNIT), "--grid", "rows", "--out", str(tmp_path)]) == 1
+    assert "no netlist" in capsys.readouterr().err

@@ -1,0 +1,317 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import gmin, netlist
+from .bench_figures import DELAYS, FigureError, figures, worst_skew
+from .liberty import corners
+
+ROOT = Path(__file__).resolve().parents[1]
+CANDIDATES = ROOT / "tests" / "cases" / "dual_edge"
+BENCHES = ROOT / "benches"
+CELL = "iv_dedfxtp_1"
+KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+LOADS = ("2f", "10f")
+# The line that every run echoes last; a log without it stopped early.
+LAST = "ivdex done deck"
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def kit_spice():
+    return corners.pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+def kit_cell(name):
+    """One subcircuit of the kit's hd netlist, as written there."""
+    text = kit_spice().read_text()
+    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise StudyError(f"{kit_spice()} has no subcircuit {name}")
+    return match.group(0)
+
+
+def candidate(path):
+    """A candidate's netlist as the cell CELL. It must parse, hold one subcircuit and have the
+    flip-flop's ports in the kit's order."""
+    cells = netlist.parse(path)
+    if len(cells) != 1:
+        raise netlist.NetlistError(f"{path}: {len(cells)} subcircuits, not one")
+    (name, subckt), = cells.items()
+    if subckt.ports != PORTS:
+        raise netlist.NetlistError(f"{path}: ports {' '.join(subckt.ports)}, not {' '.join(PORTS)}")
+    text = Path(path).read_text()
+    return re.sub(rf"^\.SUBCKT {re.escape(name)}\b", f".SUBCKT {CELL}", text, count=1, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def deck(bench, corner, cells, params=(), gmin_value=None):
+    """The bench with the corner's models, vdd, the given parameters and the cells' netlists, at the
+    sign-off configuration's gmin unless another is given for both the header and the bench."""
+    text = Path(bench).read_text()
+    options = corners.spice_options()
+    if gmin_value is not None:
+        text = gmin.with_gmin(text, gmin_value)
+        options = gmin.OPTION.sub(lambda m: f"{m.group(1)}{gmin_value}{m.group(3)}", f".option {options}")[len(".option "):]
+    lines = text.splitlines()
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(ends) != 1:
+        raise StudyError(f"{bench} has {len(ends)} .endc lines, not one")
+    lines = [*lines[:ends[0]], f"echo {LAST}", *lines[ends[0]:]]
+    head = [*corners.header(corner, options), f".param vdd={corner.vdd:g}",
+            *[f".param {name}={value}" for name, value in params]]
+    return "\n".join([lines[0], *head, *cells, *lines[1:], ""])
+
+
+def simulate(text, folder):
+    """Run one deck in its own folder with one thread and return its output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise StudyError("ngspice is not on PATH") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or LAST not in [line.strip() for line in result.stdout.splitlines()]:
+        raise StudyError(f"ngspice stopped early in {folder}: {(result.stdout + result.stderr)[-800:]}")
+    return result.stdout
+
+
+def skew(path, corner, load, folder):
+    """The four clock-to-Q delays and the worst skew of a candidate at one load."""
+    log = simulate(deck(BENCHES / f"skew_{CELL}.sp", corner, [candidate(path)], [("cload", load)]), folder)
+    found = figures(log, DELAYS)
+    return {**found, "worst_ps": worst_skew(found)}
+
+
+def clock_energy(path, corner, folder):
+    """Clock energy per data bit against the kit's flop at twice the rate, and the CLK pin
+    capacitance from the charge that the clock sends in at a rising edge."""
+    cells = [candidate(path), kit_cell(KIT_FLOP)]
+    log = simulate(deck(BENCHES / f"clock_energy_{CELL}.sp", corner, cells), folder)
+    return figures(log, ("dut_fj", "kit_fj", "clk_pin_ff", "ratio"))
+
+
+def retention(path, corner, folder, gmin_value=None):
+    """The lowest sag level at which all four stored states survive."""
+    cells = [candidate(path), (ROOT / "cells" / "iv_inv_1.cdl").read_text()]
+    log = simulate(deck(BENCHES / f"retention_{CELL}.sp", corner, cells, gmin_value=gmin_value), folder)
+    return figures(log, ("lowest_v",))
+
+
+def constraint(kind, path, corner, start, old, folder):
+    """Setup, hold or least pulse (ps) at one edge and one data direction. start is the CLK level
+    before the edge or pulse under test, old the D value that the open latch held."""
+    name = {"setup": "setup_ps", "hold": "hold_ps", "pulse": "pulse_ps"}[kind]
+    text = deck(CANDIDATES / f"{kind}.sp", corner, [candidate(path)], [("start", start), ("old", old)])
+    return figures(simulate(text, folder), (name,))[name]
+
+
+def loop_width(corner, vdd, folder):
+    """Hysteresis of the latches' forward element alone, by the hysteresis bench of iv_schmitt_1."""
+    path = CANDIDATES / "loop_schmitt.cdl"
+    netlist.load(path, "loop_schmitt")
+    cell = re.sub(r"^\.SUBCKT loop_schmitt\b", ".SUBCKT iv_schmitt_1", path.read_text(), count=1, flags=re.MULTILINE)
+    at = corners.Corner(corner.name, corner.process, vdd, corner.temp, corner.res, corner.cap)
+    log = simulate(deck(BENCHES / "hysteresis_iv_schmitt_1.sp", at, [cell]), folder)
+    return figures(log, ("width_v",))["width_v"]
+
+
+# STUDY
+
+EDGES = {"rise": 1, "fall": 0}         # CLK level before the edge under test
+PULSES = {"high": 1, "low": 0}         # CLK level around the pulse under test
+ROWS = {"cq_skew": "worst_ps", "retention": "lowest_v", "clock_energy": "ratio", "area": "area_um2"}
+
+
+def jobs(names, corner_names):
+    found = []
+    for name in names:
+        for corner in corner_names:
+            found += [(name, corner, "skew", load) for load in LOADS]
+            found += [(name, corner, "clock_energy", None), (name, corner, "retention", None)]
+            found += [(name, corner, kind, (edge, old)) for kind in ("setup", "hold")
+                      for edge in EDGES for old in (0, 1)]
+            found += [(name, corner, "pulse", (pulse, old)) for pulse in PULSES for old in (0, 1)]
+    return found
+
+
+def run_job(job, folder):
+    name, corner_name, kind, point = job
+    corner = next(c for c in corners.load() if c.name == corner_name)
+    path = CANDIDATES / f"{name}.cdl"
+    where = Path(folder) / name / corner_name / "_".join(str(p) for p in (kind, *(point if isinstance(point, tuple) else (point,))) if p is not None)
+    if kind == "skew":
+        return skew(path, corner, point, where)
+    if kind == "clock_energy":
+        return clock_energy(path, corner, where)
+    if kind == "retention":
+        return retention(path, corner, where)
+    level = (EDGES if kind != "pulse" else PULSES)[point[0]]
+    return {"ps": constraint(kind, path, corner, level, point[1], where)}
+
+
+def collect(results):
+    """One row of figures for each candidate and corner; a constraint is the worse of both data
+    directions."""
+    rows = {}
+    for (name, corner, kind, point), found in results:
+        row = rows.setdefault((name, corner), {})
+        if kind == "skew":
+            row[f"worst_ps_{point}"] = found["worst_ps"]
+            for delay in DELAYS:
+                row[f"{delay}_{point}"] = found[delay]
+        elif kind in ("clock_energy", "retention"):
+            row.update(found)
+        else:
+            key = f"{kind}_{point[0]}_ps"
+            row[key] = max(row.get(key, float("-inf")), found["ps"])
+    for row in rows.values():
+        row["worst_ps"] = max(row[f"worst_ps_{load}"] for load in LOADS)
+    return rows
+
+
+def limits(path=corners.LIMITS):
+    """The binding limit of each row that the pick weighs, from the specification."""
+    import tomllib
+    specs = {spec["name"]: spec for spec in tomllib.loads(Path(path).read_text())["spec"]}
+    found = {}
+    for row in ROWS:
+        spec = specs.get(f"{row}_{CELL}")
+        if spec is None or "max" not in spec:
+            raise StudyError(f"{path} has no maximum for {row}_{CELL}")
+        found[row] = float(spec["max"])
+    return found
+
+
+def misses(figures_by_row, bounds):
+    """The rows that a candidate misses, given its worst figure for each."""
+    return [row for row, figure in ROWS.items() if figures_by_row[figure] > bounds[row]]
+
+
+def excess(figures_by_row, bounds):
+    """How far a candidate lies past the rows that it misses, as the sum of each miss over its bound."""
+    return sum(figures_by_row[ROWS[row]] / bounds[row] - 1 for row in misses(figures_by_row, bounds))
+
+
+def pick(candidates, bounds):
+    """The candidate that misses the fewest binding rows, then the one that lies least far past
+    them, then the one with the least clock energy. candidates maps a name to its worst figures
+    over the corners."""
+    if not candidates:
+        raise StudyError("no candidate to pick from")
+    for name, found in candidates.items():
+        missing = [figure for figure in ROWS.values() if figure not in found]
+        if missing:
+            raise StudyError(f"{name} has no {', '.join(missing)}")
+    return min(candidates, key=lambda name: (len(misses(candidates[name], bounds)), excess(candidates[name], bounds),
+                                             candidates[name]["ratio"], name))
+
+
+def area(name):
+    """Gate columns, split columns and least sites of each hand column order of a candidate."""
+    from . import columns, template
+    orders = sorted(CANDIDATES.glob(f"{name}.cols")) + sorted(CANDIDATES.glob(f"{name}_*.cols"))
+    if not orders:
+        raise StudyError(f"{name} has no column order in {CANDIDATES}")
+    found = {}
+    for order in orders:
+        subckt, lines = columns.load(CANDIDATES / f"{name}.cdl", order)
+        placed = columns.place(name, subckt, lines)
+        gate_lines = [line for line in range(1, len(lines), 2) if any(item != columns.EMPTY for item in lines[line])]
+        sites = placed.cell.width // template.SITE_WIDTH
+        found[order.stem] = {"gate_columns": len(gate_lines), "split": len(placed.split), "sites": sites,
+                             "area_um2": sites * template.SITE_WIDTH * template.ROW_HEIGHT / 1e6}
+    return found
+
+
+def table(rows, corner_names, names):
+    keys = [("worst_ps", "worst skew ps"), *[(f"{d}_{load}", f"{d.replace('_ps', '')} {load} ps")
+                                              for load in LOADS for d in DELAYS],
+            ("ratio", "clock energy ratio"), ("dut_fj", "fJ per bit"), ("kit_fj", "kit fJ per bit"),
+            ("clk_pin_ff", "CLK pin fF"), ("lowest_v", "lowest retained V"),
+            ("pulse_high_ps", "least high pulse ps"), ("pulse_low_ps", "least low pulse ps"),
+            ("setup_rise_ps", "setup, rising ps"), ("hold_rise_ps", "hold, rising ps"),
+            ("setup_fall_ps", "setup, falling ps"), ("hold_fall_ps", "hold, falling ps")]
+    head = [f"{name} {corner.split('_')[0]}" for name in names for corner in corner_names]
+    lines = ["| figure | " + " | ".join(head) + " |", "|---|" + "---|" * len(head)]
+    for key, label in keys:
+        cells = [f"{rows[(name, corner)][key]:.4g}" for name in names for corner in corner_names]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def loop_table(jobs_at_once, out):
+    points = [(corner, vdd) for corner in corners.load() for vdd in (corner.vdd, 0.3)]
+    folders = [Path(out) / "loop" / f"{corner.name}_{vdd:g}" for corner, vdd in points]
+    try:
+        with ProcessPoolExecutor(jobs_at_once) as pool:
+            widths = list(pool.map(loop_width, [p[0] for p in points], [p[1] for p in points], folders))
+    except (StudyError, FigureError, netlist.NetlistError, OSError) as error:
+        print(f"dual_edge: {error}", file=sys.stderr)
+        return 1
+    print("| corner | supply V | loop width V |")
+    print("|---|---|---|")
+    for (corner, vdd), width in zip(points, widths):
+        print(f"| {corner.name} | {vdd:g} | {width:.3f} |")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ivdex.dual_edge")
+    parser.add_argument("names", nargs="*", help="candidates in tests/cases/dual_edge (default: every one)")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
+    parser.add_argument("--out", default="build/dual_edge", help="run folders")
+    parser.add_argument("--loop", action="store_true", help="only the hysteresis of the latches' forward element")
+    args = parser.parse_args(argv)
+    if args.loop:
+        return loop_table(args.jobs, args.out)
+    names = args.names or sorted(p.stem for p in CANDIDATES.glob("de_*.cdl"))
+    corner_names = [c.name for c in corners.load()]
+    try:
+        for name in names:
+            candidate(CANDIDATES / f"{name}.cdl")
+        sizes = {name: area(name) for name in names}
+        work = jobs(names, corner_names)
+        with ProcessPoolExecutor(args.jobs) as pool:
+            results = list(zip(work, pool.map(run_job, work, [args.out] * len(work))))
+        rows = collect(results)
+        bounds = limits()
+    except (StudyError, FigureError, netlist.NetlistError, OSError) as error:
+        print(f"dual_edge: {error}", file=sys.stderr)
+        return 1
+    print(table(rows, corner_names, names))
+    print()
+    print("| candidate | order | gate columns | split columns | least sites | area um2 |")
+    print("|---|---|---|---|---|---|")
+    worst = {}
+    for name in names:
+        for order, size in sizes[name].items():
+            print(f"| {name} | {order} | {size['gate_columns']} | {size['split']} | {size['sites']} | {size['area_um2']:.2f} |")
+        found = {figure: max(rows[(name, corner)][figure] for corner in corner_names)
+                 for figure in ("worst_ps", "lowest_v", "ratio")}
+        found["area_um2"] = min(size["area_um2"] for size in sizes[name].values())
+        worst[name] = found
+    print()
+    print("| candidate | worst skew ps | lowest retained V | clock energy ratio | least area um2 | rows missed "
+          "| excess |")
+    print("|---|---|---|---|---|---|---|")
+    for name, found in worst.items():
+        print(f"| {name} | {found['worst_ps']:.1f} | {found['lowest_v']:.2f} | {found['ratio']:.3f} | "
+              f"{found['area_um2']:.2f} | {', '.join(misses(found, bounds)) or 'none'} | {excess(found, bounds):.3f} |")
+    print()
+    print(f"pick: {pick(worst, bounds)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+

@@ -1,0 +1,44 @@
+.SUBCKT de_weak CLK D VGND VNB VPB VPWR Q
+* Two latches and a transmission-gate multiplexer, with the clock stage of de_tgmux. Each latch
+* closes with an unclocked weak inverter on long devices, which the input gate overdrives.
+
+* CLOCK STAGE
+XCN CKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.555 l=0.2
+XCP CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.755 l=0.2
+XAN CK VPWR CLK VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.26
+XAP CK VGND CLK VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
+
+* LATCH P
+XTN_P M_P CK D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTP_P M_P CKB D VPB sky130_fd_pr__pfet_01v8 w=0.755 l=0.25
+XN0_P XN_P M_P VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN1_P Y_P M_P XN_P VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2_P VPWR Y_P XN_P VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP0_P XP_P M_P VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XP1_P Y_P M_P XP_P VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XP2_P VGND Y_P XP_P VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XFN_P M_P Y_P VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=2.0
+XFP_P M_P Y_P VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
+
+* LATCH N
+XTN_N M_N CKB D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTP_N M_N CK D VPB sky130_fd_pr__pfet_01v8 w=0.755 l=0.25
+XN0_N XN_N M_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN1_N Y_N M_N XN_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2_N VPWR Y_N XN_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP0_N XP_N M_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XP1_N Y_N M_N XP_N VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XP2_N VGND Y_N XP_N VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XFN_N M_N Y_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=2.0
+XFP_N M_N Y_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
+
+* MULTIPLEXER
+XMN_N Z CK Y_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP_N Z CKB Y_N VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMN_P Z CKB Y_P VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP_P Z CK Y_P VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+* OUTPUT
+XON Q Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XOP Q Z VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+.ENDS
