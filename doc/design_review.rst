@@ -78,7 +78,10 @@ Plan review
        buffer, and every cell that may drive a clock (see C1). The retention bench sags D and
        CLK with the supply.
      - Retention bench at ss on the extracted netlist and ``signoff run`` spec row retention.
-       Open: no flip-flop yet. For ``iv_inv_1`` the sag rows below are closed.
+       The schematic of ``iv_dedfxtp_1`` meets the row, but only on charge through the 10 us
+       sag: at a steady 0.3 V at ss its loop loses a stored 1 within 100 us
+       (``doc/dual_edge_study.md``). Open, with ``plan:study:static_retention`` pending. For
+       ``iv_inv_1`` the sag rows below are closed.
    * - R8
      - A halved feedback nfet is caught only at ss, and only for N2 between about 0.7 and
        1.1 um (with N0 = 0.84 um and N1 = 0.42 um).
@@ -116,16 +119,19 @@ Plan review
      - high
      - Both gates of each multiplexer transmission gate are driven by clock phases of equal
        depth; the topology is chosen on the schematic first.
-     - Skew bench printing all four edge and direction delays at tt and ss, 2 fF and 10 fF.
-       Open.
+     - ``benches/skew_iv_dedfxtp_1.sp`` prints all four delays at tt and ss, 2 fF and 10 fF, and
+       ``signoff run`` holds the schematic of ``iv_dedfxtp_1`` to the skew row (5.5 to 8.5 ps).
+       Open until the extracted layout meets it.
    * - R12
      - The first topology uses 0.62 of the kit flop's clock energy per bit against a bound of
        0.60, and the two-bit cell needs about 54 sites against 45.
      - high
      - Topology study before drawing, counted in columns and sites, on extracted netlists of
        both cells.
-     - Clock-energy bench with the kit's flop in the same deck, and the ``lvs`` area figures.
-       Open.
+     - ``benches/clock_energy_iv_dedfxtp_1.sp`` has the kit's flop in the same deck. On the
+       schematic against the kit's schematic the chosen topology uses 0.74 to 0.75 of its clock
+       energy, and its least width is 28 sites (``doc/dual_edge_study.md``). Open: both rows are
+       missed.
 
 Second review
 -------------
@@ -162,7 +168,8 @@ Second review
      - Spec rows ``sag_low_iv_inv_1`` and ``sag_high_iv_inv_1`` (bench
        ``benches/sag_iv_inv_1.sp``) on the extracted netlist in every ``signoff run``, and
        ``tests/test_review_cases.py::test_sagged_inverter_lengths_of_row_c1`` on the schematic
-       decks. Closed for ``iv_inv_1``. Open: the other clock-capable cells, and the retention
+       decks. Closed for ``iv_inv_1``, and ``benches/retention_iv_dedfxtp_1.sp`` drives CLK from
+       ``iv_inv_1`` on the sagging supply. Open: the other clock-capable cells, and the retention
        run with CLK driven by each of them.
    * - C2
      - The Liberty model of a dual-edge cell reads, to a tool that ignores
@@ -181,7 +188,10 @@ Second review
      - The clock-energy benches charge the clock driver the supply voltage times the charge
        that it sends into CLK on rising edges, with no credit for charge returned.
      - ``tests/test_review_cases.py::test_ideal_clock_source_hides_the_pin_energy``
-       (``tests/cases/review2/clock_charge.sp``). Open until the clock-energy benches exist.
+       (``tests/cases/review2/clock_charge.sp``); ``benches/clock_energy_iv_dedfxtp_1.sp`` charges
+       its drivers this way, and ``tests/test_dual_edge.py`` compares the driver's charge with
+       C times VDD squared of the pin from a small-signal run. Open for the bench of
+       ``iv_dedfx2b_1``.
    * - C4
      - A clock pulse too short to write a latch through its input gate loads stale data at the
        next edge while setup and hold are met. Found by reading the plan, not simulated: no
@@ -190,7 +200,9 @@ Second review
      - Characterise the least high and low CLK pulse of each flip-flop, with D stable and
        opposite to the latch's old value, write both to Liberty and check them in the
        constraint bench.
-     - Constraint bench pulse-width cases. Open.
+     - The least pulses of each topology candidate are study figures in
+       ``doc/dual_edge_study.md`` (``tests/cases/dual_edge/pulse.sp``; 132 to 251 ps for
+       ``iv_dedfxtp_1``). Open until they reach Liberty and the constraint bench.
 
 Router review
 -------------
@@ -270,6 +282,19 @@ grid. Widths and pass counts are those of the runs named in ``doc/layout.md``.
        latch and cores are study figures in ``doc/layout.md``, not gates.
      - ``python -m ivdex.router_study`` and ``signoff run signoff/router_study.toml --only
        drc,lvs``. Closed.
+   * - T8
+     - The topology study's figures (long nets over a column, joins, crossings, routed width) and
+       its pick had no checks, and the candidates had no column orders.
+     - medium
+     - Each candidate in ``tests/cases/dual_edge/`` has two hand column orders, and
+       ``ivdex.density`` counts long nets, n-to-p joins and supply crossings for
+       ``router_study --orders``. ``dual_edge.pick`` takes the candidate that misses the fewest
+       binding rows, then the one least far past them, then the least clock energy.
+     - ``tests/test_dual_edge_counts.py`` (``de_pulse_b`` counted line by line against the code,
+       every order counted with no split column, garbled netlists and a missing order refused) and
+       ``tests/test_dual_edge.py`` (the pick with unequal figures in both orders, a figure just
+       past each bound, a garbled or missing candidate netlist refused). Closed. The study's
+       figures are in ``doc/dual_edge_study.md``.
    * - U1
      - The kit's diagonal poly crossover needs 1.435 um of channel and ours is 1.07 um beside
        0.42 um devices, so a crossover pair of a transmission gate needs a local pitch of at

@@ -3,10 +3,11 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import gmin, netlist
+from . import columns, gmin, netlist, template
 from .bench_figures import DELAYS, FigureError, figures, worst_skew
 from .liberty import corners
 
@@ -109,26 +110,27 @@ def retention(path, corner, folder, gmin_value=None):
 
 def constraint(kind, path, corner, start, old, folder):
     """Setup, hold or least pulse (ps) at one edge and one data direction. start is the CLK level
-    before the edge or pulse under test, old the D value that the open latch held."""
+    that the deck begins at and that the edge or pulse under test goes to, old the D value that the
+    latch under test held."""
     name = {"setup": "setup_ps", "hold": "hold_ps", "pulse": "pulse_ps"}[kind]
     text = deck(CANDIDATES / f"{kind}.sp", corner, [candidate(path)], [("start", start), ("old", old)])
     return figures(simulate(text, folder), (name,))[name]
 
 
 def loop_width(corner, vdd, folder):
-    """Hysteresis of the latches' forward element alone, by the hysteresis bench of iv_schmitt_1."""
+    """Thresholds and hysteresis of the latches' forward element alone, by the bench of iv_schmitt_1."""
     path = CANDIDATES / "loop_schmitt.cdl"
     netlist.load(path, "loop_schmitt")
     cell = re.sub(r"^\.SUBCKT loop_schmitt\b", ".SUBCKT iv_schmitt_1", path.read_text(), count=1, flags=re.MULTILINE)
     at = corners.Corner(corner.name, corner.process, vdd, corner.temp, corner.res, corner.cap)
     log = simulate(deck(BENCHES / "hysteresis_iv_schmitt_1.sp", at, [cell]), folder)
-    return figures(log, ("width_v",))["width_v"]
+    return figures(log, ("up_v", "down_v", "width_v"))
 
 
 # STUDY
 
-EDGES = {"rise": 1, "fall": 0}         # CLK level before the edge under test
-PULSES = {"high": 1, "low": 0}         # CLK level around the pulse under test
+EDGES = {"rise": 1, "fall": 0}         # CLK level after the edge under test
+PULSES = {"high": 1, "low": 0}         # CLK level during the pulse under test
 ROWS = {"cq_skew": "worst_ps", "retention": "lowest_v", "clock_energy": "ratio", "area": "area_um2"}
 
 
@@ -148,7 +150,8 @@ def run_job(job, folder):
     name, corner_name, kind, point = job
     corner = next(c for c in corners.load() if c.name == corner_name)
     path = CANDIDATES / f"{name}.cdl"
-    where = Path(folder) / name / corner_name / "_".join(str(p) for p in (kind, *(point if isinstance(point, tuple) else (point,))) if p is not None)
+    parts = point if isinstance(point, tuple) else (point,)
+    where = Path(folder) / name / corner_name / "_".join(str(part) for part in (kind, *parts) if part is not None)
     if kind == "skew":
         return skew(path, corner, point, where)
     if kind == "clock_energy":
@@ -181,7 +184,6 @@ def collect(results):
 
 def limits(path=corners.LIMITS):
     """The binding limit of each row that the pick weighs, from the specification."""
-    import tomllib
     specs = {spec["name"]: spec for spec in tomllib.loads(Path(path).read_text())["spec"]}
     found = {}
     for row in ROWS:
@@ -218,7 +220,6 @@ def pick(candidates, bounds):
 
 def area(name):
     """Gate columns, split columns and least sites of each hand column order of a candidate."""
-    from . import columns, template
     orders = sorted(CANDIDATES.glob(f"{name}.cols")) + sorted(CANDIDATES.glob(f"{name}_*.cols"))
     if not orders:
         raise StudyError(f"{name} has no column order in {CANDIDATES}")
@@ -258,10 +259,12 @@ def loop_table(jobs_at_once, out):
     except (StudyError, FigureError, netlist.NetlistError, OSError) as error:
         print(f"dual_edge: {error}", file=sys.stderr)
         return 1
-    print("| corner | supply V | loop width V |")
-    print("|---|---|---|")
-    for (corner, vdd), width in zip(points, widths):
-        print(f"| {corner.name} | {vdd:g} | {width:.3f} |")
+    print("| corner | supply V | upper threshold V | lower threshold V | loop width V | centre over supply |")
+    print("|---|---|---|---|---|---|")
+    for (corner, vdd), found in zip(points, widths):
+        centre = (found["up_v"] + found["down_v"]) / 2 / vdd
+        print(f"| {corner.name} | {vdd:g} | {found['up_v']:.3f} | {found['down_v']:.3f} | {found['width_v']:.3f} "
+              f"| {centre:.2f} |")
     return 0
 
 

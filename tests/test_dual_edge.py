@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -198,7 +199,7 @@ def test_the_clock_driver_energy_is_c_v_squared_of_the_pin(corner_name, tmp_path
 
 
 @pytest.mark.xfail(strict=True, reason="the held latch rides the 10 us sag on charge: at the bench's lowest_v "
-                                       "the loop's own operating point has lost the stored 1")
+                                       "the loop has no second operating point")
 def test_the_retained_level_is_the_loops_operating_point(tmp_path):
     corner = decks.corner("ss_100C_1v60")
     cells = [dual_edge.candidate(CELL_CDL), (ROOT / "cells" / "iv_inv_1.cdl").read_text()]
@@ -214,6 +215,8 @@ def test_the_retained_level_is_the_loops_operating_point(tmp_path):
 
 def test_the_retention_figure_moves_under_one_percent_at_lower_gmin(tmp_path):
     corner = decks.corner("ss_100C_1v60")
-    found = [dual_edge.retention(CELL_CDL, corner, tmp_path / value, gmin_value=value)
-             for value in (gmin.GMIN, gmin.LOWER)]
+    values = (gmin.GMIN, gmin.LOWER)
+    with ThreadPoolExecutor(2) as pool:
+        found = list(pool.map(lambda value: dual_edge.retention(CELL_CDL, corner, tmp_path / value, gmin_value=value),
+                              values))
     gmin.shifts(*found)

@@ -124,6 +124,8 @@ What the figures show:
 - The clashes gather where several long nets must change bands in a few columns. In `rt_core22` and `rt_core22_b` the multiplexer's inputs Y_N and Y_P swap bands across its two columns and so must cross each other there. `rt_core22_d` keeps them straight with two split columns, and the clashes then shrink to CK and CKB at the split columns' pads (8 positions at 26 sites off-grid), because each clock must reach one gate below and one above in neighbouring columns. The diagonal poly strap that would serve one of them needs 0.72 um of local pitch beside full-width devices, and the order places 0.46 um.
 - Every width costs a fresh grid (2 to 8 s for the flop, 4 to 10 s for the 22-transistor cores, 9 to 28 s for 30 and 34 transistors) and a search of 17 to 39 s for the flop, 31 to 61 s for the 22-transistor cores and 85 to 194 s for 30 and 34 transistors at 80 passes, with seven runs sharing eight cores. The contact cache made the grid build two to three times faster than the first router's (`grid.build` of `rt_core22` at 22 sites under `taskset -c 0,1`, timed before and after the cache on this change: 16.7 s against 5.8 to 6.5 s), but widening moves most columns against their neighbours, so reuse across widths is modest (in the same timing, 5,584 of 8,832 contact checks were redone at 23 sites after 22).
 
+The dual-edge topology candidates and their orders live in `tests/cases/dual_edge/` and are routed with `python -m ivdex.router_study --cases-dir tests/cases/dual_edge`. The `--orders` table then adds each order's long nets (the most nets over one line), n-to-p joins and supply crossings. Their figures are in `doc/dual_edge_study.md`.
+
 ### Grid and CI
 
 The library routes on the rows grid. It is the only grid on which the calibration flop converged at all, its horizontal met1 stays on the block's five rows, which is what the block probe below has shown to leave every pin its access, and the drawn cells already use it. CI (`make router`, part of `make test`) routes `rt_flop24` at 24 sites on that grid with `python -m ivdex.router_study rt_flop24 --grid rows --sites 24`, which fails if the router no longer converges there, and runs `signoff run signoff/router_study.toml --only drc,lvs,abutment -D grid=rows`. `rt_core22` has no routed width, so its three items stand in `signoff/pending` until one of its orders converges.
