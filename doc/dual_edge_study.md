@@ -121,7 +121,7 @@ The pick weighs the four binding rows together, each at its worst over both corn
 | de_tgmux | 8.6 | 0.05 | 0.751 | 30.65 | clock energy, area | 0.273 |
 | de_weak | 8.1 | 0.05 | 0.647 | 39.41 | clock energy, area | 0.392 |
 
-`de_tgmux` is picked. It misses the area bound by one site, and its clock energy is 25% over the bound. `de_weak` comes closer on energy, but its long keeper devices cost nine sites more, and its setup and least pulse are three times longer. `de_pulse` misses the skew row as well. Its single latch keeps the clock nets short, but its clock energy is 2.5 times the kit's.
+`de_tgmux` is picked. It misses the area bound by one site, and its clock energy is 25% over the bound. `de_weak` comes closer on energy, but its long keeper devices cost eight sites more, and its setup and least pulse are about three times longer. `de_pulse` misses the skew row as well. Its single latch keeps the clock nets short, but its clock energy is 2.5 times the kit's.
 
 `cells/iv_dedfxtp_1.cdl` is `de_tgmux`'s netlist under the cell's name (`test_the_chosen_cell_is_the_picked_candidate`).
 
