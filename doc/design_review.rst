@@ -202,7 +202,7 @@ Second review
        constraint bench.
      - The least pulses of each topology candidate are study figures in
        ``doc/dual_edge_study.md`` (``tests/cases/dual_edge/pulse.sp``; 132 to 251 ps for
-       ``iv_dedfxtp_1``). Open until they reach Liberty and the constraint bench.
+       ``iv_dedfxtp_1`` in the study run on 28316c7). Open until they reach Liberty and the constraint bench.
 
 Router review
 -------------

@@ -1,7 +1,5 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -9,7 +7,7 @@ from pathlib import Path
 
 from . import columns, gmin, netlist, template
 from .bench_figures import DELAYS, FigureError, figures, worst_skew
-from .liberty import corners
+from .liberty import corners, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CANDIDATES = ROOT / "tests" / "cases" / "dual_edge"
@@ -18,8 +16,6 @@ CELL = "iv_dedfxtp_1"
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 LOADS = ("2f", "10f")
-# The line that every run echoes last; a log without it stopped early.
-LAST = "ivdex done deck"
 
 
 class StudyError(RuntimeError):
@@ -59,12 +55,8 @@ def deck(bench, corner, cells, params=(), gmin_value=None):
     options = corners.spice_options()
     if gmin_value is not None:
         text = gmin.with_gmin(text, gmin_value)
-        options = gmin.OPTION.sub(lambda m: f"{m.group(1)}{gmin_value}{m.group(3)}", f".option {options}")[len(".option "):]
-    lines = text.splitlines()
-    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(ends) != 1:
-        raise StudyError(f"{bench} has {len(ends)} .endc lines, not one")
-    lines = [*lines[:ends[0]], f"echo {LAST}", *lines[ends[0]:]]
+        options = gmin.with_gmin(f".option {options}", gmin_value)[len(".option "):]
+    lines = ngspice.with_last_line(text.splitlines())
     head = [*corners.header(corner, options), f".param vdd={corner.vdd:g}",
             *[f".param {name}={value}" for name, value in params]]
     return "\n".join([lines[0], *head, *cells, *lines[1:], ""])
@@ -72,18 +64,7 @@ def deck(bench, corner, cells, params=(), gmin_value=None):
 
 def simulate(text, folder):
     """Run one deck in its own folder with one thread and return its output."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or LAST not in [line.strip() for line in result.stdout.splitlines()]:
-        raise StudyError(f"ngspice stopped early in {folder}: {(result.stdout + result.stderr)[-800:]}")
-    return result.stdout
+    return ngspice.run_deck(text, folder)
 
 
 def skew(path, corner, load, folder):
@@ -256,7 +237,7 @@ def loop_table(jobs_at_once, out):
     try:
         with ProcessPoolExecutor(jobs_at_once) as pool:
             widths = list(pool.map(loop_width, [p[0] for p in points], [p[1] for p in points], folders))
-    except (StudyError, FigureError, netlist.NetlistError, OSError) as error:
+    except (StudyError, ngspice.SimulationError, FigureError, netlist.NetlistError, OSError) as error:
         print(f"dual_edge: {error}", file=sys.stderr)
         return 1
     print("| corner | supply V | upper threshold V | lower threshold V | loop width V | centre over supply |")
@@ -288,7 +269,7 @@ def main(argv=None):
             results = list(zip(work, pool.map(run_job, work, [args.out] * len(work))))
         rows = collect(results)
         bounds = limits()
-    except (StudyError, FigureError, netlist.NetlistError, OSError) as error:
+    except (StudyError, ngspice.SimulationError, FigureError, netlist.NetlistError, OSError) as error:
         print(f"dual_edge: {error}", file=sys.stderr)
         return 1
     print(table(rows, corner_names, names))

@@ -145,11 +145,11 @@ def test_the_lower_gmin_reaches_the_simulation(tmp_path):
 # STOPPING EARLY
 
 def test_a_deck_run_that_stops_before_its_last_line_fails(tmp_path):
-    with pytest.raises(AssertionError, match="stopped before its last line"):
+    with pytest.raises(ngspice.SimulationError, match="stopped before its last line"):
         decks.run(ROOT / "benches" / "sag_iv_inv_1.sp", "iv_inv_1", "tt_025C_1v80", tmp_path,
                   program=str(decks.CASES / "early_ngspice"))
 
 
 def test_a_deck_without_one_control_section_fails():
-    with pytest.raises(AssertionError, match="0 .endc lines"):
-        decks.with_last_line(["t", ".tran 1n 2n", ".end"])
+    with pytest.raises(ngspice.SimulationError, match="0 .endc lines"):
+        ngspice.with_last_line(["t", ".tran 1n 2n", ".end"])

@@ -33,6 +33,9 @@ CHATTER = [re.compile(pattern) for pattern in (
     r"----\s+-------",
 )]
 DONE = re.compile(rf"{TAG} done (\S+)")
+# The line that run_deck adds at the end of a plain deck's .control section; a run that does not
+# print it stopped early, whatever it printed before.
+LAST = f"{TAG} done deck"
 
 # BSIM4 checks each model bin as it loads it, and the ss parameters give some nfet_01v8 bins a
 # negative Eta0 or Pdibl2. A caller may name the parameters whose warning it accepts.
@@ -153,4 +156,30 @@ def run(text, folder, names, program="ngspice", chatter=(), models=()):
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise SimulationError(f"ngspice in {folder} exited with {result.returncode}: {' | '.join(tail)}")
     check_output(model_warnings(result.stdout + "\n" + result.stderr, models)[0], names, chatter)
+    return result.stdout
+
+
+def with_last_line(lines):
+    """A plain deck's lines with an echo of LAST before the end of its one .control section."""
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(ends) != 1:
+        raise SimulationError(f"the deck has {len(ends)} .endc lines, not one")
+    return [*lines[:ends[0]], f"echo {LAST}", *lines[ends[0]:]]
+
+
+def run_deck(text, folder, program="ngspice"):
+    """Run a plain deck, one that prints its own figures, in its own folder and return its stdout.
+    The deck must already carry the echo of LAST (with_last_line); a run that exits with an error
+    or before that line fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which(program) is None:
+        raise SimulationError(f"{program} is not on PATH")
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run([program, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or LAST not in [line.strip() for line in result.stdout.splitlines()]:
+        raise SimulationError(f"ngspice stopped before its last line {LAST!r} in {folder}: "
+                              f"{(result.stdout + result.stderr)[-800:]}")
     return result.stdout

@@ -75,11 +75,11 @@ Notes on the figures:
 
 ## Retention
 
-Every candidate reads a lowest retained supply of 0.05 V, the lowest level of the bench's list. That figure must be read with care. The bench's sag lasts 10 us, as the specification states, and the stored value survives it on charge, not in a working loop. This was shown three ways for `iv_dedfxtp_1` (`de_tgmux`):
+Every candidate reads a lowest retained supply of 0.05 V, the lowest level of the bench's list. That figure must be read with care. The bench's sag lasts 10 us, as the specification states, and the stored value survives it on charge, not in a working loop. This was shown three ways for `iv_dedfxtp_1` (`de_tgmux`), in scratch runs of the decks in `tests/cases/dual_edge/` on 28316c7 unless a bullet says otherwise:
 
 - At the bench's lowest level, 0.05 V, the held latch's input node sits at 0.147 V (tt) and 0.052 V (ss) at the end of the hold, above or at the sagged supply. Its output sits at -0.11 V and -0.14 V. A DC operating point of the same circuit at a steady 0.05 V, started from the stored state, finds both nodes near mid-supply (0.026 and 0.033 V at tt), so the loop has no second state there. This comparison is `test_the_retained_level_is_the_loops_operating_point`, a listed miss.
 - Scratch runs held the supply at the sagged level for 2 ms. At ss at 0.3 V the held latch of `de_tgmux` flipped within 100 us, and `de_weak` did the same. At tt at 0.3 V `de_tgmux` still held after 2 ms. At tt at 0.15 V its output had drifted up to 0.7 of the supply by 1 ms and to 0.94 of it by 2 ms.
-- With the first clock stage (both lengths 0.15 um), a DC operating point at 0.15 V at ss put CKB at 0.98 of the supply with CLK high, so both phases opened every transmission gate. The clock inverter now uses 0.20 um devices, and CKB stays at 0.08 of the supply there.
+- With the first clock stage (both lengths 0.15 um), a DC operating point at 0.15 V at ss put CKB at 0.98 of the supply with CLK high, so both phases opened every transmission gate. The clock inverter now uses 0.20 um devices, and CKB stays at 0.08 of the supply there. Both figures come from scratch runs before 28316c7, on `de_weak`, which has the same clock stage.
 
 The latches therefore meet the retention row as the specification states it, but they do not keep their state through a long sag at ss. Longer loop pfets and a stronger feedback path (row R7 of the plan's review) are needed before the cell is drawn, and that work is on the pending list.
 
@@ -131,7 +131,7 @@ The pick weighs the four binding rows together, each at its worst over both corn
 
 ## Second simulations
 
-Each bench's figure is compared once with a second simulation in `tests/test_dual_edge.py`:
+Each bench's figure is compared once with a second simulation in `tests/test_dual_edge.py`. The figures in the last column come from a scratch run of the same decks on 28316c7, since the tests print no figures:
 
 | figure | second simulation | agreement |
 |---|---|---|
