@@ -57,7 +57,7 @@ FLOP_ORDER := a
 FLOP_SITES := 24
 
 router: cells
-	$(PYTHON) -m ivdex.router_study rt_flop24 --grid $(ROUTER_GRID) --sites $(FLOP_SITES)
+	$(PYTHON) -m ivdex.study.router_study rt_flop24 --grid $(ROUTER_GRID) --sites $(FLOP_SITES)
 	signoff run signoff/router_study.toml --only drc,lvs,abutment -D grid=$(ROUTER_GRID) -D flop=$(FLOP_ORDER)
 
 signoff: cells lib

@@ -280,7 +280,7 @@ grid. Widths and pass counts are those of the runs named in ``doc/layout.md``.
      - medium
      - The router lands with tests on ``iv_inv_1``, ``iv_schmitt_1`` and small cases, and the
        latch and cores are study figures in ``doc/layout.md``, not gates.
-     - ``python -m ivdex.router_study`` and ``signoff run signoff/router_study.toml --only
+     - ``python -m ivdex.study.router_study`` and ``signoff run signoff/router_study.toml --only
        drc,lvs``. Closed.
    * - T8
      - The topology study's figures (long nets over a column, joins, crossings, routed width) and

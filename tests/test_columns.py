@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from ivdex import columns, router_study, template
+from ivdex import columns, template
 from ivdex.devices import DeviceError
+from ivdex.study import router_study
 
 UNIT = Path(__file__).resolve().parent / "cases" / "router" / "unit"
 

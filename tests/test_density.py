@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from ivdex import columns, density, router_study
+from ivdex import columns, density
+from ivdex.study import router_study
 
 CASES = Path(__file__).resolve().parent / "cases" / "router"
 

@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 from scipy.special import lambertw
 
-from ivdex import devices_gmid
-from ivdex.devices_gmid import GmidError, Parameters
 from ivdex.liberty import ngspice
+from ivdex.study import devices_gmid
+from ivdex.study.devices_gmid import GmidError, Parameters
 from decks import ROOT
 
 CASES = ROOT / "tests" / "cases" / "gmid"

@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 import decks
-from ivdex import bench_figures, dual_edge, gmin, netlist
+from ivdex import bench_figures, gmin, netlist
 from ivdex.bench_figures import FigureError
+from ivdex.study import dual_edge
 
 ROOT = decks.ROOT
 CELL_CDL = ROOT / "cells" / "iv_dedfxtp_1.cdl"

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from ivdex import router, router_study
+from ivdex import router
+from ivdex.study import router_study
 
 UNIT = Path(__file__).resolve().parent / "cases" / "router" / "unit"
 

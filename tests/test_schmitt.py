@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ivdex import schmitt
-from ivdex.schmitt import Circuit, Device, ParameterError, SolverError
+from ivdex.study import schmitt
+from ivdex.study.schmitt import Circuit, Device, ParameterError, SolverError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "schmitt"

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ivdex import schmitt_sizing as sizing
 from ivdex.liberty import corners
+from ivdex.study import schmitt_sizing as sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "schmitt_sizing"

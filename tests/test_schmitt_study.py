@@ -3,8 +3,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from ivdex import schmitt, schmitt_sizing, schmitt_study
 from ivdex.liberty import corners
+from ivdex.study import schmitt, schmitt_sizing, schmitt_study
 
 
 def fake(specific_current, vt=0.6, slope=1.4):

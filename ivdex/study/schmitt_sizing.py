@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist
-from .liberty import corners, ngspice
+from .. import netlist
+from ..liberty import corners, ngspice
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -17,7 +17,7 @@ STEPS = 4000                    # time steps each way
 GMIN_NOTES = ("Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
               "Note: Starting true gmin stepping", "Note: True gmin stepping completed")
 # The ss parameters give some nfet bins a negative Eta0 or Pdibl2, which BSIM4 reports when it
-# loads them (see ivdex.devices_gmid); the drawn sizing uses no such bin.
+# loads them (see ivdex.study.devices_gmid); the drawn sizing uses no such bin.
 MODEL_WARNINGS = ("Eta0", "Pdibl2")
 SAG_VDD = 0.3
 
@@ -218,7 +218,7 @@ def table(sizings, results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ivdex.schmitt_sizing")
+    parser = argparse.ArgumentParser(prog="python3 -m ivdex.study.schmitt_sizing")
     parser.add_argument("--out", type=Path, default=Path("build/schmitt_sizing"))
     parser.add_argument("-j", "--jobs", type=int)
     args = parser.parse_args(argv)

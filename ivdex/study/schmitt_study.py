@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import devices_gmid, schmitt, schmitt_sizing
-from .liberty import corners
+from ..liberty import corners
 
 ROOM = 300.0                    # K, the thesis's analysis temperature
 NEAR_ZERO = 1e-4                # I1/I0 standing for I1/I0 -> 0
@@ -183,7 +183,7 @@ def leakage_table(sizing, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ivdex.schmitt_study")
+    parser = argparse.ArgumentParser(prog="python3 -m ivdex.study.schmitt_study")
     parser.add_argument("--out", type=Path, default=Path("build/schmitt_study"))
     args = parser.parse_args(argv)
     try:

@@ -5,11 +5,11 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import columns, gmin, netlist, template
-from .bench_figures import DELAYS, FigureError, figures, worst_skew
-from .liberty import corners, ngspice
+from .. import columns, gmin, netlist, template
+from ..bench_figures import DELAYS, FigureError, figures, worst_skew
+from ..liberty import corners, ngspice
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 CANDIDATES = ROOT / "tests" / "cases" / "dual_edge"
 BENCHES = ROOT / "benches"
 CELL = "iv_dedfxtp_1"
@@ -250,7 +250,7 @@ def loop_table(jobs_at_once, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ivdex.dual_edge")
+    parser = argparse.ArgumentParser(prog="python -m ivdex.study.dual_edge")
     parser.add_argument("names", nargs="*", help="candidates in tests/cases/dual_edge (default: every one)")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
     parser.add_argument("--out", default="build/dual_edge", help="run folders")

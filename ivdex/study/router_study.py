@@ -5,12 +5,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, columns, density, lef, netlist, router, template
-from .cells import common
-from .devices import DeviceError
-from .router import search
+from .. import cells, columns, density, lef, netlist, router, template
+from ..cells import common
+from ..devices import DeviceError
+from ..router import search
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "router"
 GRIDS = {"rows": False, "offgrid": True}
 GRID_NAMES = {off_grid: name for name, off_grid in GRIDS.items()}
@@ -193,7 +193,7 @@ def report(results, folder=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ivdex.router_study")
+    parser = argparse.ArgumentParser(prog="python -m ivdex.study.router_study")
     parser.add_argument("cases", nargs="*", help="column orders in the cases folder (default: every one)")
     parser.add_argument("--cases-dir", type=Path, help="folder of netlists and column orders (default: tests/cases/router)")
     parser.add_argument("--grid", choices=sorted(GRIDS), action="append")

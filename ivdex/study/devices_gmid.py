@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .liberty import corners, ngspice
+from ..liberty import corners, ngspice
 
 KIT = "sky130"
 MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
@@ -303,14 +303,14 @@ def table(results, ratios):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ivdex.devices_gmid")
+    parser = argparse.ArgumentParser(prog="python3 -m ivdex.study.devices_gmid")
     parser.add_argument("devices", nargs="+", type=device_argument, metavar="POLARITY:W:L")
     parser.add_argument("--out", type=Path, default=Path("build/gmid"), help="folder of the ngspice runs")
     args = parser.parse_args(argv)
     try:
         results, ratios = survey(args.devices, args.out)
     except GmidError as error:
-        print(f"ivdex.devices_gmid: {error}", file=sys.stderr)
+        print(f"ivdex.study.devices_gmid: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(table(results, ratios))
     return 0

@@ -15,11 +15,11 @@ Every cell is drawn by our own Python generators on a 2.38 um row of `unitiv` si
 
 The Liberty files are `lib/ivdex__tt_025C_1v80.lib` and `lib/ivdex__ss_100C_1v60.lib`, and the Verilog models in `verilog/` carry `specify` delays from the tt tables. `doc/characterisation.md` describes how they are made and compares `iv_inv_1` with `sky130_fd_sc_hd__inv_1`.
 
-`doc/schmitt_study.md` ports the node equations of the reference thesis to a solver (`ivdex/schmitt.py`), compares it with the thesis's tables and closed forms, extracts the SKY130 device parameters by the thesis's gm/ID method (`ivdex/devices_gmid.py`) and sizes `iv_schmitt_1` (`ivdex/schmitt_sizing.py`). `python3 -m ivdex.schmitt_study` and `python3 -m ivdex.schmitt_sizing` print its tables again.
+`doc/schmitt_study.md` ports the node equations of the reference thesis to a solver (`ivdex/study/schmitt.py`), compares it with the thesis's tables and closed forms, extracts the SKY130 device parameters by the thesis's gm/ID method (`ivdex/study/devices_gmid.py`) and sizes `iv_schmitt_1` (`ivdex/study/schmitt_sizing.py`). `python3 -m ivdex.study.schmitt_study` and `python3 -m ivdex.study.schmitt_sizing` print its tables again.
 
-Every cell is wired by our negotiated-congestion router (`ivdex/router/`), described in `doc/layout.md` with the widths at which it wires a latch, a master-slave flip-flop and three dual-edge cores. `python -m ivdex.router_study` routes those study cases again (`--orders` counts the density and capacity of each column order first), and `signoff run signoff/router_study.toml --only drc,lvs,abutment` and `signoff/router_cases.toml` check what it wrote. `block/probe/run.sh` places and routes a small block of the drawn cells on `unitiv` rows in OpenROAD and fails unless detailed routing ends with no violation.
+Every cell is wired by our negotiated-congestion router (`ivdex/router/`), described in `doc/layout.md` with the widths at which it wires a latch, a master-slave flip-flop and three dual-edge cores. `python -m ivdex.study.router_study` routes those study cases again (`--orders` counts the density and capacity of each column order first), and `signoff run signoff/router_study.toml --only drc,lvs,abutment` and `signoff/router_cases.toml` check what it wrote. `block/probe/run.sh` places and routes a small block of the drawn cells on `unitiv` rows in OpenROAD and fails unless detailed routing ends with no violation.
 
-`doc/dual_edge_study.md` compares three dual-edge topologies on the schematic at tt and ss, with their area counts and routing, and picks the circuit of `iv_dedfxtp_1` (`cells/iv_dedfxtp_1.cdl`). `python -m ivdex.dual_edge -j N` runs its figure table and pick again, and `python -m ivdex.router_study --cases-dir tests/cases/dual_edge` its orders and routing.
+`doc/dual_edge_study.md` compares three dual-edge topologies on the schematic at tt and ss, with their area counts and routing, and picks the circuit of `iv_dedfxtp_1` (`cells/iv_dedfxtp_1.cdl`). `python -m ivdex.study.dual_edge -j N` runs its figure table and pick again, and `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge` its orders and routing.
 
 `signoff/pending` lists every cell, specification row, check and fault of the plan that is not built or met yet.
 
@@ -46,7 +46,8 @@ The specification in `signoff/ivdex.limits.toml` is a locked copy of the shared 
 
 | path | contents |
 |---|---|
-| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `columns` (placement from a column order), `router` (grid, poly straps, search and drawing), `density` (density and capacity of a column order), `router_study`, `netlist` (CDL reader), `lef`, one generator per cell in `ivdex/cells/`, the characteriser with its Liberty and Verilog writers in `ivdex/liberty/`, the Schmitt-trigger study (`schmitt`, `devices_gmid`, `schmitt_sizing`, `schmitt_study`), and the dual-edge topology study (`dual_edge`, with `bench_figures`, which reads the flip-flop benches' figures) |
+| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `columns` (placement from a column order), `router` (grid, poly straps, search and drawing), `density` (density and capacity of a column order), `netlist` (CDL reader), `lef`, `bench_figures` (reads the flip-flop benches' figures), one generator per cell in `ivdex/cells/`, the characteriser with its Liberty and Verilog writers in `ivdex/liberty/`, and the studies in `ivdex/study/` |
+| `ivdex/study/` | the router study (`router_study`), the Schmitt-trigger study (`schmitt`, `devices_gmid`, `schmitt_sizing`, `schmitt_study`) and the dual-edge topology study (`dual_edge`) |
 | `cells/` | hand-written CDL netlists |
 | `lef/` | generated LEF, the `unitiv` site and the track file |
 | `lib/` | generated Liberty, one file per corner |

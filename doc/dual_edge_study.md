@@ -6,10 +6,10 @@ Every figure below comes from one of these runs, all on commit 28316c7:
 
 | run | what it made |
 |---|---|
-| `python -m ivdex.dual_edge -j 4` (733 s while the routing run below shared the machine) | the figure table, the area table and the pick |
-| `python -m ivdex.dual_edge --loop -j 2` (after the commit, with the thresholds added to its table) | the loop thresholds and widths |
-| `python -m ivdex.router_study --cases-dir tests/cases/dual_edge --orders --grid rows` | density, capacity, long nets, joins and crossings |
-| `python -m ivdex.router_study --cases-dir tests/cases/dual_edge --grid rows --widen 8 -j 4` | the routing table |
+| `python -m ivdex.study.dual_edge -j 4` (733 s while the routing run below shared the machine) | the figure table, the area table and the pick |
+| `python -m ivdex.study.dual_edge --loop -j 2` (after the commit, with the thresholds added to its table) | the loop thresholds and widths |
+| `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge --orders --grid rows` | density, capacity, long nets, joins and crossings |
+| `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge --grid rows --widen 8 -j 4` | the routing table |
 | `tests/test_dual_edge.py` and the scratch runs named where they appear | the second simulations |
 
 ## Candidates

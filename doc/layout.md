@@ -54,7 +54,7 @@ Every order keeps each transmission gate's nfet in one column with a clocked fee
 - Density at a line is the number of nets with terminals on both sides of it and none on the line itself. A net with a terminal on the line enters and leaves through its own contact or pad, so it is left out. A net joined across the line in a poly strap is counted as crossing in poly, apart from the density.
 - Capacity at a line is the number of horizontal tracks that can pass it. These are the met1 rows (the block's five, or six off-grid, as many as m1.1 and m1.2 fit between the rails), less one for each drop on the line, plus the li1 tracks of the channel. A drop is a signal net contacted on a diffusion line that also has a terminal elsewhere and is not joined across the bands there. The channel holds li1 wires at li.1 width and li.3 spacing between the li1 of the n and p diffusion contacts beside it (two beside 0.42 um devices, one beside full-width devices, and none counted where a band is empty). Each gate net on a gate line takes one channel track for its contact, so a split column takes two. A diffusion line with one net contacted in both bands (an n-to-p join in li1) or a supply contacted in the band opposite its rail leaves no channel track.
 
-The margin is capacity less density, and the tightest lines are those with the least margin, the densest first. The counts rank orders and never declare a cell unroutable, because the router's model is not every layout. `python -m ivdex.router_study --orders` (`--columns` adds every line) gave, at this change:
+The margin is capacity less density, and the tightest lines are those with the least margin, the densest first. The counts rank orders and never declare a cell unroutable, because the router's model is not every layout. `python -m ivdex.study.router_study --orders` (`--columns` adds every line) gave, at this change:
 
 | order | grid | transistors | gate columns | split columns | least sites | density | capacity | margin | tightest columns |
 |---|---|---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ In the same run with `--columns`, line 13 of `rt_core22` (`D ~SP_P`) counts a de
 
 ### Study run
 
-`python -m ivdex.router_study -j 7 --widen 8` on the router of commit b788a44 (seven workers on eight cores) routed every order on both grids from its least width up, one site at a time and eight sites at most, with 80 passes at each width. "Rows" keeps horizontal met1 on the block's five rows, and "offgrid" lets it run on every 0.085 um row as well. The run prints every width tried with the positions still shared and the nets in clashes. Its summary, with the tightest line's density and capacity, the seconds spent over all widths tried and the nets on met1 of the converged layout:
+`python -m ivdex.study.router_study -j 7 --widen 8` on the router of commit b788a44 (seven workers on eight cores) routed every order on both grids from its least width up, one site at a time and eight sites at most, with 80 passes at each width. "Rows" keeps horizontal met1 on the block's five rows, and "offgrid" lets it run on every 0.085 um row as well. The run prints every width tried with the positions still shared and the nets in clashes. Its summary, with the tightest line's density and capacity, the seconds spent over all widths tried and the nets on met1 of the converged layout:
 
 | order | grid | density | capacity | converged at | passes | grid s, all widths | search s, all widths | nets on met1 |
 |---|---|---|---|---|---|---|---|---|
@@ -124,11 +124,11 @@ What the figures show:
 - The clashes gather where several long nets must change bands in a few columns. In `rt_core22` and `rt_core22_b` the multiplexer's inputs Y_N and Y_P swap bands across its two columns and so must cross each other there. `rt_core22_d` keeps them straight with two split columns, and the clashes then shrink to CK and CKB at the split columns' pads (8 positions at 26 sites off-grid), because each clock must reach one gate below and one above in neighbouring columns. The diagonal poly strap that would serve one of them needs 0.72 um of local pitch beside full-width devices, and the order places 0.46 um.
 - Every width costs a fresh grid (2 to 8 s for the flop, 4 to 10 s for the 22-transistor cores, 9 to 28 s for 30 and 34 transistors) and a search of 17 to 39 s for the flop, 31 to 61 s for the 22-transistor cores and 85 to 194 s for 30 and 34 transistors at 80 passes, with seven runs sharing eight cores. The contact cache made the grid build two to three times faster than the first router's (`grid.build` of `rt_core22` at 22 sites under `taskset -c 0,1`, timed before and after the cache on this change: 16.7 s against 5.8 to 6.5 s), but widening moves most columns against their neighbours, so reuse across widths is modest (in the same timing, 5,584 of 8,832 contact checks were redone at 23 sites after 22).
 
-The dual-edge topology candidates and their orders live in `tests/cases/dual_edge/` and are routed with `python -m ivdex.router_study --cases-dir tests/cases/dual_edge`. The `--orders` table then adds each order's long nets (the most nets over one line), n-to-p joins and supply crossings. Their figures are in `doc/dual_edge_study.md`.
+The dual-edge topology candidates and their orders live in `tests/cases/dual_edge/` and are routed with `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge`. The `--orders` table then adds each order's long nets (the most nets over one line), n-to-p joins and supply crossings. Their figures are in `doc/dual_edge_study.md`.
 
 ### Grid and CI
 
-The library routes on the rows grid. It is the only grid on which the calibration flop converged at all, its horizontal met1 stays on the block's five rows, which is what the block probe below has shown to leave every pin its access, and the drawn cells already use it. CI (`make router`, part of `make test`) routes `rt_flop24` at 24 sites on that grid with `python -m ivdex.router_study rt_flop24 --grid rows --sites 24`, which fails if the router no longer converges there, and runs `signoff run signoff/router_study.toml --only drc,lvs,abutment -D grid=rows`. `rt_core22` has no routed width, so its three items stand in `signoff/pending` until one of its orders converges.
+The library routes on the rows grid. It is the only grid on which the calibration flop converged at all, its horizontal met1 stays on the block's five rows, which is what the block probe below has shown to leave every pin its access, and the drawn cells already use it. CI (`make router`, part of `make test`) routes `rt_flop24` at 24 sites on that grid with `python -m ivdex.study.router_study rt_flop24 --grid rows --sites 24`, which fails if the router no longer converges there, and runs `signoff run signoff/router_study.toml --only drc,lvs,abutment -D grid=rows`. `rt_core22` has no routed width, so its three items stand in `signoff/pending` until one of its orders converges.
 
 ### Targets
 

@@ -15,7 +15,7 @@ We sized the cell in two steps, as the thesis does. The node equations of its Ap
 
 ## Node-equation solver
 
-`ivdex/schmitt.py` solves the thesis's node equations (B3), (B4) and (B6) with numpy and scipy. Each device has its own slope factor, threshold and current factor in the weak-inversion law of eq. (2), so the n and p networks need not match. For each input voltage the solver finds every operating point by the method of currents (section 3.3): it solves XN and XP from (B3) and (B4), then finds every output voltage at which I_N1 = I_P1 (B5). A point is stable when the current balance rises with the output voltage. The loop is traced by following the stable branch up and down, and each threshold is refined to the fold where two operating points merge. The midpoint gain is the implicit derivative of the current balance at the switching point. From these the solver gives the optimum I2/I0, the least supply for hysteresis, the least supply with a gain of one and the loop width.
+`ivdex/study/schmitt.py` solves the thesis's node equations (B3), (B4) and (B6) with numpy and scipy. Each device has its own slope factor, threshold and current factor in the weak-inversion law of eq. (2), so the n and p networks need not match. For each input voltage the solver finds every operating point by the method of currents (section 3.3): it solves XN and XP from (B3) and (B4), then finds every output voltage at which I_N1 = I_P1 (B5). A point is stable when the current balance rises with the output voltage. The loop is traced by following the stable branch up and down, and each threshold is refined to the fold where two operating points merge. The midpoint gain is the implicit derivative of the current balance at the switching point. From these the solver gives the optimum I2/I0, the least supply for hysteresis, the least supply with a gain of one and the loop width.
 
 Three misprints of the thesis are followed in their corrected form: (B6) has VX where (B9) has VY in the P1 term, eq. (22) in section 3.1 has the signs of (B3) reversed in its denominator, and the abstract gives 31.6 mV against eq. (35)'s 31.5 mV. The model holds in weak inversion only and leaves out DIBL, leakage and mismatch. At the corner supplies every on device is in strong inversion, so the solver gives no usable loop there, and the 1.6 V and 1.8 V loops below come from ngspice.
 
@@ -23,7 +23,7 @@ Three misprints of the thesis are followed in their corrected form: (B6) has VX 
 
 ## Against the thesis
 
-The tables in this section are the output of one run of `build/venv/bin/python -m ivdex.schmitt_study`, at 300 K, with n = 1, balanced networks and I1/I0 = 1e-4 standing for I1/I0 = 0 unless a table says otherwise. The thesis's values are compared here and used as pass marks nowhere.
+The tables in this section are the output of one run of `build/venv/bin/python -m ivdex.study.schmitt_study`, at 300 K, with n = 1, balanced networks and I1/I0 = 1e-4 standing for I1/I0 = 0 unless a table says otherwise. The thesis's values are compared here and used as pass marks nowhere.
 
 | quantity | solver | thesis |
 |---|---|---|
@@ -110,9 +110,9 @@ The table uses I1/I0 = 0.5, the condition of the thesis's Figures 34 to 36, with
 
 ## SKY130 devices
 
-`ivdex/devices_gmid.py` extracts the threshold voltage, specific current and slope factor of one device by the gm/ID method of section 5.1: V_T is the gate voltage at which gm/ID falls to 53.1% of its maximum, I_S is 1.13 times the drain current there, and n follows from eq. (38). Each device is swept from 0 to 1.8 V in 1 mV steps with source and bulk at 0 V. Section 5.1 gives its test circuit only as Figure 37, which the text extraction lost, so we chose V_DS = phi_t/2, the bias at which both numbers of the method hold in the ACM model. Eq. (38) as printed, with its factor 2 x 0.531, returns 0.942 n on an ideal ACM device, while 1/(phi_t (gm/ID)max) returns n; both are reported, the solver takes the second, and the first is a listed miss in `tests/test_devices_gmid.py`. For the nfet at tt the second agrees with the subthreshold slope of the same sweep within 3% (`test_nfet_slope_factor_matches_the_subthreshold_slope`).
+`ivdex/study/devices_gmid.py` extracts the threshold voltage, specific current and slope factor of one device by the gm/ID method of section 5.1: V_T is the gate voltage at which gm/ID falls to 53.1% of its maximum, I_S is 1.13 times the drain current there, and n follows from eq. (38). Each device is swept from 0 to 1.8 V in 1 mV steps with source and bulk at 0 V. Section 5.1 gives its test circuit only as Figure 37, which the text extraction lost, so we chose V_DS = phi_t/2, the bias at which both numbers of the method hold in the ACM model. Eq. (38) as printed, with its factor 2 x 0.531, returns 0.942 n on an ideal ACM device, while 1/(phi_t (gm/ID)max) returns n; both are reported, the solver takes the second, and the first is a listed miss in `tests/test_devices_gmid.py`. For the nfet at tt the second agrees with the subthreshold slope of the same sweep within 3% (`test_nfet_slope_factor_matches_the_subthreshold_slope`).
 
-The drawn devices, from the same run of `python3 -m ivdex.schmitt_study`, one finger each:
+The drawn devices, from the same run of `python3 -m ivdex.study.schmitt_study`, one finger each:
 
 | corner | device | W/L (um) | V_T (mV) | I_S per finger (nA) | n, eq. (38) | n, 1/(phi_t (gm/ID)max) | V_T shift per 1% of the 53.1% share (mV) |
 |---|---|---|---|---|---|---|---|
@@ -129,13 +129,13 @@ The drawn devices, from the same run of `python3 -m ivdex.schmitt_study`, one fi
 
 The nfet figures are well conditioned: V_T moves by about 4 mV for each percentage point of the 53.1% share, close to the 2.5 to 2.8 mV of an ideal device. The pfet's gm/ID has a shoulder at 50% to 55% of its maximum, so its V_T moves by 16 to 90 mV per point and its I_S by a large factor. The pfet figures, and any strength ratio built on its I_S, are therefore not fit for sizing. Thesis Table 2 (IBM 130 nm low-Vt devices) gives 259 mV, 1.79 uA and n = 1.266 for its NMOS and 259 mV, 465 nA and 1.364 for its PMOS.
 
-The thesis widens the pull-up network by its n/p strength ratio of 3.84 (section 5.1). Ours, the I_S per square of the nfet over the pfet, came out between 9 and 75 for equal sizes from 0.42/0.15 to 0.755/0.22 in one run of `python3 -m ivdex.devices_gmid n:0.42:0.15 p:0.42:0.15 n:0.555:0.2 p:0.555:0.2 n:0.755:0.22 p:0.755:0.22 n:0.42:0.5 p:0.42:0.5` and cannot be trusted. We therefore set the pull-up network at the full p band width and the least length, and lengthened the nfets until the loop was centred. On the extracted cell at tt the loop runs from 0.583 V to 1.137 V (`signoff sim signoff/ivdex.toml hysteresis_iv_schmitt_1`), centred 0.04 V below half the supply.
+The thesis widens the pull-up network by its n/p strength ratio of 3.84 (section 5.1). Ours, the I_S per square of the nfet over the pfet, came out between 9 and 75 for equal sizes from 0.42/0.15 to 0.755/0.22 in one run of `python3 -m ivdex.study.devices_gmid n:0.42:0.15 p:0.42:0.15 n:0.555:0.2 p:0.555:0.2 n:0.755:0.22 p:0.755:0.22 n:0.42:0.5 p:0.42:0.5` and cannot be trusted. We therefore set the pull-up network at the full p band width and the least length, and lengthened the nfets until the loop was centred. On the extracted cell at tt the loop runs from 0.583 V to 1.137 V (`signoff sim signoff/ivdex.toml hysteresis_iv_schmitt_1`), centred 0.04 V below half the supply.
 
 ## Sizing for SKY130
 
 Two bounds set the size of N2. The loop must clear the least hysteresis of the specification at both corners, and a halved N2 (one finger fewer, the planted fault) must fall below it, each by 30 mV, at ss. Halving N2 moves mainly the upper threshold and narrows the loop by 57 to 69 mV at ss in the sizings below, so a 60 mV window leaves almost no room and both margins must be found by simulation. Every nfet shares one 0.555 um run in the layout and every pfet is 0.755 um wide, so the sizes are set by the lengths.
 
-The table is the output of one run of `build/venv/bin/python -m ivdex.schmitt_sizing`, loop widths in volts on the schematic, from the same slow input triangle as the hysteresis bench:
+The table is the output of one run of `build/venv/bin/python -m ivdex.study.schmitt_sizing`, loop widths in volts on the schematic, from the same slow input triangle as the hysteresis bench:
 
 | sizing | tt drawn | tt halved | ss drawn | ss halved | tt at 0.3 V | ss at 0.3 V |
 |---|---|---|---|---|---|---|
@@ -150,11 +150,11 @@ The table is the output of one run of `build/venv/bin/python -m ivdex.schmitt_si
 - A longer N0 (0.30 um) widens the step that a halved N2 makes, and a long N2 (0.90 um) brings the loop back down. P2's length then moves both loops together without changing that step.
 - The drawn sizing clears 0.44 V by 32.9 mV at ss and the halved one falls 35.6 mV below it. At 0.3 V its loop is 43 mV at ss against the 20 mV of the sag row.
 
-In the run of `python3 -m ivdex.schmitt_study` above, the solver puts the optimum I2/I0 for a 0.3 V supply at 7.1 (tt) and 2.8 (ss) for the drawn devices, against the drawn 0.73 to 0.76, so the ratio that the thesis would choose for the sagged supply lies well outside the window that the fault leaves. That optimum is a study figure only. The same run gives the least supply for hysteresis of the drawn devices as 123 mV (tt) and 206 mV (ss), and the least supply with a gain of one as 63 mV and 110 mV.
+In the run of `python3 -m ivdex.study.schmitt_study` above, the solver puts the optimum I2/I0 for a 0.3 V supply at 7.1 (tt) and 2.8 (ss) for the drawn devices, against the drawn 0.73 to 0.76, so the ratio that the thesis would choose for the sagged supply lies well outside the window that the fault leaves. That optimum is a study figure only. The same run gives the least supply for hysteresis of the drawn devices as 123 mV (tt) and 206 mV (ss), and the least supply with a gain of one as 63 mV and 110 mV.
 
 ## At 0.3 V
 
-Near the sag row's supply every device is in weak inversion (the largest V_GS - V_T is -191 mV at tt and -217 mV at ss), so the solver, eq. (36) and ngspice can be set side by side. From the same run of `python3 -m ivdex.schmitt_study`:
+Near the sag row's supply every device is in weak inversion (the largest V_GS - V_T is -191 mV at tt and -217 mV at ss), so the solver, eq. (36) and ngspice can be set side by side. From the same run of `python3 -m ivdex.study.schmitt_study`:
 
 | corner | N2 fingers | I1/I0 | I2/I0 | ngspice V+ / V- / width (mV) | solver V+ / V- / width (mV) | eq. (36) width (mV) |
 |---|---|---|---|---|---|---|
@@ -167,7 +167,7 @@ The solver, fed with the extracted devices, puts the thresholds 18 to 39 mV belo
 
 ## Leakage
 
-The leakage runs from VPWR through P0, XP and P2 to VGND, through whichever of the two pfets is off. From operating points of the schematic in the same run of `python3 -m ivdex.schmitt_study`:
+The leakage runs from VPWR through P0, XP and P2 to VGND, through whichever of the two pfets is off. From operating points of the schematic in the same run of `python3 -m ivdex.study.schmitt_study`:
 
 | corner | input | leakage (pW) | drain currents, fingers summed (pA) |
 |---|---|---|---|
