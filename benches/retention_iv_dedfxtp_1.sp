@@ -3,8 +3,9 @@ iv_dedfxtp_1 stored value through a supply sag
 * comes back in 1 us. Each copy takes its value at a CLK edge at 10 ns, with CLK left high (h) or low
 * (l), and D moves to the other value at 15 ns. D is the sagging supply times a 0/1 pattern, and CLK
 * comes from iv_inv_1 on the sagging supply. A level is kept when every Q still holds its value
-* after the supply is back. The levels are tried from the top, and lowest_v is the last one kept
-* before the first loss (the corner supply when the first level is lost).
+* after the supply is back. lowest_v is the last level of the list kept before the first loss (the
+* corner supply when the first level is lost), found by bisection over the list, so it takes five
+* runs of the transient instead of twenty.
 .option gmin=1e-15 itl1=100 itl2=50 itl4=10
 .param vsag=0.6
 vpwr vpwr 0 pwl(0 {vdd} 30n {vdd} 1.03u {vsag} 11.03u {vsag} 12.03u {vdd})
@@ -42,27 +43,31 @@ x0l c0l d0l vgnd vgnd vpwr vpwr q0l iv_dedfxtp_1
 
 .control
 set num_threads=1
-let lowest_v = -1
-let lost = 0
-foreach level 0.6 0.5 0.4 0.35 0.3 0.25 0.2 0.18 0.16 0.15 0.14 0.13 0.12 0.11 0.1 0.09 0.08 0.07 0.06 0.05
-  if lost = 0
-    alterparam vsag = $level
-    reset
-    tran 5n 12.2u
-    let half = v(vpwr)[0] / 2
-    meas tran q1h find v(q1h) at=12.2u
-    meas tran q0h find v(q0h) at=12.2u
-    meas tran q1l find v(q1l) at=12.2u
-    meas tran q0l find v(q0l) at=12.2u
-    if q1h > half and q0h < half and q1l > half and q0l < half
-      let lowest_v = $level
-    else
-      let lost = 1
-    end
+compose levels values 0.6 0.5 0.4 0.35 0.3 0.25 0.2 0.18 0.16 0.15 0.14 0.13 0.12 0.11 0.1 0.09 0.08 0.07 0.06 0.05
+* kept is the last index known kept (-1 for the corner supply), lost the first known lost
+let kept = -1
+let lost = length(levels)
+while lost - kept > 1
+  let try = floor((kept + lost) / 2)
+  let level = levels[try]
+  alterparam vsag = $&level
+  reset
+  tran 5n 12.2u
+  let half = v(vpwr)[0] / 2
+  meas tran q1h find v(q1h) at=12.2u
+  meas tran q0h find v(q0h) at=12.2u
+  meas tran q1l find v(q1l) at=12.2u
+  meas tran q0l find v(q0l) at=12.2u
+  if q1h > half and q0h < half and q1l > half and q0l < half
+    let kept = try
+  else
+    let lost = try
   end
 end
-if lowest_v < 0
+if kept < 0
   let lowest_v = v(vpwr)[0]
+else
+  let lowest_v = levels[kept]
 end
 print lowest_v
 .endc

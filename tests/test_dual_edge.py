@@ -101,15 +101,15 @@ def test_the_chosen_cell_is_the_picked_candidate():
 
 # PICK
 
-BOUNDS = {"cq_skew": 10.0, "retention": 0.15, "clock_energy": 0.6, "area": 30.0}
+BOUNDS = {"cq_skew": 10.0, "retention": 0.15, "retention_dc": 0.15, "clock_energy": 0.6, "area": 30.0}
 
 
 def test_the_bounds_are_the_specification_rows():
     assert dual_edge.limits() == BOUNDS
 
 
-def figures_of(skew, lowest, ratio, area):
-    return {"worst_ps": skew, "lowest_v": lowest, "ratio": ratio, "area_um2": area}
+def figures_of(skew, lowest, ratio, area, static=0.1):
+    return {"worst_ps": skew, "lowest_v": lowest, "lowest_dc_v": static, "ratio": ratio, "area_um2": area}
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
@@ -133,8 +133,8 @@ def test_a_candidate_that_misses_a_row_loses_to_one_that_misses_none(order):
     assert dual_edge.pick({name: found[name] for name in order}, BOUNDS) == "b"
 
 
-@pytest.mark.parametrize("figure, value", [("worst_ps", 10.001), ("lowest_v", 0.1501), ("ratio", 0.6001),
-                                           ("area_um2", 30.01)])
+@pytest.mark.parametrize("figure, value", [("worst_ps", 10.001), ("lowest_v", 0.1501), ("lowest_dc_v", 0.1501),
+                                           ("ratio", 0.6001), ("area_um2", 30.01)])
 def test_a_figure_just_past_its_limit_is_a_miss(figure, value):
     found = figures_of(10.0, 0.15, 0.6, 30.0)
     found[figure] = value
@@ -160,6 +160,24 @@ def test_a_constraint_is_the_worse_of_both_data_directions():
     reversed_row = dual_edge.collect(results[::-1])[("a", "tt")]
     assert reversed_row["setup_rise_ps"] == 410.0
     assert reversed_row["worst_ps"] == 9.0
+
+
+def test_the_static_figure_and_the_kit_flop_join_the_rows():
+    results = [(("a", "tt", "skew", load), {**DELAYS, "worst_ps": 7.0}) for load in dual_edge.LOADS]
+    results += [(("a", "tt", "retention_dc", None), {"lowest_dc_v": 0.12, "lost": (0.11, ["m1h"])}),
+                ((dual_edge.KIT_FLOP, "tt", "retention_dc", None), {"lowest_dc_v": 0.16, "lost": (0.15, ["q0l"])})]
+    rows = dual_edge.collect(results)
+    assert rows[("a", "tt")]["lowest_dc_v"] == 0.12
+    assert rows[(dual_edge.KIT_FLOP, "tt")] == {"lowest_dc_v": 0.16}
+
+
+def test_a_cell_that_holds_only_on_charge_misses_the_static_row():
+    assert dual_edge.misses(figures_of(8.0, 0.05, 0.55, 28.0, static=0.36), BOUNDS) == ["retention_dc"]
+
+
+def test_the_cell_runs_under_its_own_name_on_the_orders_of_its_circuit():
+    assert dual_edge.netlist_path(dual_edge.CELL) == CELL_CDL
+    assert dual_edge.area(dual_edge.CELL).keys() == {"de_tgmux", "de_tgmux_b"}
 
 
 # SECOND SIMULATIONS

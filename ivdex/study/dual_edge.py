@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import columns, gmin, netlist, template
-from ..bench_figures import DELAYS, FigureError, figures, worst_skew
+from ..bench_figures import DELAYS, FigureError, figures, lowest_held, lost_nodes, retention_levels, worst_skew
 from ..liberty import corners, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -16,6 +16,9 @@ CELL = "iv_dedfxtp_1"
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 LOADS = ("2f", "10f")
+# The drawn cell runs through the study under its own name, on the column orders of the candidate
+# whose circuit it keeps.
+CELL_ORDERS = "de_tgmux"
 
 
 class StudyError(RuntimeError):
@@ -33,6 +36,11 @@ def kit_cell(name):
     if not match:
         raise StudyError(f"{kit_spice()} has no subcircuit {name}")
     return match.group(0)
+
+
+def netlist_path(name):
+    """The netlist of a candidate, or the cell's own for CELL."""
+    return ROOT / "cells" / f"{CELL}.cdl" if name == CELL else CANDIDATES / f"{name}.cdl"
 
 
 def candidate(path):
@@ -89,6 +97,53 @@ def retention(path, corner, folder, gmin_value=None):
     return figures(log, ("lowest_v",))
 
 
+# The kit flop's holding latch for each CLK level (master while CLK is high, slave while it is low),
+# with m the node at the stored value and y its inverse, as read from the kit's netlist.
+KIT_PROBES = {"h": ("a_634_159#", "a_466_413#"), "l": ("a_891_413#", "a_1059_315#")}
+
+
+def kit_probes(text):
+    """The static retention bench with the kit flop in place of the cell and its probes moved to
+    the kit flop's holding latches."""
+    lines, copies, probes = [], 0, 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] and fields[0].startswith("x") and fields[-1] == CELL:
+            line = " ".join([*fields[:-1], KIT_FLOP])
+            copies += 1
+        match = re.fullmatch(r"let ([my])([01])([hl]) = v\((x[01][hl])\.\w+\)", line.strip())
+        if match:
+            kind, stored, clock, instance = match.groups()
+            node = KIT_PROBES[clock][0 if kind == "m" else 1]
+            line = f"let {kind}{stored}{clock} = v({instance}.{node})"
+            probes += 1
+        lines.append(line)
+    if (copies, probes) != (4, 8):
+        raise StudyError(f"the static retention bench has {copies} copies and {probes} latch probes, not 4 and 8")
+    return "\n".join(lines) + "\n"
+
+
+def static_retention(path, corner, folder, gmin_value=None, kit=False):
+    """Lowest level of the static retention bench and the first level lost with its nodes, for a
+    candidate or, with kit, for the kit's flop."""
+    bench = BENCHES / f"retention_dc_{CELL}.sp"
+    cells = [kit_cell(KIT_FLOP) if kit else candidate(path), (ROOT / "cells" / "iv_inv_1.cdl").read_text()]
+    text = deck(bench, corner, cells, gmin_value=gmin_value)
+    if kit:
+        text = kit_probes(text)
+    log = simulate(text, folder)
+    lowest, lost = lowest_held(retention_levels(log), corner.vdd)
+    return {"lowest_dc_v": lowest, "lost": lost}
+
+
+def sag_hold(path, corner, level, folder):
+    """The nodes of the static retention bench's copies lost at the end of 10 ms at one level."""
+    cells = [candidate(path), (ROOT / "cells" / "iv_inv_1.cdl").read_text()]
+    log = simulate(deck(CANDIDATES / "retention_hold.sp", corner, cells, [("vsag", f"{level:g}")]), folder)
+    (supply, nodes), = retention_levels(log)
+    return lost_nodes(supply, nodes)
+
+
 def constraint(kind, path, corner, start, old, folder):
     """Setup, hold or least pulse (ps) at one edge and one data direction. start is the CLK level
     that the deck begins at and that the edge or pulse under test goes to, old the D value that the
@@ -98,13 +153,40 @@ def constraint(kind, path, corner, start, old, folder):
     return figures(simulate(text, folder), (name,))[name]
 
 
-def loop_width(corner, vdd, folder):
-    """Thresholds and hysteresis of the latches' forward element alone, by the bench of iv_schmitt_1."""
-    path = CANDIDATES / "loop_schmitt.cdl"
-    netlist.load(path, "loop_schmitt")
-    cell = re.sub(r"^\.SUBCKT loop_schmitt\b", ".SUBCKT iv_schmitt_1", path.read_text(), count=1, flags=re.MULTILINE)
+LOOP_NODES = {"M_N": "A", "Y_N": "Y", "XN_N": "XN", "XP_N": "XP"}
+LOOP_DEVICES = ("XN0_N", "XN1_N", "XN2_N", "XP0_N", "XP1_N", "XP2_N")
+
+
+def cell_loop(path=ROOT / "cells" / f"{CELL}.cdl"):
+    """The forward element of the cell's latch N as a subcircuit with the ports of iv_schmitt_1."""
+    devices = {device.name: device for device in netlist.load(path, CELL).devices}
+    missing = [name for name in LOOP_DEVICES if name not in devices]
+    if missing:
+        raise StudyError(f"{path} has no {', '.join(missing)}")
+    lines = [".SUBCKT iv_schmitt_1 A VGND VNB VPB VPWR Y"]
+    for name in LOOP_DEVICES:
+        device = devices[name]
+        drain, gate, source = (LOOP_NODES.get(net, net) for net in (device.drain, device.gate, device.source))
+        lines.append(f"{name[:-2]} {drain} {gate} {source} {device.body} {device.model} "
+                     f"w={device.w / 1000:g} l={device.l / 1000:g}")
+    return "\n".join([*lines, ".ENDS", ""])
+
+
+def loop_width(corner, vdd, folder, cell=False):
+    """Thresholds and hysteresis of the latches' forward element alone, by the bench of iv_schmitt_1:
+    the study's loop_schmitt.cdl, or with cell that of the cell's own latches. None where the output
+    never crosses half the supply on either ramp."""
+    if cell:
+        text = cell_loop()
+    else:
+        path = CANDIDATES / "loop_schmitt.cdl"
+        netlist.load(path, "loop_schmitt")
+        text = re.sub(r"^\.SUBCKT loop_schmitt\b", ".SUBCKT iv_schmitt_1", path.read_text(), count=1, flags=re.MULTILINE)
     at = corners.Corner(corner.name, corner.process, vdd, corner.temp, corner.res, corner.cap)
-    log = simulate(deck(BENCHES / "hysteresis_iv_schmitt_1.sp", at, [cell]), folder)
+    log = simulate(deck(BENCHES / "hysteresis_iv_schmitt_1.sp", at, [text]), folder)
+    errors = (Path(folder) / "run.log").read_text()
+    if all(f"measure  {name}  find(AT) : out of interval" in errors for name in ("up_v", "down_v")):
+        return None
     return figures(log, ("up_v", "down_v", "width_v"))
 
 
@@ -112,7 +194,8 @@ def loop_width(corner, vdd, folder):
 
 EDGES = {"rise": 1, "fall": 0}         # CLK level after the edge under test
 PULSES = {"high": 1, "low": 0}         # CLK level during the pulse under test
-ROWS = {"cq_skew": "worst_ps", "retention": "lowest_v", "clock_energy": "ratio", "area": "area_um2"}
+ROWS = {"cq_skew": "worst_ps", "retention": "lowest_v", "retention_dc": "lowest_dc_v", "clock_energy": "ratio",
+        "area": "area_um2"}
 
 
 def jobs(names, corner_names):
@@ -120,17 +203,20 @@ def jobs(names, corner_names):
     for name in names:
         for corner in corner_names:
             found += [(name, corner, "skew", load) for load in LOADS]
-            found += [(name, corner, "clock_energy", None), (name, corner, "retention", None)]
+            found += [(name, corner, "clock_energy", None), (name, corner, "retention", None),
+                      (name, corner, "retention_dc", None)]
             found += [(name, corner, kind, (edge, old)) for kind in ("setup", "hold")
                       for edge in EDGES for old in (0, 1)]
             found += [(name, corner, "pulse", (pulse, old)) for pulse in PULSES for old in (0, 1)]
-    return found
+    return found + [(KIT_FLOP, corner, "retention_dc", None) for corner in corner_names]
 
 
 def run_job(job, folder):
     name, corner_name, kind, point = job
     corner = next(c for c in corners.load() if c.name == corner_name)
-    path = CANDIDATES / f"{name}.cdl"
+    if name == KIT_FLOP:
+        return static_retention(None, corner, Path(folder) / name / corner_name / kind, kit=True)
+    path = netlist_path(name)
     parts = point if isinstance(point, tuple) else (point,)
     where = Path(folder) / name / corner_name / "_".join(str(part) for part in (kind, *parts) if part is not None)
     if kind == "skew":
@@ -139,6 +225,8 @@ def run_job(job, folder):
         return clock_energy(path, corner, where)
     if kind == "retention":
         return retention(path, corner, where)
+    if kind == "retention_dc":
+        return static_retention(path, corner, where)
     level = (EDGES if kind != "pulse" else PULSES)[point[0]]
     return {"ps": constraint(kind, path, corner, level, point[1], where)}
 
@@ -155,11 +243,14 @@ def collect(results):
                 row[f"{delay}_{point}"] = found[delay]
         elif kind in ("clock_energy", "retention"):
             row.update(found)
+        elif kind == "retention_dc":
+            row["lowest_dc_v"] = found["lowest_dc_v"]
         else:
             key = f"{kind}_{point[0]}_ps"
             row[key] = max(row.get(key, float("-inf")), found["ps"])
-    for row in rows.values():
-        row["worst_ps"] = max(row[f"worst_ps_{load}"] for load in LOADS)
+    for (name, _), row in rows.items():
+        if name != KIT_FLOP:
+            row["worst_ps"] = max(row[f"worst_ps_{load}"] for load in LOADS)
     return rows
 
 
@@ -201,12 +292,13 @@ def pick(candidates, bounds):
 
 def area(name):
     """Gate columns, split columns and least sites of each hand column order of a candidate."""
-    orders = sorted(CANDIDATES.glob(f"{name}.cols")) + sorted(CANDIDATES.glob(f"{name}_*.cols"))
+    prefix = CELL_ORDERS if name == CELL else name
+    orders = sorted(CANDIDATES.glob(f"{prefix}.cols")) + sorted(CANDIDATES.glob(f"{prefix}_*.cols"))
     if not orders:
         raise StudyError(f"{name} has no column order in {CANDIDATES}")
     found = {}
     for order in orders:
-        subckt, lines = columns.load(CANDIDATES / f"{name}.cdl", order)
+        subckt, lines = columns.load(netlist_path(name), order)
         placed = columns.place(name, subckt, lines)
         gate_lines = [line for line in range(1, len(lines), 2) if any(item != columns.EMPTY for item in lines[line])]
         sites = placed.cell.width // template.SITE_WIDTH
@@ -220,6 +312,7 @@ def table(rows, corner_names, names):
                                               for load in LOADS for d in DELAYS],
             ("ratio", "clock energy ratio"), ("dut_fj", "fJ per bit"), ("kit_fj", "kit fJ per bit"),
             ("clk_pin_ff", "CLK pin fF"), ("lowest_v", "lowest retained V"),
+            ("lowest_dc_v", "lowest statically held V"),
             ("pulse_high_ps", "least high pulse ps"), ("pulse_low_ps", "least low pulse ps"),
             ("setup_rise_ps", "setup, rising ps"), ("hold_rise_ps", "hold, rising ps"),
             ("setup_fall_ps", "setup, falling ps"), ("hold_fall_ps", "hold, falling ps")]
@@ -231,18 +324,22 @@ def table(rows, corner_names, names):
     return "\n".join(lines)
 
 
-def loop_table(jobs_at_once, out):
-    points = [(corner, vdd) for corner in corners.load() for vdd in (corner.vdd, 0.3)]
-    folders = [Path(out) / "loop" / f"{corner.name}_{vdd:g}" for corner, vdd in points]
+def loop_table(jobs_at_once, out, cell=False):
+    points = [(corner, vdd) for corner in corners.load() for vdd in (corner.vdd, 0.3, 0.15)]
+    folders = [Path(out) / ("loop_cell" if cell else "loop") / f"{corner.name}_{vdd:g}" for corner, vdd in points]
     try:
         with ProcessPoolExecutor(jobs_at_once) as pool:
-            widths = list(pool.map(loop_width, [p[0] for p in points], [p[1] for p in points], folders))
+            widths = list(pool.map(loop_width, [p[0] for p in points], [p[1] for p in points], folders,
+                                   [cell] * len(points)))
     except (StudyError, ngspice.SimulationError, FigureError, netlist.NetlistError, OSError) as error:
         print(f"dual_edge: {error}", file=sys.stderr)
         return 1
     print("| corner | supply V | upper threshold V | lower threshold V | loop width V | centre over supply |")
     print("|---|---|---|---|---|---|")
     for (corner, vdd), found in zip(points, widths):
+        if found is None:
+            print(f"| {corner.name} | {vdd:g} | no output crossing | no output crossing | | |")
+            continue
         centre = (found["up_v"] + found["down_v"]) / 2 / vdd
         print(f"| {corner.name} | {vdd:g} | {found['up_v']:.3f} | {found['down_v']:.3f} | {found['width_v']:.3f} "
               f"| {centre:.2f} |")
@@ -251,18 +348,20 @@ def loop_table(jobs_at_once, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ivdex.study.dual_edge")
-    parser.add_argument("names", nargs="*", help="candidates in tests/cases/dual_edge (default: every one)")
+    parser.add_argument("names", nargs="*", help=f"candidates in tests/cases/dual_edge, or {CELL} for the cell's "
+                                                 "own netlist (default: every candidate)")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
     parser.add_argument("--out", default="build/dual_edge", help="run folders")
     parser.add_argument("--loop", action="store_true", help="only the hysteresis of the latches' forward element")
+    parser.add_argument("--cell-loop", action="store_true", help=f"the same for the forward element of {CELL}")
     args = parser.parse_args(argv)
-    if args.loop:
-        return loop_table(args.jobs, args.out)
+    if args.loop or args.cell_loop:
+        return loop_table(args.jobs, args.out, cell=args.cell_loop)
     names = args.names or sorted(p.stem for p in CANDIDATES.glob("de_*.cdl"))
     corner_names = [c.name for c in corners.load()]
     try:
         for name in names:
-            candidate(CANDIDATES / f"{name}.cdl")
+            candidate(netlist_path(name))
         sizes = {name: area(name) for name in names}
         work = jobs(names, corner_names)
         with ProcessPoolExecutor(args.jobs) as pool:
@@ -274,6 +373,9 @@ def main(argv=None):
         return 1
     print(table(rows, corner_names, names))
     print()
+    print("| kit flop, lowest statically held V | " + " | ".join(
+        f"{rows[(KIT_FLOP, corner)]['lowest_dc_v']:.2f}" for corner in corner_names) + " |")
+    print()
     print("| candidate | order | gate columns | split columns | least sites | area um2 |")
     print("|---|---|---|---|---|---|")
     worst = {}
@@ -281,15 +383,16 @@ def main(argv=None):
         for order, size in sizes[name].items():
             print(f"| {name} | {order} | {size['gate_columns']} | {size['split']} | {size['sites']} | {size['area_um2']:.2f} |")
         found = {figure: max(rows[(name, corner)][figure] for corner in corner_names)
-                 for figure in ("worst_ps", "lowest_v", "ratio")}
+                 for figure in ("worst_ps", "lowest_v", "lowest_dc_v", "ratio")}
         found["area_um2"] = min(size["area_um2"] for size in sizes[name].values())
         worst[name] = found
     print()
-    print("| candidate | worst skew ps | lowest retained V | clock energy ratio | least area um2 | rows missed "
-          "| excess |")
-    print("|---|---|---|---|---|---|---|")
+    print("| candidate | worst skew ps | lowest retained V | lowest statically held V | clock energy ratio "
+          "| least area um2 | rows missed | excess |")
+    print("|---|---|---|---|---|---|---|---|")
     for name, found in worst.items():
-        print(f"| {name} | {found['worst_ps']:.1f} | {found['lowest_v']:.2f} | {found['ratio']:.3f} | "
+        print(f"| {name} | {found['worst_ps']:.1f} | {found['lowest_v']:.2f} | {found['lowest_dc_v']:.2f} | "
+              f"{found['ratio']:.3f} | "
               f"{found['area_um2']:.2f} | {', '.join(misses(found, bounds)) or 'none'} | {excess(found, bounds):.3f} |")
     print()
     print(f"pick: {pick(worst, bounds)}")

@@ -46,8 +46,8 @@ The specification in `signoff/ivdex.limits.toml` is a locked copy of the shared 
 
 | path | contents |
 |---|---|
-| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `columns` (placement from a column order), `router` (grid, poly straps, search and drawing), `density` (density and capacity of a column order), `netlist` (CDL reader), `lef`, `bench_figures` (reads the flip-flop benches' figures), one generator per cell in `ivdex/cells/`, the characteriser with its Liberty and Verilog writers in `ivdex/liberty/`, and the studies in `ivdex/study/` |
-| `ivdex/study/` | the router study (`router_study`), the Schmitt-trigger study (`schmitt`, `devices_gmid`, `schmitt_sizing`, `schmitt_study`) and the dual-edge topology study (`dual_edge`) |
+| `ivdex/` | the Python package: `tech` (layers and rule values), `devices`, `template`, `columns` (placement from a column order), `router` (grid, poly straps, search and drawing), `density` (density and capacity of a column order), `netlist` (CDL reader), `lef`, `bench_figures` (reads the flip-flop benches' figures for `signoff`'s post steps), one generator per cell in `ivdex/cells/`, the characteriser with its Liberty and Verilog writers in `ivdex/liberty/`, and the studies in `ivdex/study/` |
+| `ivdex/study/` | the router study (`router_study`), the Schmitt-trigger study (`schmitt`, `devices_gmid`, `schmitt_sizing`, `schmitt_study`), the dual-edge topology study (`dual_edge`) and the current balances of the held state at a sag (`retention_currents`) |
 | `cells/` | hand-written CDL netlists |
 | `lef/` | generated LEF, the `unitiv` site and the track file |
 | `lib/` | generated Liberty, one file per corner |
