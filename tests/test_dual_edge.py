@@ -92,11 +92,15 @@ def test_a_candidate_runs_as_the_cell():
     assert text.startswith(".SUBCKT iv_dedfxtp_1 CLK D VGND VNB VPB VPWR Q\n")
 
 
-def test_the_chosen_cell_is_the_picked_candidate():
+def test_the_chosen_cell_is_the_picked_candidate_resized():
     picked = netlist.load(dual_edge.CANDIDATES / "de_tgmux.cdl", "de_tgmux")
     cell = netlist.load(CELL_CDL, "iv_dedfxtp_1")
+
+    def circuit(subckt):
+        return sorted((d.name, tuple(sorted((d.drain, d.source))), d.gate, d.body, d.model) for d in subckt.devices)
+
     assert cell.ports == picked.ports
-    assert sorted(d.key() for d in cell.devices) == sorted(d.key() for d in picked.devices)
+    assert circuit(cell) == circuit(picked)
 
 
 # PICK
