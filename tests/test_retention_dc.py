@@ -197,9 +197,17 @@ def test_the_static_retention_figure_moves_under_one_percent_at_lower_gmin(tmp_p
 
 
 def test_the_kit_flop_runs_through_the_same_bench_with_its_own_latches():
-    text = dual_edge.kit_probes(BENCH.read_text())
+    text = dual_edge.moved_probes(BENCH.read_text(), dual_edge.KIT_PROBES, dual_edge.KIT_FLOP)
     assert "let m1h = v(x1h.a_634_159#)" in text
     assert "let y0l = v(x0l.a_1059_315#)" in text
     assert text.count(dual_edge.KIT_FLOP) == 4
     with pytest.raises(dual_edge.StudyError, match="3 copies"):
-        dual_edge.kit_probes(BENCH.read_text().replace("x0l c0l d0l vgnd vgnd vpwr vpwr q0l iv_dedfxtp_1", ""))
+        dual_edge.moved_probes(BENCH.read_text().replace("x0l c0l d0l vgnd vgnd vpwr vpwr q0l iv_dedfxtp_1", ""),
+                               dual_edge.KIT_PROBES, dual_edge.KIT_FLOP)
+
+
+def test_a_single_latch_candidate_is_probed_at_its_one_latch():
+    text = dual_edge.moved_probes(BENCH.read_text(), dual_edge.PROBES["de_pulse"])
+    assert "let m1l = v(x1l.m)" in text and "let y0h = v(x0h.y)" in text
+    assert text.count(" iv_dedfxtp_1") == 4
+

@@ -97,29 +97,33 @@ def retention(path, corner, folder, gmin_value=None):
     return figures(log, ("lowest_v",))
 
 
-# The kit flop's holding latch for each CLK level (master while CLK is high, slave while it is low),
-# with m the node at the stored value and y its inverse, as read from the kit's netlist.
+# The holding latch for each CLK level where the static retention bench's own probes (M_N and Y_N with
+# CLK high, M_P and Y_P with CLK low) do not apply, with m the node at the stored value and y its
+# inverse. The kit flop holds in its master while CLK is high and in its slave while it is low, as
+# read from the kit's netlist, and de_pulse holds in its one latch.
 KIT_PROBES = {"h": ("a_634_159#", "a_466_413#"), "l": ("a_891_413#", "a_1059_315#")}
+PROBES = {KIT_FLOP: KIT_PROBES, "de_pulse": {"h": ("m", "y"), "l": ("m", "y")}}
 
 
-def kit_probes(text):
-    """The static retention bench with the kit flop in place of the cell and its probes moved to
-    the kit flop's holding latches."""
-    lines, copies, probes = [], 0, 0
+def moved_probes(text, probes, cell=None):
+    """The static retention bench with its latch probes moved to other nodes, and its four copies
+    made instances of cell where one is given."""
+    lines, copies, moved = [], 0, 0
     for line in text.splitlines():
         fields = line.split()
         if fields[:1] and fields[0].startswith("x") and fields[-1] == CELL:
-            line = " ".join([*fields[:-1], KIT_FLOP])
+            if cell:
+                line = " ".join([*fields[:-1], cell])
             copies += 1
         match = re.fullmatch(r"let ([my])([01])([hl]) = v\((x[01][hl])\.\w+\)", line.strip())
         if match:
             kind, stored, clock, instance = match.groups()
-            node = KIT_PROBES[clock][0 if kind == "m" else 1]
+            node = probes[clock][0 if kind == "m" else 1]
             line = f"let {kind}{stored}{clock} = v({instance}.{node})"
-            probes += 1
+            moved += 1
         lines.append(line)
-    if (copies, probes) != (4, 8):
-        raise StudyError(f"the static retention bench has {copies} copies and {probes} latch probes, not 4 and 8")
+    if (copies, moved) != (4, 8):
+        raise StudyError(f"the static retention bench has {copies} copies and {moved} latch probes, not 4 and 8")
     return "\n".join(lines) + "\n"
 
 
@@ -129,8 +133,9 @@ def static_retention(path, corner, folder, gmin_value=None, kit=False):
     bench = BENCHES / f"retention_dc_{CELL}.sp"
     cells = [kit_cell(KIT_FLOP) if kit else candidate(path), (ROOT / "cells" / "iv_inv_1.cdl").read_text()]
     text = deck(bench, corner, cells, gmin_value=gmin_value)
-    if kit:
-        text = kit_probes(text)
+    name = KIT_FLOP if kit else Path(path).stem
+    if name in PROBES:
+        text = moved_probes(text, PROBES[name], KIT_FLOP if kit else None)
     log = simulate(text, folder)
     lowest, lost = lowest_held(retention_levels(log), corner.vdd)
     return {"lowest_dc_v": lowest, "lost": lost}
