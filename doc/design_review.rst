@@ -78,10 +78,10 @@ Plan review
        buffer, and every cell that may drive a clock (see C1). The retention bench sags D and
        CLK with the supply.
      - Retention bench at ss on the extracted netlist and ``signoff run`` spec row retention.
-       The schematic of ``iv_dedfxtp_1`` meets the row, but only on charge through the 10 us
-       sag: at a steady 0.3 V at ss its loop loses a stored 1 within 100 us
-       (``doc/dual_edge_study.md``). Open, with ``plan:study:static_retention`` pending. For
-       ``iv_inv_1`` the sag rows below are closed.
+       The transient row alone was met on charge, so the static rows of row V1 judge the loops
+       too. The resized schematic of ``iv_dedfxtp_1`` (0.25 um loops, multiplexer and output
+       inverter, 0.30 um input pfets) meets both on ``signoff run --only spec`` at 69b1460. Open
+       until the layout is judged. For ``iv_inv_1`` the sag rows below are closed.
    * - R8
      - A halved feedback nfet is caught only at ss, and only for N2 between about 0.7 and
        1.1 um (with N0 = 0.84 um and N1 = 0.42 um).
@@ -120,8 +120,9 @@ Plan review
      - Both gates of each multiplexer transmission gate are driven by clock phases of equal
        depth; the topology is chosen on the schematic first.
      - ``benches/skew_iv_dedfxtp_1.sp`` prints all four delays at tt and ss, 2 fF and 10 fF, and
-       ``signoff run`` holds the schematic of ``iv_dedfxtp_1`` to the skew row (5.5 to 8.5 ps).
-       Open until the extracted layout meets it.
+       ``signoff run`` holds the schematic of ``iv_dedfxtp_1`` to the skew row (6.1 to 8.9 ps
+       with the static-retention sizing, ``--only spec`` at 69b1460). Open until the extracted
+       layout meets it.
    * - R12
      - The first topology uses 0.62 of the kit flop's clock energy per bit against a bound of
        0.60, and the two-bit cell needs about 54 sites against 45.
@@ -129,9 +130,9 @@ Plan review
      - Topology study before drawing, counted in columns and sites, on extracted netlists of
        both cells.
      - ``benches/clock_energy_iv_dedfxtp_1.sp`` has the kit's flop in the same deck. On the
-       schematic against the kit's schematic the chosen topology uses 0.74 to 0.75 of its clock
-       energy, and its least width is 28 sites (``doc/dual_edge_study.md``). Open: both rows are
-       missed.
+       schematic against the kit's schematic the chosen topology used 0.74 to 0.75 of its clock
+       energy at 28 sites, and with the static-retention sizing (row V1) it uses 0.86 to 0.87 at
+       30 sites (``doc/dual_edge_study.md``, study run on 7c325d7). Open: both rows are missed.
 
 Second review
 -------------
@@ -355,3 +356,60 @@ grid. Widths and pass counts are those of the runs named in ``doc/layout.md``.
      - ``tests/test_router_faults.py``: no position of ``rt_latch`` at 11 sites within half a
        spacing of a side, a pad at half of poly.2 accepted and 5 nm closer refused, and
        routed cells checked shape by shape. Closed.
+
+Static retention review
+-----------------------
+
+These rows come from the fourth turn of the plan's design review, which found that the retention
+row was met on charge. The figures come from ``signoff run signoff/ivdex.toml --only spec`` and
+``python -m ivdex.study.retention_currents`` at 69b1460, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, status
+   * - V1
+     - A DC continuation of the topology study's schematic from the stored state loses it at
+       0.27 V (tt) and 0.36 V (ss) against the 0.15 V row, and at 0.24 to 0.41 V over 30
+       mismatch samples at tt. The current balances name the devices: at ss and 0.15 V the
+       off multiplexer pfet leaks 39 pA into the held Schmitt output against 0.02 pA that
+       its 0.15 um nfets return, the output pfet leaks 110 pA into a low Q against 0.55 pA,
+       and the input pfet and feedback pfet leak 10 pA into a held 0 against 0.27 pA from
+       the two series feedback nfets.
+     - high
+     - Every nfet of the loops, the multiplexer and the output inverter at 0.25 um, their
+       pfets at 0.25 um, the input pfets at 0.30 um, and the always-on clock gate retuned for
+       skew (nfet 0.50 um, pfet 0.22 um). The clock inverter keeps 0.20 um, because 0.25 um
+       moved no retention level and cost skew and energy in the sizing search. The loop's
+       centre at 0.3 V moved from 0.66 (tt) and 0.86 (ss) of the supply to 0.48 and 0.55.
+     - ``benches/retention_dc_iv_dedfxtp_1.sp`` in ``signoff`` (rows
+       ``retention_dc_iv_dedfxtp_1`` and ``_mismatch`` on the schematic: 0.10 V at tt,
+       0.13 V at ss, 0.09 to 0.16 V over the 30 samples), the current table in
+       ``doc/dual_edge_study.md`` (every node's hold over disturb above 3.5 at 0.15 V at both
+       corners), and ``tests/test_retention_dc.py`` (10 ms at the figure keeps every state,
+       20 mV below loses one, at both corners). Open until the layout is judged.
+   * - V2
+     - Judging retention on Q alone reads a flipped latch as kept where the weak output
+       inverter stays high, and an intact latch as lost where it sags.
+     - high
+     - The static bench prints the holding latch's two storage nodes and Q of each copy, and
+       ``bench_figures.lowest_held`` counts a level only where every one of them is on its own
+       side of half the supply at two times in the hold and has settled between them. The
+       output inverter is now sized for the sag (0.25 um devices).
+     - ``tests/test_retention_dc.py``: Q stuck high over a flipped latch and an intact latch
+       behind a flipped Q both count as lost, a node just on either side of half the supply,
+       a node still moving, and garbled or missing runs refused. Closed.
+   * - V3
+     - Thirty mismatch samples of the transient deck rerun all of it for each sample, about
+       half of CI's time on two cores.
+     - high
+     - The static rows have a deck of their own (about 11 s of ngspice for each sample), and
+       the transient deck bisects its list of levels (five transients in place of up to
+       twenty).
+     - ``.ci/run`` timed on a clean clone with all cores and under ``taskset -c 0,1``, with the
+       sampled row's own time (``doc/dual_edge_study.md``, In signoff). Closed.

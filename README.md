@@ -11,7 +11,7 @@ Every cell is drawn by our own Python generators on a 2.38 um row of `unitiv` si
 | `iv_inv_1` | Y = !A | 3 sites, 3.28 um2 (`signoff run` lvs figure) | drawn; DRC, LVS, LEF, logic, Liberty and arcs clean at both corners |
 | `iv_schmitt_1` | Y = !A, with hysteresis | 10 sites, 10.95 um2 (`signoff run` lvs figure) | drawn; DRC, LVS, LEF, logic, Liberty and arcs clean at both corners; hysteresis rows met at both corners |
 | `iv_tap_1` | well and substrate taps | 1 site | drawn; DRC, LVS and LEF clean, held by a rail-current bench in place of logic |
-| `iv_dedfxtp_1` | Q takes D at both CLK edges | not drawn | schematic chosen; `signoff run` holds it to the skew, retention and clock-energy rows at both corners |
+| `iv_dedfxtp_1` | Q takes D at both CLK edges | not drawn | schematic chosen and sized for a steady sagged supply; `signoff run` holds it to the skew, transient and static retention (with 30 mismatch samples) and clock-energy rows at both corners |
 
 The Liberty files are `lib/ivdex__tt_025C_1v80.lib` and `lib/ivdex__ss_100C_1v60.lib`, and the Verilog models in `verilog/` carry `specify` delays from the tt tables. `doc/characterisation.md` describes how they are made and compares `iv_inv_1` with `sky130_fd_sc_hd__inv_1`.
 
@@ -19,7 +19,7 @@ The Liberty files are `lib/ivdex__tt_025C_1v80.lib` and `lib/ivdex__ss_100C_1v60
 
 Every cell is wired by our negotiated-congestion router (`ivdex/router/`), described in `doc/layout.md` with the widths at which it wires a latch, a master-slave flip-flop and three dual-edge cores. `python -m ivdex.study.router_study` routes those study cases again (`--orders` counts the density and capacity of each column order first), and `signoff run signoff/router_study.toml --only drc,lvs,abutment` and `signoff/router_cases.toml` check what it wrote. `block/probe/run.sh` places and routes a small block of the drawn cells on `unitiv` rows in OpenROAD and fails unless detailed routing ends with no violation.
 
-`doc/dual_edge_study.md` compares three dual-edge topologies on the schematic at tt and ss, with their area counts and routing, and picks the circuit of `iv_dedfxtp_1` (`cells/iv_dedfxtp_1.cdl`). `python -m ivdex.study.dual_edge -j N` runs its figure table and pick again, and `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge` its orders and routing.
+`doc/dual_edge_study.md` compares three dual-edge topologies on the schematic at tt and ss, with their area counts and routing, picks the circuit of `iv_dedfxtp_1` (`cells/iv_dedfxtp_1.cdl`) and sizes it to hold its state at a steady sagged supply. `python -m ivdex.study.dual_edge -j N` runs its figure table and pick again (`iv_dedfxtp_1` as a name runs the cell's own netlist, `--cell-loop` its loop thresholds), `python -m ivdex.study.retention_currents` the current balances of the held state at 0.15 and 0.3 V, and `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge` the orders and routing.
 
 `signoff/pending` lists every cell, specification row, check and fault of the plan that is not built or met yet.
 

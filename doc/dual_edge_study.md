@@ -1,8 +1,8 @@
 # Dual-edge topology study
 
-We chose the circuit of `iv_dedfxtp_1` on the schematic by running three candidate topologies through the same benches at tt and ss, counting their area in gate columns and sites, and routing each with the cell router. `de_tgmux` was picked and its netlist is `cells/iv_dedfxtp_1.cdl`. No candidate meets every binding row: all three miss the clock-energy row on a like-for-like schematic comparison and the area bound by their column counts, and none was wired by the router. The misses are listed at the end and stay on the pending list.
+We chose the circuit of `iv_dedfxtp_1` on the schematic by running three candidate topologies through the same benches at tt and ss, counting their area in gate columns and sites, and routing each with the cell router. `de_tgmux` was picked. Its latches then turned out to keep their state through a sag only on charge, so the cell was resized for a steady sagged supply (Static retention below), and `cells/iv_dedfxtp_1.cdl` is `de_tgmux`'s circuit with that sizing. No candidate meets every binding row: all miss the clock-energy row on a like-for-like schematic comparison and the area bound by their column counts, the first sizings miss the static retention rows, and none was wired by the router. The misses are listed at the end and stay on the pending list.
 
-Every figure below comes from one of these runs, all on commit 28316c7:
+The topology figures come from these runs on commit 28316c7:
 
 | run | what it made |
 |---|---|
@@ -11,6 +11,18 @@ Every figure below comes from one of these runs, all on commit 28316c7:
 | `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge --orders --grid rows` | density, capacity, long nets, joins and crossings |
 | `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge --grid rows --widen 8 -j 4` | the routing table |
 | `tests/test_dual_edge.py` and the scratch runs named where they appear | the second simulations |
+
+The static retention figures and those of the new sizing come from these runs:
+
+| run | commit | what it made |
+|---|---|---|
+| `python -m ivdex.study.dual_edge iv_dedfxtp_1 de_tgmux de_weak de_pulse -j 7` (442 s on eight cores) | 7c325d7 | the figure table of the new sizing, the static figures of every candidate and of the kit flop, the areas and the pick |
+| `python -m ivdex.study.dual_edge --cell-loop -j 2` | 69b1460 | the thresholds of the cell's own loop |
+| `python -m ivdex.study.retention_currents -j 2`, on `de_tgmux.cdl` and on `cells/iv_dedfxtp_1.cdl` | d51850a and 69b1460 | the current tables |
+| `signoff run signoff/ivdex.toml --only spec` | 22fc8f0 and 69b1460 | the schematic items of both sizings, with the 30 mismatch samples |
+| `tests/test_retention_dc.py` and `tests/test_retention_currents.py` | | the second simulations |
+
+The 7c325d7 run read every figure of the three candidates the same as the run on 28316c7, to the printed digits.
 
 ## Candidates
 
@@ -37,7 +49,7 @@ Every latch's forward element is the six-transistor Schmitt-trigger inverter of 
 | ss_100C_1v60 | 1.6 | 1.068 | 0.586 | 0.481 | 0.52 |
 | ss_100C_1v60 | 0.3 | 0.286 | 0.231 | 0.055 | 0.86 |
 
-This sizing does not follow the Schmitt study's method. That method sets the pull-up at the full p band and the least length, then lengthens the nfets until the loop is centred. Here every device keeps the least width, and the pfets were lengthened for leakage (row R7 of the plan's review). At 1.6 and 1.8 V the loop is centred within 4% of the supply. At 0.3 V at ss its centre lies at 0.86 of the supply, so a held high input needs to droop by only 0.07 V to cross the lower threshold. The retention section below shows that this matters.
+This sizing does not follow the Schmitt study's method. That method sets the pull-up at the full p band and the least length, then lengthens the nfets until the loop is centred. Here every device keeps the least width, and the pfets were lengthened for leakage (row R7 of the plan's review). At 1.6 and 1.8 V the loop is centred within 4% of the supply. At 0.3 V at ss its centre lies at 0.86 of the supply, so a held high input needs to droop by only 0.07 V to cross the lower threshold. The retention section below shows that this matters. The cell's own loop was resized later, with every device at 0.42/0.25 um and its centre near half the supply at the sag (Static retention below).
 
 ## Figures on the schematic
 
@@ -59,6 +71,7 @@ The benches are those that judge `iv_dedfxtp_1` in `signoff run`: `benches/skew_
 | kit flop at twice the rate, per bit (fJ) | 21.04 | 16.31 | 21.04 | 16.31 | 21.04 | 16.31 |
 | CLK pin (fF) | 10.64 | 10.05 | 6.263 | 6.174 | 5.722 | 5.665 |
 | lowest retained supply (V) | 0.05 | 0.05 | 0.05 | 0.05 | 0.05 | 0.05 |
+| lowest statically held supply (V), on 7c325d7 | 0.26 | 0.36 | 0.27 | 0.36 | 0.33 | 0.38 |
 | least high CLK pulse (ps) | 152.7 | 230.1 | 131.6 | 209 | 532.4 | 673 |
 | least low CLK pulse (ps) | 145.7 | 209 | 184.4 | 251.2 | 574.6 | 732.8 |
 | setup, rising edge (ps) | -137.3 | -218.2 | 410.7 | 550 | 1264 | 1740 |
@@ -81,7 +94,116 @@ Every candidate reads a lowest retained supply of 0.05 V, the lowest level of th
 - Scratch runs held the supply at the sagged level for 2 ms. At ss at 0.3 V the held latch of `de_tgmux` flipped within 100 us, and `de_weak` did the same. At tt at 0.3 V `de_tgmux` still held after 2 ms. At tt at 0.15 V its output had drifted up to 0.7 of the supply by 1 ms and to 0.94 of it by 2 ms.
 - With the first clock stage (both lengths 0.15 um), a DC operating point at 0.15 V at ss put CKB at 0.98 of the supply with CLK high, so both phases opened every transmission gate. The clock inverter now uses 0.20 um devices, and CKB stays at 0.08 of the supply there. Both figures come from scratch runs before 28316c7, on `de_weak`, which has the same clock stage.
 
-The latches therefore meet the retention row as the specification states it, but they do not keep their state through a long sag at ss. Longer loop pfets and a stronger feedback path (row R7 of the plan's review) are needed before the cell is drawn, and that work is on the pending list.
+The latches therefore meet the retention row as the specification states it, but they do not keep their state through a long sag at ss. The specification now has static rows as well, and the cell was resized for them (next section).
+
+## Static retention
+
+### The bench
+
+`benches/retention_dc_iv_dedfxtp_1.sp` has the four copies of the transient bench (stored 1 and 0, CLK left high and low, D moved to the other value, CLK driven by `iv_inv_1` on the same supply). Each copy takes its value by clocking at the corner supply. The supply then steps down by 10 mV every second, to 0.02 V, and each level is held for 0.99 s with time steps of up to 0.1 s. Each such step is a DC solution that starts from the one before, and the transient cuts its step where Newton fails, so the state is followed from the stored one and never restarts from gmin stepping. A plain DC sweep from `.nodeset` values jumped between states in the reviewer's run, and a ramp from `.ic` values lost the stored 0s because the other nodes started inconsistent. Note that ngspice ties its least step and its breakpoint spacing to the largest step, so the clocking is spread over tens of microseconds and `minbreak` keeps its 100 ps edges. With coarser settings a clock edge fell inside one long step and the latch came out of it in the wrong state.
+
+The deck prints, for every level, the holding latch's storage nodes (M and Y of latch N with CLK high, of latch P with CLK low) and Q of each copy, halfway through the hold and at its end. `python3 -m ivdex.bench_figures retention_dc`, the bench's post step, counts a level as held only where every one of those nodes is on its own side of half the supply at both times and moved by at most 1% of the supply between them. `lowest_v` is the last level held before the first level lost. A missing or garbled line, a level out of order, a step over 10 mV or a first level other than the corner supply fails the run.
+
+The bench reads `lowest_v` the same with holds of 1, 10 and 100 s on the first sizing (scratch runs on 22fc8f0), and a run takes about 11 s of ngspice at either corner. The kit's `sky130_fd_sc_hd__dfxtp_1` runs through the same deck with its probes moved to its master (CLK high) and slave (CLK low) latches (`dual_edge.moved_probes`).
+
+### Where the first sizing lost its state
+
+On the topology study's sizing (`de_tgmux`) the bench reads 0.27 V at tt and 0.36 V at ss, and 0.24 to 0.41 V over the 30 mismatch samples at tt (`signoff run --only spec` on 22fc8f0), against 0.15 and 0.20 V. At tt the stored 1s are lost first and at ss both values, in the held latch and in Q.
+
+`python -m ivdex.study.retention_currents` explains this with a current balance at every node that the held state depends on. For one stored value and CLK level, the node under test is forced to half the supply, every other held node to its ideal rail, D to the other value, and the inner stack nodes are left free. The current that each device delivers into the node is read at that operating point. Devices that push the node back toward its stored side hold it, and the others disturb it, so a ratio of holding to disturbing current below 1 means that the node crosses half the supply even with ideal neighbours. The held Schmitt output is also tested together with Z (row `Y+Z`), because the on half of the multiplexer joins them and only then does the off half weigh against the Schmitt inverter's own devices. The table gives the worst of the four states for each node (run on d51850a, currents in pA):
+
+| corner | supply (V) | node | worst state | holding | largest disturbing device | its current | all disturbing | hold over disturb |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.15 | M_N | 0, CLK high | 0.0936 | XFP1_N | 0.0575 | 0.0985 | 0.951 |
+| tt | 0.15 | Y_N+Z | 1, CLK high | 0.0636 | XMP_P | 1.58 | 1.61 | 0.0394 |
+| tt | 0.15 | Z | 1, CLK high | 6.24 | XMP_P | 1.58 | 1.58 | 3.95 |
+| tt | 0.15 | Q | 0, CLK high | 0.164 | XOP | 2.46 | 2.46 | 0.0667 |
+| tt | 0.15 | CKB | 0, CLK high | 1.76 | XCP | 0.0712 | 0.0712 | 24.7 |
+| tt | 0.3 | M_N | 0, CLK high | 5.9 | XFP1_N | 0.065 | 0.11 | 53.6 |
+| tt | 0.3 | Y_P+Z | 1, CLK low | 5.11 | XMP_N | 1.83 | 1.86 | 2.76 |
+| tt | 0.3 | Q | 0, CLK high | 13.9 | XOP | 3.08 | 3.08 | 4.53 |
+| ss | 0.15 | M_N | 0, CLK high | 0.272 | XTP_N | 5.2 | 10.3 | 0.0264 |
+| ss | 0.15 | Y_N+Z | 1, CLK high | 0.0243 | XMP_P | 39.3 | 39.6 | 0.000614 |
+| ss | 0.15 | Z | 1, CLK high | 112 | XMP_P | 39.3 | 39.3 | 2.84 |
+| ss | 0.15 | Q | 0, CLK high | 0.553 | XOP | 110 | 110 | 0.00504 |
+| ss | 0.15 | CKB | 0, CLK high | 34.8 | XCP | 9.8 | 9.8 | 3.55 |
+| ss | 0.3 | M_N | 0, CLK high | 13.6 | XFP1_N | 5.68 | 11.3 | 1.2 |
+| ss | 0.3 | Y_N+Z | 1, CLK high | 5.72 | XMP_P | 44.3 | 44.5 | 0.129 |
+| ss | 0.3 | Q | 0, CLK high | 31.6 | XOP | 129 | 129 | 0.244 |
+
+The Schmitt output alone (Y with Z at its rail) holds by a factor of 300 or more in every case, and CK has no disturbing device, since only the always-on gate drives it. The full table, with every state and device, is written to the run folder (`states.md`, `currents.csv`).
+
+- A stored 1 is lost through the multiplexer. The off pfet `XMP_P` (0.15 um) leaks the open latch's high output into Z and the held Schmitt output, which only the 0.15 um nfets of the Schmitt inverter pull down: 39 pA against 0.02 pA at ss and 0.15 V, 1600 times short.
+- A low Q is lost through the output pfet `XOP` (0.15 um), 110 pA against 0.55 pA from `XON` at ss.
+- A held 0 is lost through the input pfet `XTP_N` and the feedback pfet `XFP1_N`, 10 pA together against 0.27 pA from the two series 0.15 um feedback nfets at ss.
+- At tt and 0.3 V every node holds, the multiplexer path by a factor of 2.8 only, which agrees with the loss at 0.26 V.
+
+The hand check of one current is in `tests/test_retention_currents.py`. For `XON` at ss and 0.15 V (Q forced to 0.075 V, gate at 0.15 V, threshold 0.75 V), n Ut gm with gm read from the operating point and n from our gm/ID extraction gives 0.545 pA against the table's 0.553 pA.
+
+### The new sizing
+
+The sizing was found by a search of about thirty candidates on the four DC states and the skew bench, in scratch runs that are not committed, so it is tuned on the benches that judge it. Every change below was kept only where those runs showed that it bought something. A scratch sweep of single 0.42 um wide devices with 0.15 V across them at ss set the direction: an on nfet carries 0.70 pA at L = 0.15 um, 0.07 pA at 0.18 um, 51 pA at 0.25 um and 43 to 50 pA from 0.30 to 0.60 um, while an off pfet leaks 44 pA at 0.15 um, 5.7 pA at 0.25 um and 0.07 pA at 0.50 um.
+
+| devices | first sizing (W/L um) | new sizing (W/L um) | reason |
+|---|---|---|---|
+| Schmitt N0, N1 | 0.42/0.15 | 0.42/0.25 | an on nfet at 0.25 um carries 73 times more than one at 0.15 um |
+| feedback FN0, FN1 | 0.42/0.15 | 0.42/0.25 | the same, against the input pfet's leakage into a held 0 |
+| input pfets TP | 0.42/0.25 | 0.42/0.30 | less leakage into a held 0 (0.15 to 0.13 V at ss in the bench) |
+| multiplexer nfets and pfets | 0.42/0.15 | 0.42/0.25 | the off pfet's leakage into the held output |
+| output XON / XOP | 0.42/0.15, 0.64/0.15 | 0.42/0.25, 0.64/0.25 | Q high and low at the sag |
+| always-on gate XAN / XAP | 0.42/0.26, 0.42/0.30 | 0.42/0.50, 0.42/0.22 | skew, which the longer multiplexer had raised to 20 ps |
+| Schmitt N2, P0, P1, P2, feedback FP0, FP1 | 0.42/0.25 | unchanged | |
+| clock inverter XCN / XCP, input nfets TN | 0.555/0.20, 0.755/0.20, 0.42/0.15 | unchanged | |
+
+The pfets of the loop, the multiplexer and the output stage stay at 0.25 um rather than longer. In the same sweep at tt an on pfet at 0.30 um carries 0.37 pA against 1.98 pA at 0.25 um, and a candidate with 0.30 um pfets lost a held 1 at tt at 0.14 V. The clock inverter's nfet holds CKB low and keeps 0.20 um, below the 0.25 um of the plan for holding nfets: at 0.25 um it moved no level of the bench and cost skew and energy, and CKB holds by a factor of 3.55 at ss and 0.15 V (table below). The input nfets only leak in the holding latch and stay at 0.15 um.
+
+All six Schmitt devices are now 0.42/0.25 um, and the loop is centred near half the supply at the sag (`python -m ivdex.study.dual_edge --cell-loop -j 2` on 69b1460):
+
+| corner | supply (V) | upper threshold (V) | lower threshold (V) | loop width (V) | centre over supply | first sizing |
+|---|---|---|---|---|---|---|
+| tt | 1.8 | 1.121 | 0.557 | 0.564 | 0.47 | 0.48 |
+| tt | 0.3 | 0.172 | 0.117 | 0.055 | 0.48 | 0.66 |
+| tt | 0.15 | 0.073 | 0.066 | 0.007 | 0.46 | 0.86 |
+| ss | 1.6 | 1.016 | 0.539 | 0.477 | 0.49 | 0.52 |
+| ss | 0.3 | 0.188 | 0.143 | 0.045 | 0.55 | 0.86 |
+| ss | 0.15 | 0.091 | 0.090 | 0.001 | 0.60 | no output crossing |
+
+The Schmitt study's step of lengthening the nfets to centre the loop was not used as it stands, because at these supplies the nfet's current is not monotonic in length (the sweep above), so the lengths were set by measurement.
+
+The current table of the new sizing (`python -m ivdex.study.retention_currents cells/iv_dedfxtp_1.cdl -j 2` on 69b1460) has every node above a ratio of 3.5 at 0.15 V at both corners. Its weakest nodes are CKB (3.55 at ss, unchanged), the held Schmitt output with Z (3.63 at ss, `XMP_P` 5.2 pA against 21.1 pA), M_N (3.79 at ss, `XFP1_N` against the feedback nfets) and Q (9.63 at ss).
+
+### Figures of the new sizing
+
+The study run on 7c325d7 took the new sizing through every bench of the topology study, beside the first sizing (`de_tgmux`) and the kit flop. Delays are at 2 fF unless stated.
+
+| figure | new tt | new ss | first tt | first ss | kit flop tt | kit flop ss |
+|---|---|---|---|---|---|---|
+| lowest statically held supply (V) | 0.10 | 0.13 | 0.27 | 0.36 | 0.16 | 0.14 |
+| lowest retained supply, 10 us sag (V) | 0.05 | 0.05 | 0.05 | 0.05 | | |
+| worst skew (ps) | 8.88 | 8.50 | 6.17 | 8.62 | | |
+| CLK rise, Q rise (ps) | 219.9 | 324.4 | 137.3 | 211.4 | | |
+| CLK fall, Q rise (ps) | 224.5 | 316.0 | 143.5 | 203.5 | | |
+| CLK rise, Q fall (ps) | 253.6 | 376.6 | 160.3 | 250.7 | | |
+| CLK fall, Q fall (ps) | 244.7 | 375.5 | 156.9 | 247.6 | | |
+| worst clock-to-Q at 10 fF (ps) | 369.1 | 531.4 | 239.8 | 379.7 | | |
+| clock energy per bit, ratio to the kit's flop | 0.860 | 0.868 | 0.743 | 0.751 | 1 | 1 |
+| energy per bit (fJ) | 18.09 | 14.15 | 15.62 | 12.24 | 21.04 | 16.31 |
+| CLK pin (fF) | 7.24 | 7.14 | 6.26 | 6.17 | | |
+| least high CLK pulse (ps) | 180.9 | 272.3 | 131.6 | 209.0 | | |
+| least low CLK pulse (ps) | 223.0 | 318.0 | 184.4 | 251.2 | | |
+| setup, rising / falling edge (ps) | 410.7 / 388.3 | 590.4 / 559.0 | 410.7 / 397.3 | 550.0 / 541.0 | | |
+| hold, rising / falling edge (ps) | -11.5 / -2.5 | 2.0 / 2.0 | 10.9 / -7.0 | 15.4 / 6.4 | | |
+| least sites, orders `de_tgmux` / `de_tgmux_b` | 30 / 31 | | 28 / 29 | | | |
+
+The kit flop's energy is that of its schematic at twice the clock rate. Its static level is 0.16 V at tt and 0.14 V at ss, lost first as a stored 0 with CLK low at tt and both values at ss, so the kit's own flop would just miss the 0.15 V row at tt.
+
+The new sizing meets both static rows and keeps the transient row. The cost is in the other rows:
+
+- Clock-to-Q is about 60% longer (220 to 254 ps at tt against 137 to 160 ps), because every device on the path from the latch to Q is now 0.25 um long.
+- The clock energy per bit rose from 0.74 to 0.86 of the kit flop's, against a bound of 0.60. The 0.25 um clocked gates of the feedback and the multiplexer, the 0.30 um input pfets and the 0.50 um nfet of the always-on gate all load CK and CKB.
+- The least width rose from 28 to 30 sites (32.84 um2), against 27 sites (30 um2).
+- The skew stays under 10 ps with 1.1 ps of margin at tt, which the layout's wiring will use up in part (row U4 of the plan's review).
+- The least clock pulses grew by 40 to 70 ps and setup at ss by 40 ps.
 
 ## Area and routability
 
@@ -123,11 +245,35 @@ The pick weighs the four binding rows together, each at its worst over both corn
 
 `de_tgmux` is picked. It misses the area bound by one site, and its clock energy is 25% over the bound. `de_weak` comes closer on energy, but its long keeper devices cost eight sites more, and its setup and least pulse are about three times longer. `de_pulse` misses the skew row as well. Its single latch keeps the clock nets short, but its clock energy is 2.5 times the kit's.
 
-`cells/iv_dedfxtp_1.cdl` is `de_tgmux`'s netlist under the cell's name (`test_the_chosen_cell_is_the_picked_candidate`).
+`cells/iv_dedfxtp_1.cdl` has `de_tgmux`'s circuit, device for device, with the static-retention sizing (`test_the_chosen_cell_is_the_picked_candidate_resized`).
+
+The pick now weighs the static retention row as well. In the run on 7c325d7 the three candidates, at their first sizings, all miss it (0.33 to 0.38 V at ss), and the resized cell is picked:
+
+| candidate | worst skew (ps) | lowest retained (V) | lowest statically held (V) | clock energy ratio | least area (um2) | rows missed | excess |
+|---|---|---|---|---|---|---|---|
+| iv_dedfxtp_1 | 8.9 | 0.05 | 0.13 | 0.868 | 32.84 | clock energy, area | 0.541 |
+| de_tgmux | 8.6 | 0.05 | 0.36 | 0.751 | 30.65 | static retention, clock energy, area | 1.673 |
+| de_weak | 8.1 | 0.05 | 0.38 | 0.647 | 39.41 | static retention, clock energy, area | 1.925 |
+| de_pulse | 32.7 | 0.05 | 0.36 | 2.488 | 32.84 | skew, static retention, clock energy, area | 6.914 |
+
+Only `de_tgmux` was resized, so this does not show that its circuit is still the best one for a sagged supply. `de_weak`'s long unclocked keeper and `de_pulse`'s single latch were not sized for the static rows.
 
 ## In signoff
 
-`signoff/ivdex.toml` lists `iv_dedfxtp_1` with no layout, so its rows hold the schematic (items `ROW/schematic`). The skew bench's post step (`python3 -m ivdex.bench_figures skew`) reads the four delays from the run's log and prints `worst_ps`. On the schematic items, `signoff run --only spec` on the working tree after commit 28316c7 read a skew of 5.5 to 8.5 ps and a lowest retained supply of 0.05 V at both corners. It also read a clock-energy ratio of 0.32 at both corners. That last figure sets our schematic against the kit flop's extracted netlist, which carries its wiring: 48.4 fJ per bit at tt against 21.0 fJ for its schematic in the study. It is not a like-for-like comparison, so we hold the topology to the study's 0.74 to 0.75. The rows themselves stay pending until the layout exists.
+`signoff/ivdex.toml` lists `iv_dedfxtp_1` with no layout, so its rows hold the schematic (items `ROW/schematic`). The skew bench's post step (`python3 -m ivdex.bench_figures skew`) reads the four delays from the run's log and prints `worst_ps`, and the static retention bench's (`retention_dc`) prints `lowest_v`. The static rows run on their own deck, so the 30 mismatch samples of `retention_dc_iv_dedfxtp_1_mismatch` rerun only that deck.
+
+On the schematic items of the new sizing, `signoff run --only spec` at 69b1460 read:
+
+| row | figure | bound |
+|---|---|---|
+| `cq_skew_iv_dedfxtp_1` | 6.1 to 8.9 ps | at most 10 ps |
+| `retention_iv_dedfxtp_1` | 0.05 V at both corners | at most 0.15 V |
+| `retention_dc_iv_dedfxtp_1` | 0.10 V at tt, 0.13 V at ss | at most 0.15 V |
+| `retention_dc_iv_dedfxtp_1_mismatch` | 0.09 to 0.16 V over 30 samples at tt | at most 0.20 V in each |
+| `retention_dc_iv_dedfxtp_1_stretch` | 0.13 V at ss (missed) | at most 0.10 V |
+| `clock_energy_iv_dedfxtp_1` | 0.37 at both corners | at most 0.60 |
+
+The clock-energy figure sets our schematic against the kit flop's extracted netlist, which carries its wiring (48.4 fJ per bit at tt against 21.0 fJ for its schematic in the study on 28316c7). It is not a like-for-like comparison, so we hold the cell to the study's schematic ratio. The rows themselves stay pending until the layout exists.
 
 ## Second simulations
 
@@ -138,13 +284,16 @@ Each bench's figure is compared once with a second simulation in `tests/test_dua
 | the four delays and the worst skew (tt, 2 fF) | a separate 1 ps transient whose CLK and Q crossings are read from the written waveforms | within 1 ps (test tolerance) |
 | clock-driver energy per rising edge | C times VDD squared, with C the mean of the CLK pin's small-signal capacitance at 10 MHz with CLK low and high (5.59 and 6.06 fF at tt, 5.79 and 5.95 fF at ss) | 20.3 fJ against 18.9 fJ at tt and 15.8 against 15.0 fJ at ss (test tolerance 25%) |
 | held level at lowest_v | DC operating point of the loop at that supply | does not agree, a listed miss (see Retention) |
+| static lowest_v (tt and ss) | a transient of the same four copies that holds the supply at lowest_v for 10 ms (`tests/cases/dual_edge/retention_hold.sp`), and another 20 mV below it | every node kept at lowest_v and at least one lost 20 mV below, at both corners (`tests/test_retention_dc.py`) |
+| one current of the balance table | n Ut gm of the same device at its operating point, with n from our gm/ID extraction | 0.545 pA against 0.553 pA for `XON` at ss (test tolerance 10%) |
 
-The retention figure is also run at gmin 1e-18 S, where it must move by less than 1% (`test_the_retention_figure_moves_under_one_percent_at_lower_gmin`).
+The retention figure and the static figure are also run at gmin 1e-18 S, where each must move by less than 1% (`test_the_retention_figure_moves_under_one_percent_at_lower_gmin` and `test_the_static_retention_figure_moves_under_one_percent_at_lower_gmin`, at ss).
 
 ## Misses
 
-- Clock energy: no candidate meets 0.60 schematic against schematic. The R7 clock inverter (0.20 um devices) raised `de_weak` from 0.58 to 0.64 in scratch sweeps, and no sizing of the clock stage tried kept both its skew under 10 ps and its energy under 0.60.
-- Area: every candidate's least width is over 27 sites (30 um2).
+- Clock energy: no candidate meets 0.60 schematic against schematic. The R7 clock inverter (0.20 um devices) raised `de_weak` from 0.58 to 0.64 in scratch sweeps, and no sizing of the clock stage tried kept both its skew under 10 ps and its energy under 0.60. The static-retention sizing raised the cell's ratio from 0.74 to 0.86.
+- Area: every candidate's least width is over 27 sites (30 um2), and the resized cell's is 30 sites.
 - Routing: no order was wired at any width tried (see the routing table), so no candidate has a routed width, a drc or an lvs figure.
-- Retention through a long sag, as described above.
-- Stretch skew (4 ps): `de_tgmux` reads 8.6 ps.
+- Static retention of the other candidates: only `de_tgmux` was resized for the static rows.
+- Stretch skew (4 ps): the cell reads 8.9 ps. Stretch static retention (0.10 V): the cell reads 0.13 V at ss, where a stored 0 is lost first.
+- The sizing was tuned on the benches that judge it, in scratch runs.
