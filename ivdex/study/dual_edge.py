@@ -43,15 +43,20 @@ def netlist_path(name):
     return ROOT / "cells" / f"{CELL}.cdl" if name == CELL else CANDIDATES / f"{name}.cdl"
 
 
-def candidate(path):
-    """A candidate's netlist as the cell CELL. It must parse, hold one subcircuit and have the
-    flip-flop's ports in the kit's order."""
+def flip_flop(path):
+    """The one subcircuit of a flip-flop netlist, with the flip-flop's ports in the kit's order."""
     cells = netlist.parse(path)
     if len(cells) != 1:
         raise netlist.NetlistError(f"{path}: {len(cells)} subcircuits, not one")
     (name, subckt), = cells.items()
     if subckt.ports != PORTS:
         raise netlist.NetlistError(f"{path}: ports {' '.join(subckt.ports)}, not {' '.join(PORTS)}")
+    return subckt
+
+
+def candidate(path):
+    """A candidate's netlist as the cell CELL (flip_flop checks it)."""
+    name = flip_flop(path).name
     text = Path(path).read_text()
     return re.sub(rf"^\.SUBCKT {re.escape(name)}\b", f".SUBCKT {CELL}", text, count=1, flags=re.MULTILINE | re.IGNORECASE)
 

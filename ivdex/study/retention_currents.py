@@ -7,12 +7,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import netlist
+from . import dual_edge
 from ..bench_figures import FigureError, figures
 from ..liberty import corners, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 DEFAULT_CDL = ROOT / "tests" / "cases" / "dual_edge" / "de_tgmux.cdl"
-PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 SUPPLIES = (0.15, 0.3)
 STATES = ((0, 1), (1, 1), (0, 0), (1, 0))       # stored value, CLK level
@@ -76,12 +76,7 @@ class Balance:
 
 def load(path):
     """The flip-flop's subcircuit, checked for its ports and for every device and node this study names."""
-    cells = netlist.parse(path)
-    if len(cells) != 1:
-        raise netlist.NetlistError(f"{path}: {len(cells)} subcircuits, not one")
-    (name, subckt), = cells.items()
-    if subckt.ports != PORTS:
-        raise netlist.NetlistError(f"{path}: ports {' '.join(subckt.ports)}, not {' '.join(PORTS)}")
+    subckt = dual_edge.flip_flop(path)
     names = [device.name.upper() for device in subckt.devices]
     repeated = sorted({device for device in names if names.count(device) > 1})
     if repeated:
@@ -89,11 +84,11 @@ def load(path):
     wanted = [*CLOCK_DEVICES, *[f"{device}_{latch}" for latch in "PN" for device in LATCH_DEVICES], *OUTPUT_DEVICES]
     missing = [device for device in wanted if device not in names]
     if missing:
-        raise netlist.NetlistError(f"{path}: {name} has no device {' '.join(missing)}")
+        raise netlist.NetlistError(f"{path}: {subckt.name} has no device {' '.join(missing)}")
     nets = {net.upper() for device in subckt.devices for net in (device.drain, device.gate, device.source)}
     missing = [net for net in (*HELD, *INNER) if net not in nets]
     if missing:
-        raise netlist.NetlistError(f"{path}: {name} has no node {' '.join(missing)}")
+        raise netlist.NetlistError(f"{path}: {subckt.name} has no node {' '.join(missing)}")
     return subckt
 
 
