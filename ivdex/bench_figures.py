@@ -91,14 +91,18 @@ def retention_levels(log):
     return levels
 
 
+def stored_high(node):
+    """Whether a node of the static retention bench sits high in its intact state: m and q at the
+    stored value, y at its inverse."""
+    return (node[1] == "1") != (node[0] == "y")
+
+
 def lost_nodes(supply, nodes):
     """The nodes that are off their own side of half the supply halfway or at the end of the hold,
     or that moved by more than SETTLED of the supply between the two."""
     lost = []
     for node, (half, end) in nodes.items():
-        kind, stored = node[0], node[1]
-        high = (stored == "1") != (kind == "y")
-        sides = [(value > supply / 2) == high for value in (half, end)]
+        sides = [(value > supply / 2) == stored_high(node) for value in (half, end)]
         if not all(sides) or abs(end - half) > SETTLED * supply:
             lost.append(node)
     return lost

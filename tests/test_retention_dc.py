@@ -179,12 +179,23 @@ def test_the_deck_states_the_step_that_the_figure_checks():
 CELL_CDL = ROOT / "cells" / "iv_dedfxtp_1.cdl"
 
 
+def off_side(supply, nodes):
+    """The nodes off their own side of half the supply at the end of the hold."""
+    return [node for node, (_, end) in nodes.items() if (end > supply / 2) != bench_figures.stored_high(node)]
+
+
 @pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60"])
 def test_a_10_ms_hold_keeps_every_state_at_lowest_v_and_loses_one_20_mv_below(corner_name, tmp_path):
+    # At tt the nodes still move by up to 3 mV in the last 5 ms of the hold, so the transient is
+    # judged on its sides and on how near it has come to the DC solution, not on settling.
     corner = decks.corner(corner_name)
-    lowest = dual_edge.static_retention(CELL_CDL, corner, tmp_path / "bench")["lowest_dc_v"]
-    assert dual_edge.sag_hold(CELL_CDL, corner, lowest, tmp_path / "at") == []
-    assert dual_edge.sag_hold(CELL_CDL, corner, round(lowest - 0.02, 3), tmp_path / "below") != []
+    bench = dual_edge.static_retention(CELL_CDL, corner, tmp_path / "bench")
+    lowest = bench["lowest_dc_v"]
+    supply, held = dual_edge.sag_hold(CELL_CDL, corner, lowest, tmp_path / "at")
+    assert off_side(supply, held) == []
+    for node, (_, end) in held.items():
+        assert end == pytest.approx(bench["levels"][lowest][node][1], abs=0.02 * lowest), node
+    assert off_side(*dual_edge.sag_hold(CELL_CDL, corner, round(lowest - 0.02, 3), tmp_path / "below")) != []
 
 
 def test_the_static_retention_figure_moves_under_one_percent_at_lower_gmin(tmp_path):

@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import columns, gmin, netlist, template
-from ..bench_figures import DELAYS, FigureError, figures, lowest_held, lost_nodes, retention_levels, worst_skew
+from ..bench_figures import DELAYS, FigureError, figures, lowest_held, retention_levels, worst_skew
 from ..liberty import corners, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -141,17 +141,18 @@ def static_retention(path, corner, folder, gmin_value=None, kit=False):
     name = KIT_FLOP if kit else Path(path).stem
     if name in PROBES:
         text = moved_probes(text, PROBES[name], KIT_FLOP if kit else None)
-    log = simulate(text, folder)
-    lowest, lost = lowest_held(retention_levels(log), corner.vdd)
-    return {"lowest_dc_v": lowest, "lost": lost}
+    levels = retention_levels(simulate(text, folder))
+    lowest, lost = lowest_held(levels, corner.vdd)
+    return {"lowest_dc_v": lowest, "lost": lost, "levels": dict(levels)}
 
 
 def sag_hold(path, corner, level, folder):
-    """The nodes of the static retention bench's copies lost at the end of 10 ms at one level."""
+    """The static retention bench's nodes halfway through and at the end of 10 ms at one level, as
+    one level of that bench: (supply, {node: (halfway, end)})."""
     cells = [candidate(path), (ROOT / "cells" / "iv_inv_1.cdl").read_text()]
     log = simulate(deck(CANDIDATES / "retention_hold.sp", corner, cells, [("vsag", f"{level:g}")]), folder)
-    (supply, nodes), = retention_levels(log)
-    return lost_nodes(supply, nodes)
+    (found,) = retention_levels(log)
+    return found
 
 
 def constraint(kind, path, corner, start, old, folder):

@@ -284,8 +284,10 @@ Each bench's figure is compared once with a second simulation in `tests/test_dua
 | the four delays and the worst skew (tt, 2 fF) | a separate 1 ps transient whose CLK and Q crossings are read from the written waveforms | within 1 ps (test tolerance) |
 | clock-driver energy per rising edge | C times VDD squared, with C the mean of the CLK pin's small-signal capacitance at 10 MHz with CLK low and high (5.59 and 6.06 fF at tt, 5.79 and 5.95 fF at ss) | 20.3 fJ against 18.9 fJ at tt and 15.8 against 15.0 fJ at ss (test tolerance 25%) |
 | held level at lowest_v | DC operating point of the loop at that supply | does not agree, a listed miss (see Retention) |
-| static lowest_v (tt and ss) | a transient of the same four copies that holds the supply at lowest_v for 10 ms (`tests/cases/dual_edge/retention_hold.sp`), and another 20 mV below it | every node kept at lowest_v and at least one lost 20 mV below, at both corners (`tests/test_retention_dc.py`) |
+| static lowest_v (tt and ss) | a transient of the same four copies that takes the supply to lowest_v in 1 ms and holds it there for 10 ms (`tests/cases/dual_edge/retention_hold.sp`), and another 20 mV below it | at lowest_v every node ends on its own side and within 2% of the supply of the bench's DC solution, and 20 mV below at least one node ends on the other side, at both corners (`tests/test_retention_dc.py`) |
 | one current of the balance table | n Ut gm of the same device at its operating point, with n from our gm/ID extraction | 0.545 pA against 0.553 pA for `XON` at ss (test tolerance 10%) |
+
+At tt the 10 ms transient has not settled: at 0.10 V its nodes still move by 1.2 to 2.8 mV between 6 and 11 ms, toward the DC solution (0.0786 V against 0.0786 V for the held M of a stored 1, 0.0635 V against 0.0633 V for its Q, in the test's run on 040d7f4 and later). At ss it matches the DC solution to the printed digits. The bench's own settling check is therefore not applied to the transient.
 
 The retention figure and the static figure are also run at gmin 1e-18 S, where each must move by less than 1% (`test_the_retention_figure_moves_under_one_percent_at_lower_gmin` and `test_the_static_retention_figure_moves_under_one_percent_at_lower_gmin`, at ss).
 
