@@ -287,7 +287,7 @@ Each bench's figure is compared once with a second simulation in `tests/test_dua
 | static lowest_v (tt and ss) | a transient of the same four copies that takes the supply to lowest_v in 1 ms and holds it there for 10 ms (`tests/cases/dual_edge/retention_hold.sp`), and another 20 mV below it | at lowest_v every node ends on its own side and within 2% of the supply of the bench's DC solution, and 20 mV below at least one node ends on the other side, at both corners (`tests/test_retention_dc.py`) |
 | one current of the balance table | n Ut gm of the same device at its operating point, with n from our gm/ID extraction | 0.545 pA against 0.553 pA for `XON` at ss (test tolerance 10%) |
 
-At tt the 10 ms transient has not settled: at 0.10 V its nodes still move by 1.2 to 2.8 mV between 6 and 11 ms, toward the DC solution (0.0786 V against 0.0786 V for the held M of a stored 1, 0.0635 V against 0.0633 V for its Q, in the test's run on 040d7f4 and later). At ss it matches the DC solution to the printed digits. The bench's own settling check is therefore not applied to the transient.
+At tt the 10 ms transient has not settled: at 0.10 V its nodes still move by 1.2 to 2.8 mV between 6 and 11 ms, toward the DC solution (0.0786 V against 0.0786 V for the held M of a stored 1, 0.0635 V against 0.0633 V for its Q, in a scratch run of the test's deck on 040d7f4). At ss it matches the DC solution to the printed digits. The bench's own settling check is therefore not applied to the transient.
 
 The retention figure and the static figure are also run at gmin 1e-18 S, where each must move by less than 1% (`test_the_retention_figure_moves_under_one_percent_at_lower_gmin` and `test_the_static_retention_figure_moves_under_one_percent_at_lower_gmin`, at ss).
 
