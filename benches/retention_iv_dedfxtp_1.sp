@@ -5,7 +5,8 @@ iv_dedfxtp_1 stored value through a supply sag
 * comes from iv_inv_1 on the sagging supply. A level is kept when every Q still holds its value
 * after the supply is back. lowest_v is the last level of the list kept before the first loss (the
 * corner supply when the first level is lost), found by bisection over the list, so it takes five
-* runs of the transient instead of twenty.
+* runs of the transient instead of twenty. That is the figure of a scan from the top wherever every
+* level below a lost one is lost too.
 .option gmin=1e-15 itl1=100 itl2=50 itl4=10
 .param vsag=0.6
 vpwr vpwr 0 pwl(0 {vdd} 30n {vdd} 1.03u {vsag} 11.03u {vsag} 12.03u {vdd})
