@@ -133,8 +133,8 @@ def moved_probes(text, probes, cell=None):
 
 
 def static_retention(path, corner, folder, gmin_value=None, kit=False):
-    """Lowest level of the static retention bench and the first level lost with its nodes, for a
-    candidate or, with kit, for the kit's flop."""
+    """Lowest level of the static retention bench, the first level lost with its nodes and every
+    level's nodes by supply, for a candidate or, with kit, for the kit's flop."""
     bench = BENCHES / f"retention_dc_{CELL}.sp"
     cells = [kit_cell(KIT_FLOP) if kit else candidate(path), (ROOT / "cells" / "iv_inv_1.cdl").read_text()]
     text = deck(bench, corner, cells, gmin_value=gmin_value)
