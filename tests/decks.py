@@ -1,4 +1,7 @@
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 from ivdex import gmin
@@ -17,7 +20,7 @@ def netlist(cell):
 
 
 def corner(name):
-    return next(c for c in corners.load() if c.name == name)
+    return corners.find(name)
 
 
 def run(deck, cell, corner_name, folder, gmin_value=gmin.GMIN, vdd=None, program="ngspice"):
@@ -40,6 +43,21 @@ def run_plain(deck, folder, program="ngspice"):
 
 def run_text(text, folder, program="ngspice"):
     return ngspice.run_deck(text, folder, program)
+
+
+def post_step(step, folder, **env):
+    """Run a post step of ivdex.bench_figures as signoff does, on the run.log in folder."""
+    return subprocess.run([sys.executable, "-m", "ivdex.bench_figures", step], cwd=ROOT, capture_output=True,
+                          text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder), **env))
+
+
+def assert_post_step_fails(step, folder, log, figure, **env):
+    """The post step exits 1 and prints no figure on run.log holding log (no run.log for None)."""
+    if log is not None:
+        (Path(folder) / "run.log").write_text(log)
+    result = post_step(step, folder, **env)
+    assert result.returncode == 1
+    assert figure not in result.stdout
 
 
 def figure(log, name):

@@ -162,6 +162,12 @@ def test_garbled_corners_fail(tmp_path, text, message):
         corners.load(limits)
 
 
+def test_a_corner_is_found_by_name_and_an_unknown_name_fails():
+    assert corners.find("ss_100C_1v60").temp == 100
+    with pytest.raises(corners.CornerError, match=r"no corner 'nokit' .*'tt_025C_1v80', 'ss_100C_1v60'"):
+        corners.find("nokit")
+
+
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(corners.CornerError, match="there is no file"):
         corners.load(tmp_path / "ivdex.limits.toml")

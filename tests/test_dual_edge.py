@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -52,8 +49,7 @@ def test_a_missing_unparsed_or_repeated_measurement_fails(log, message):
 
 
 def post(folder):
-    return subprocess.run([sys.executable, "-m", "ivdex.bench_figures", "skew"], cwd=ROOT, capture_output=True,
-                          text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    return decks.post_step("skew", folder)
 
 
 def test_the_post_script_prints_the_worst_skew(tmp_path):
@@ -65,11 +61,7 @@ def test_the_post_script_prints_the_worst_skew(tmp_path):
 
 @pytest.mark.parametrize("log", [None, log_of(DELAYS).replace("1.300000e+02", "nan?")])
 def test_the_post_script_fails_on_a_missing_or_garbled_log(tmp_path, log):
-    if log is not None:
-        (tmp_path / "run.log").write_text(log)
-    result = post(tmp_path)
-    assert result.returncode == 1
-    assert "worst_ps" not in result.stdout
+    decks.assert_post_step_fails("skew", tmp_path, log, "worst_ps")
 
 
 # CANDIDATE NETLISTS

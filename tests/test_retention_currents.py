@@ -15,7 +15,7 @@ BAD = decks.ROOT / "tests" / "cases" / "dual_edge" / "bad"
 def one_point(tmp_path, corner_name, supply, point, probes=()):
     """The balance of one state and tested node, and the log with any probe lines echoed after its op."""
     subckt = study.load(CELL)
-    corner = study.find_corner(corner_name)
+    corner = decks.corner(corner_name)
     lines = study.deck(subckt, corner, supply, [point]).splitlines()
     last = lines.index(f"echo {ngspice.LAST}")
     log = ngspice.run_deck("\n".join([*lines[:last], *probes, *lines[last:]]) + "\n", tmp_path)
@@ -114,7 +114,7 @@ def test_an_ngspice_failure_fails(capsys, tmp_path):
 
 def test_a_missing_or_unparsed_current_fails():
     subckt = study.load(CELL)
-    corner = study.find_corner("tt_025C_1v80")
+    corner = decks.corner("tt_025C_1v80")
     point = (1, 1, "Q")
     names = [study.figure_name("s1h_Q", device, terminal)
              for device, terminals in study.touching(subckt, ("Q",)).items() for terminal in terminals]

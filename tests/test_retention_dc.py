@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -128,9 +125,7 @@ def test_a_run_that_starts_below_the_corner_supply_fails():
 # POST STEP
 
 def post(folder, vdd="1.8"):
-    return subprocess.run([sys.executable, "-m", "ivdex.bench_figures", "retention_dc"], cwd=ROOT,
-                          capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd))
+    return decks.post_step("retention_dc", folder, SIGNOFF_VDD=vdd)
 
 
 def test_the_post_step_prints_lowest_v(tmp_path):
@@ -143,11 +138,7 @@ def test_the_post_step_prints_lowest_v(tmp_path):
 
 @pytest.mark.parametrize("log", [None, log_of().replace("retention_dc 1 0.5 0.5", "retention_dc 1 0.5 x")])
 def test_the_post_step_fails_on_a_missing_or_garbled_log(tmp_path, log):
-    if log is not None:
-        (tmp_path / "run.log").write_text(log)
-    result = post(tmp_path)
-    assert result.returncode == 1
-    assert "lowest_v" not in result.stdout
+    decks.assert_post_step_fails("retention_dc", tmp_path, log, "lowest_v", SIGNOFF_VDD="1.8")
 
 
 def test_the_post_step_fails_on_another_corner_supply(tmp_path):

@@ -13,7 +13,7 @@ FAKES = ROOT / "tests" / "cases" / "characterise"
 
 
 def corner(name):
-    return next(c for c in corners.load() if c.name == name)
+    return corners.find(name)
 
 
 # NETLIST

@@ -54,6 +54,15 @@ def load(path=LIMITS):
     return corners
 
 
+def find(name, path=LIMITS):
+    """The corner of that name in the limits file."""
+    found = load(path)
+    for corner in found:
+        if corner.name == name:
+            return corner
+    raise CornerError(f"no corner {name!r} in {path}; there are {[c.name for c in found]}")
+
+
 def spice_options(path=CONFIG):
     """The [spice] options of the sign-off configuration, so that both simulate alike."""
     options = _read(path).get("spice", {}).get("options", "")

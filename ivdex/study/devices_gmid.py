@@ -92,13 +92,9 @@ def find_corner(name, limits=corners.LIMITS):
     if kit != KIT:
         raise GmidError(f"{limits}: kit {kit!r} has no {' or '.join(MODELS.values())}; only {KIT} does")
     try:
-        found = corners.load(limits)
+        return corners.find(name, limits)
     except corners.CornerError as error:
         raise GmidError(str(error)) from None
-    for corner in found:
-        if corner.name == name:
-            return corner
-    raise GmidError(f"no corner {name!r} in {limits}; there are {[c.name for c in found]}")
 
 
 def check_device(polarity, width, length):

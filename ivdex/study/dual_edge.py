@@ -224,7 +224,7 @@ def jobs(names, corner_names):
 
 def run_job(job, folder):
     name, corner_name, kind, point = job
-    corner = next(c for c in corners.load() if c.name == corner_name)
+    corner = corners.find(corner_name)
     if name == KIT_FLOP:
         return static_retention(None, corner, Path(folder) / name / corner_name / kind, kit=True)
     path = netlist_path(name)

@@ -29,6 +29,7 @@ INNER = ("XN_P", "XP_P", "SN_P", "SP_P", "XN_N", "XP_N", "SN_N", "SP_N")
 # at half the supply. Only then does the off half, which pulls Z toward the open latch's output,
 # weigh against the Schmitt inverter's own devices.
 TESTS = ("M", "Y", "YZ", "Z", "Q", "CK", "CKB")
+POINTS = [(stored, clk, test) for stored, clk in STATES for test in TESTS]
 
 
 class RetentionError(RuntimeError):
@@ -140,7 +141,7 @@ def deck(subckt, corner, supply, points=None):
     """One deck for one corner and supply. Every device terminal on a held node goes through its own
     0 V source, so that the current it takes from the node can be read; every held node, D and CLK
     have a source that each point sets, followed by an op and the currents of the tested node."""
-    points = points if points is not None else [(stored, clk, test) for stored, clk in STATES for test in TESTS]
+    points = POINTS if points is None else points
     lines = [f"* current balances of the held state of {subckt.name} at {corner.name}, {supply:g} V",
              *corners.header(corner, corners.spice_options()),
              f"vvpwr VPWR 0 {supply:g}", "vvgnd VGND 0 0", f"vvpb VPB 0 {supply:g}", "vvnb VNB 0 0",
@@ -179,7 +180,7 @@ def deck(subckt, corner, supply, points=None):
 def balances(subckt, corner, supply, log, points=None):
     """The balance of every point from a run's log. A device's current into the node is the negative
     of what its split sources take from it."""
-    points = points if points is not None else [(stored, clk, test) for stored, clk in STATES for test in TESTS]
+    points = POINTS if points is None else points
     found = []
     for stored, clk, test in points:
         tested = members(test, clk)
@@ -196,17 +197,10 @@ def balances(subckt, corner, supply, log, points=None):
 
 def run(path, corner_name, supply, out):
     subckt = load(path)
-    corner = find_corner(corner_name)
+    corner = corners.find(corner_name)
     folder = Path(out) / f"{corner.name}_{supply:g}"
     log = ngspice.run_deck(deck(subckt, corner, supply), folder)
     return balances(subckt, corner, supply, log)
-
-
-def find_corner(name):
-    for corner in corners.load():
-        if corner.name == name:
-            return corner
-    raise RetentionError(f"no corner {name} in {corners.LIMITS}")
 
 
 # TABLE
@@ -230,20 +224,27 @@ def shown_node(balance):
     return "+".join(balance.members)
 
 
+def row(balance):
+    device, current = balance.worst_device
+    return (f"| {balance.corner} | {balance.supply:g} | {shown_node(balance)} | {balance.state} "
+            f"| {picoamps(balance.holding)} | {device or 'none'} | {picoamps(current)} "
+            f"| {picoamps(balance.disturbing)} | {shown_ratio(balance.ratio)} |")
+
+
+def header(state):
+    return [f"| corner | supply V | node | {state} | hold pA | largest disturbing device | its pA | disturbing pA "
+            "| hold/disturb |", "|---|---|---|---|---|---|---|---|---|"]
+
+
 def table(found):
-    lines = ["| corner | supply V | node | worst state | hold pA | largest disturbing device | its pA "
-             "| disturbing pA | hold/disturb |", "|---|---|---|---|---|---|---|---|---|"]
+    lines = header("worst state")
     for corner in CORNERS:
         for supply in SUPPLIES:
             for test in TESTS:
                 group = [b for b in found if (b.corner, b.supply, b.test) == (corner, supply, test)]
                 if not group:
                     continue
-                picked = worst(group)
-                device, current = picked.worst_device
-                lines.append(f"| {corner} | {supply:g} | {shown_node(picked)} | {picked.state} "
-                             f"| {picoamps(picked.holding)} | {device or 'none'} | {picoamps(current)} "
-                             f"| {picoamps(picked.disturbing)} | {shown_ratio(picked.ratio)} |")
+                lines.append(row(worst(group)))
     return "\n".join(lines)
 
 
@@ -258,13 +259,7 @@ def write_states(found, folder):
                 role = "holding" if value > 0 else "disturbing" if value < 0 else "none"
                 writer.writerow([balance.corner, f"{balance.supply:g}", balance.stored, balance.clk,
                                  shown_node(balance), device, f"{value + 0.0:.6e}", role])
-    lines = ["| corner | supply V | node | state | hold pA | largest disturbing device | its pA | disturbing pA "
-             "| hold/disturb |", "|---|---|---|---|---|---|---|---|---|"]
-    for balance in found:
-        device, current = balance.worst_device
-        lines.append(f"| {balance.corner} | {balance.supply:g} | {shown_node(balance)} | {balance.state} "
-                     f"| {picoamps(balance.holding)} | {device or 'none'} | {picoamps(current)} "
-                     f"| {picoamps(balance.disturbing)} | {shown_ratio(balance.ratio)} |")
+    lines = header("state") + [row(balance) for balance in found]
     (folder / "states.md").write_text("\n".join(lines) + "\n")
 
 
@@ -280,7 +275,7 @@ def main(argv=None):
     try:
         load(args.cdl)
         for corner in CORNERS:
-            find_corner(corner)
+            corners.find(corner)
         with ProcessPoolExecutor(args.jobs) as pool:
             runs = list(pool.map(run, [args.cdl] * len(work), [w[0] for w in work], [w[1] for w in work],
                                  [args.out] * len(work)))

@@ -104,7 +104,7 @@ The latches therefore meet the retention row as the specification states it, but
 
 The deck prints, for every level, the holding latch's storage nodes (M and Y of latch N with CLK high, of latch P with CLK low) and Q of each copy, halfway through the hold and at its end. `python3 -m ivdex.bench_figures retention_dc`, the bench's post step, counts a level as held only where every one of those nodes is on its own side of half the supply at both times and moved by at most 1% of the supply between them. `lowest_v` is the last level held before the first level lost. A missing or garbled line, a level out of order, a step over 10 mV or a first level other than the corner supply fails the run.
 
-The bench reads `lowest_v` the same with holds of 1, 10 and 100 s on the first sizing (scratch runs on 22fc8f0), and a run takes about 11 s of ngspice at either corner. The kit's `sky130_fd_sc_hd__dfxtp_1` runs through the same deck with its probes moved to its master (CLK high) and slave (CLK low) latches (`dual_edge.moved_probes`).
+On the first sizing, scratch runs of the deck's drafts before 22fc8f0 read the same levels with holds of 1, 10 and 100 s at tt and of 1 and 10 s at ss, and a run takes about 11 s of ngspice at either corner. The kit's `sky130_fd_sc_hd__dfxtp_1` runs through the same deck with its probes moved to its master (CLK high) and slave (CLK low) latches (`dual_edge.moved_probes`).
 
 ### Where the first sizing lost its state
 
