@@ -170,3 +170,33 @@ class Cell:
         # fixed timestamp so that a rebuilt GDS equals the last one
         library.write_gds(str(path), timestamp=EPOCH)
 
+
+def close_gaps(rects):
+    """Fill each gap narrower than poly.2 between poly pieces of one contact: with the strip between
+    them where they face each other across at least the least width, else with their hull."""
+    rects = list(rects)
+    space, width = tech.rule("poly.2"), tech.rule("poly.1a")
+    changed = True
+    while changed:
+        changed = False
+        for i, first in enumerate(rects):
+            for second in rects[i + 1:]:
+                if not 0 < first.distance(second) < space or covered(gap_box(first, second), rects):
+                    continue
+                x0, x1 = max(first.x0, second.x0), min(first.x1, second.x1)
+                y0, y1 = max(first.y0, second.y0), min(first.y1, second.y1)
+                if x1 - x0 >= width:
+                    fill = Rect("poly", x0, min(first.y1, second.y1), x1, max(first.y0, second.y0), first.net)
+                elif y1 - y0 >= width:
+                    fill = Rect("poly", min(first.x1, second.x1), y0, max(first.x0, second.x0), y1, first.net)
+                else:
+                    fill = Rect("poly", min(first.x0, second.x0), min(first.y0, second.y0),
+                                max(first.x1, second.x1), max(first.y1, second.y1), first.net)
+                if fill in rects:
+                    continue
+                rects.append(fill)
+                changed = True
+                break
+            if changed:
+                break
+    return rects

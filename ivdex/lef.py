@@ -20,14 +20,14 @@ def _rect(rect):
 
 
 def site():
-    return (GENERATED.format(source="ivdex.template") +
-            "VERSION 5.7 ;\n"
-            f"SITE {template.SITE_NAME}\n"
-            "  SYMMETRY Y ;\n"
-            "  CLASS CORE ;\n"
-            f"  SIZE {_um(template.SITE_WIDTH)} BY {_um(template.ROW_HEIGHT)} ;\n"
-            f"END {template.SITE_NAME}\n"
-            "END LIBRARY\n")
+    text = GENERATED.format(source="ivdex.template") + "VERSION 5.7 ;\n"
+    for name, rows in ((template.SITE_NAME, 1), (template.DOUBLE_SITE_NAME, 2)):
+        text += (f"SITE {name}\n"
+                 "  SYMMETRY Y ;\n"
+                 "  CLASS CORE ;\n"
+                 f"  SIZE {_um(template.SITE_WIDTH)} BY {_um(rows * template.ROW_HEIGHT)} ;\n"
+                 f"END {name}\n")
+    return text + "END LIBRARY\n"
 
 
 def tracks():
@@ -53,7 +53,8 @@ def macro(cell, welltap=False):
     text += "  CLASS CORE WELLTAP ;\n" if welltap else "  CLASS CORE ;\n"
     text += f"  FOREIGN {cell.name} ;\n  ORIGIN 0.000 0.000 ;\n"
     text += f"  SIZE {_um(cell.width)} BY {_um(cell.height)} ;\n"
-    text += f"  SYMMETRY X Y ;\n  SITE {template.SITE_NAME} ;\n"
+    name = template.SITE_NAME if cell.height == template.ROW_HEIGHT else template.DOUBLE_SITE_NAME
+    text += f"  SYMMETRY X Y ;\n  SITE {name} ;\n"
     for name in sorted(ports):
         port = ports[name]
         text += f"  PIN {name}\n    DIRECTION {port.direction} ;\n    USE {port.use} ;\n"

@@ -4,6 +4,7 @@ from .layout import Cell, Label, Port, Rect
 ROW_HEIGHT = 2380
 SITE_WIDTH = 460
 SITE_NAME = "unitiv"
+DOUBLE_SITE_NAME = "unitivdbl"     # two rows, the upper one flipped
 
 RAIL_HALF = 240                 # met1 rails 0.48 um wide, centred on the cell edges
 LI_RAIL_HALF = tech.rule("li.1") // 2

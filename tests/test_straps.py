@@ -1,3 +1,4 @@
+import ast
 from pathlib import Path
 
 import pytest
@@ -56,7 +57,7 @@ def offered(cell, gates):
     hubs = [layout.add(grid.Node("group", g.polys[0].x0, g.polys[0].y0, (), 0.0, g.net, number))
             for number, g in enumerate(gates)]
     fixed = grid.ShapeIndex((None, r) for r in cell.shapes if r.layer in grid.WIRED)
-    straps.add(layout, gates, hubs, fixed, grid.surroundings(cell), cell.on("poly"), cell.width)
+    grid.add_straps(layout, gates, hubs, fixed, grid.surroundings(cell), cell.on("poly"), cell.width)
     return layout, [number for number, node in enumerate(layout.nodes) if node.kind == "strap"]
 
 
@@ -190,3 +191,11 @@ def test_strapped_pair_routes_clean_in_the_kit_deck(tmp_path, monkeypatch):
     assert not found, [router.describe(p) for p in found]
     cell.write_gds(tmp_path / "tgpair.gds")
     assert kit_drc.violations(tmp_path / "tgpair.gds", "tgpair", tmp_path) == {}
+
+
+def test_straps_do_not_import_the_grid():
+    source = (Path(straps.__file__)).read_text()
+    tree = ast.parse(source)
+    imported = [alias.name for node in ast.walk(tree) if isinstance(node, ast.ImportFrom) and node.level == 1
+                for alias in node.names]
+    assert imported == []

@@ -5,7 +5,7 @@ import numpy
 from scipy import sparse
 
 from .. import tech, template
-from ..layout import Rect, covered, gap_box, subtract
+from ..layout import Rect, close_gaps, covered, subtract
 from . import straps
 
 LI_HALF = tech.rule("li.1") // 2
@@ -286,37 +286,6 @@ def contact_shapes(gates, x, y0, tall_poly, tall_li):
     return tuple(close_gaps(poly)) + (licon, li)
 
 
-def close_gaps(rects):
-    """Fill each gap narrower than poly.2 between poly pieces of one contact: with the strip between
-    them where they face each other across at least the least width, else with their hull."""
-    rects = list(rects)
-    space, width = tech.rule("poly.2"), tech.rule("poly.1a")
-    changed = True
-    while changed:
-        changed = False
-        for i, first in enumerate(rects):
-            for second in rects[i + 1:]:
-                if not 0 < first.distance(second) < space or covered(gap_box(first, second), rects):
-                    continue
-                x0, x1 = max(first.x0, second.x0), min(first.x1, second.x1)
-                y0, y1 = max(first.y0, second.y0), min(first.y1, second.y1)
-                if x1 - x0 >= width:
-                    fill = Rect("poly", x0, min(first.y1, second.y1), x1, max(first.y0, second.y0), first.net)
-                elif y1 - y0 >= width:
-                    fill = Rect("poly", min(first.x1, second.x1), y0, max(first.x0, second.x0), y1, first.net)
-                else:
-                    fill = Rect("poly", min(first.x0, second.x0), min(first.y0, second.y0),
-                                max(first.x1, second.x1), max(first.y1, second.y1), first.net)
-                if fill in rects:
-                    continue
-                rects.append(fill)
-                changed = True
-                break
-            if changed:
-                break
-    return rects
-
-
 def legal_contact(shapes, net, fixed_poly, near):
     """The implant changes that a contact needs, or None where it breaks a rule against the placed cell."""
     extra = contact_extras(shapes, net, fixed_poly, near)
@@ -557,7 +526,7 @@ def build(cell, terminals, gates, ports, off_grid=False):
         if not count:
             group = gates[number]
             raise GridError(f"gate group {group.name or group.net} has no legal poly contact position")
-    straps.add(grid, gates, hubs, fixed, near, fixed_poly, width)
+    add_straps(grid, gates, hubs, fixed, near, fixed_poly, width)
 
     # TERMINALS
     for terminal in terminals:
@@ -591,6 +560,14 @@ def build(cell, terminals, gates, ports, off_grid=False):
 
     find_conflicts(grid)
     return grid
+
+
+def add_straps(layout, gates, hubs, fixed, near, fixed_poly, width):
+    """Strap nodes, each joined to the hubs of the two gate groups that it joins."""
+    for left, right, rects, cost in straps.offers(gates, fixed, near, fixed_poly, width):
+        node = layout.add(Node("strap", rects[0].x0, rects[0].y0, rects, cost, gates[left].net))
+        layout.join(node, hubs[left])
+        layout.join(node, hubs[right])
 
 
 def reach(first, second):

@@ -3,8 +3,7 @@ from itertools import combinations
 from math import isqrt
 
 from .. import tech, template
-from ..layout import Rect
-from . import grid
+from ..layout import Rect, close_gaps
 
 WIDTH = tech.rule("poly.1a")
 HALF = WIDTH // 2
@@ -22,15 +21,14 @@ cache = {}                      # pair geometry moved to x = 0: its straps and t
 
 # GRID NODES
 
-def add(layout, gates, hubs, fixed, near, fixed_poly, width):
-    """Strap nodes between gate groups of one net in neighbouring gate columns, each joined to the
-    two groups' hubs."""
+def offers(gates, fixed, near, fixed_poly, width):
+    """Straps between gate groups of one net in neighbouring gate columns: (left group, right group,
+    shapes, cost) for each."""
+    found = []
     for left, right in pairs(gates, near):
-        net = gates[left].net
         for rects, cost in offered(gates[left], gates[right], fixed, near, fixed_poly, width):
-            node = layout.add(grid.Node("strap", rects[0].x0, rects[0].y0, rects, cost, net))
-            layout.join(node, hubs[left])
-            layout.join(node, hubs[right])
+            found.append((left, right, rects, cost))
+    return found
 
 
 def column(group):
@@ -193,7 +191,7 @@ def settle(rects, own, obstacles):
     """The strap with its gaps to its own net's poly filled, or None where any piece breaks a rule.
     Straps carry no licon, so they need no npc and meet no npc rule."""
     rects = list(rects)
-    fills = [r for r in grid.close_gaps(rects + own) if r not in rects and r not in own]
+    fills = [r for r in close_gaps(rects + own) if r not in rects and r not in own]
     for rect in rects + fills:
         if any(rect.overlaps(o) or rect.distance(o) < space for o, space in obstacles):
             return None
