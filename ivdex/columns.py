@@ -15,10 +15,33 @@ GATE_PITCH = 460
 PAD_WIDTH = tech.rule("licon.1") + 2 * tech.rule("licon.8")
 EMPTY = "."
 UNCONTACTED = "~"
+CROSSING = "="                  # poly of a net over a p band without a device, toward the other row
+ROW_BAR = "|"
+ONE_ROW = ("n", "p")
+TWO_ROWS = ("n", "p", "p2", "n2")   # bottom to top; the upper row is flipped under the shared VPWR rail
+# field poly keeps poly.4 from the diffusion ends beside it
+CONTACT_TO_CROSSING = LICON_HALF + tech.rule("licon.5a") + tech.rule("poly.4") + tech.rule("poly.1a") // 2
 
 
 class OrderError(ValueError):
     pass
+
+
+class Bands(dict):
+    """Diffusion runs by band, with the poly crossings of a two-row order: {(line, band): net}."""
+
+    def __init__(self, runs, names, crossings=None):
+        super().__init__(runs)
+        self.names = names
+        self.crossings = crossings or {}
+
+
+def band_kind(band):
+    return band[0]
+
+
+def band_row(band):
+    return 1 if band.endswith("2") else 0
 
 
 @dataclass
@@ -32,6 +55,8 @@ class Placement:
 
 
 def read_order(path):
+    """Columns of one row as 'N P', or of two rows as 'N P | P N', the lower row's bands then the
+    upper row's, bottom to top."""
     path = Path(path)
     if not path.is_file():
         raise OrderError(f"column order {path} is missing")
@@ -41,12 +66,23 @@ def read_order(path):
         if not text:
             continue
         words = text.split()
-        if len(words) != 2:
+        if ROW_BAR in text:
+            if len(words) != 5 or words[2] != ROW_BAR or ROW_BAR in "".join(words[:2] + words[3:]):
+                raise OrderError(f"{path}:{number}: a two-row column is 'N P | P N', an n and a p item for each "
+                                 f"row, not {text!r}")
+            words = words[:2] + words[3:]
+        elif len(words) != 2:
             raise OrderError(f"{path}:{number}: a column needs an n-band item and a p-band item, not {text!r}")
+        if lines and len(words) != len(lines[0]):
+            raise OrderError(f"{path}:{number}: every column of an order spans the same rows, not {text!r}")
         lines.append(tuple(words))
     if not lines:
         raise OrderError(f"{path}: no columns")
     return lines
+
+
+def band_names(lines):
+    return TWO_ROWS if len(lines[0]) == 4 else ONE_ROW
 
 
 def widening(lines, extra):
@@ -98,12 +134,19 @@ def runs_of(lines, subckt):
     kinds = {"n": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8"), "p": ("sky130_fd_pr__pfet_01v8",)}
     found = {d.name: d for d in subckt.devices}
     seen = set()
-    bands = {}
-    for column, band in enumerate(("n", "p")):
+    names = band_names(lines)
+    bands, crossings = {}, {}
+    for column, band in enumerate(names):
         runs, current = [], None
         for line, items in enumerate(lines):
             item = items[column]
             gate_line = line % 2 == 1
+            if item.startswith(CROSSING):
+                if names == ONE_ROW or band_kind(band) != "p" or not gate_line or len(item) == 1:
+                    raise OrderError(f"line {line + 1}: a crossing {item} stands on a gate line in a p band of a "
+                                     "two-row order and names a net")
+                crossings[line, band] = item[1:]
+                item = EMPTY
             if gate_line:
                 if item == EMPTY:
                     if current is not None:
@@ -113,7 +156,7 @@ def runs_of(lines, subckt):
                 device = found.get(item)
                 if device is None:
                     raise OrderError(f"line {line + 1}: no device {item} in {subckt.name}")
-                if device.model not in kinds[band]:
+                if device.model not in kinds[band_kind(band)]:
                     raise OrderError(f"line {line + 1}: {item} is no {band}-band device")
                 if item in seen:
                     raise OrderError(f"line {line + 1}: {item} is placed twice")
@@ -160,14 +203,22 @@ def runs_of(lines, subckt):
     missing = sorted(set(found) - seen)
     if missing:
         raise OrderError(f"devices not placed: {', '.join(missing)}")
-    return bands
+    result = Bands(bands, names, crossings)
+    for (line, band), net in crossings.items():
+        other = "p2" if band == "p" else "p"
+        if net not in (crossings.get((line, other)), gate_net(result, line, other)):
+            raise OrderError(f"line {line + 1}: the crossing of {net} in band {band} meets no poly of {net} in band "
+                             f"{other}")
+    return result
 
 
 # POSITIONS
 
 def positions(lines, bands, pitch=GATE_PITCH, extra=None):
     """x of every line, each as far left as the rules allow."""
-    length = {}
+    names = getattr(bands, "names", ONE_ROW)
+    crossings = getattr(bands, "crossings", {})
+    length = {key: tech.rule("poly.1a") for key in crossings}
     contacted = {}
     for band, runs in bands.items():
         for run in runs:
@@ -176,22 +227,28 @@ def positions(lines, bands, pitch=GATE_PITCH, extra=None):
                     contacted[line, band] = not item.startswith(UNCONTACTED)
                 else:
                     length[line, band] = item.l
-    gate_lines = [line for line in range(1, len(lines), 2) if any((line, b) in length for b in "np")]
-    split = [line for line in gate_lines if all((line, b) in length for b in "np")
-             and gate_net(bands, line, "n") != gate_net(bands, line, "p")]
+    gate_lines = [line for line in range(1, len(lines), 2) if any((line, b) in length for b in names)]
+    split = [line for line in gate_lines
+             if any(all((line, b) in length for b in pair) and gate_net(bands, line, pair[0]) != gate_net(bands, line, pair[1])
+                    for pair in (names[:2], names[2:]) if pair)]
 
     def longest(line):
-        return max(length.get((line, b), 0) for b in "np")
+        return max(length.get((line, b), 0) for b in names)
+
+    def to_gate(line, band):
+        if (line, band) in crossings:
+            return CONTACT_TO_CROSSING
+        return CONTACT_TO_GATE + length[line, band] // 2
 
     xs = []
     for line in range(len(lines)):
         need = [SIDE_CONTACT]
         if line >= 1:
-            for band in "np":
+            for band in names:
                 if contacted.get((line - 1, band)) and (line, band) in length:
-                    need.append(xs[line - 1] + CONTACT_TO_GATE + length[line, band] // 2)
+                    need.append(xs[line - 1] + to_gate(line, band))
                 if (line - 1, band) in length and contacted.get((line, band)):
-                    need.append(xs[line - 1] + CONTACT_TO_GATE + length[line - 1, band] // 2)
+                    need.append(xs[line - 1] + to_gate(line - 1, band))
                 if contacted.get((line, band)) and (line - 1, band) not in length:
                     # a break in this band since the last contact
                     earlier = [l for l in range(line - 2, -1, -2) if contacted.get((l, band))]
@@ -206,9 +263,9 @@ def positions(lines, bands, pitch=GATE_PITCH, extra=None):
                 if line in split or previous in split:
                     gap = max(gap, split_reach(longest(line), longest(previous)), split_reach(longest(previous), longest(line)))
                 need.append(xs[previous] + gap)
-        if line in split and line >= 1 and any(contacted.get((line - 1, b)) for b in "np"):
+        if line in split and line >= 1 and any(contacted.get((line - 1, b)) for b in names):
             need.append(xs[line - 1] + split_contact(longest(line)))
-        if line - 1 in split and any(contacted.get((line, b)) for b in "np"):
+        if line - 1 in split and any(contacted.get((line, b)) for b in names):
             need.append(xs[line - 1] + split_contact(longest(line - 1)))
         x = max(need) + (extra or {}).get(line, 0)
         xs.append(math.ceil(x / tech.GRID_NM) * tech.GRID_NM)
@@ -216,7 +273,11 @@ def positions(lines, bands, pitch=GATE_PITCH, extra=None):
 
 
 def gate_net(bands, line, band):
-    for run in bands[band]:
+    """The net of the poly at a gate line in one band: a device's gate or a crossing."""
+    crossing = getattr(bands, "crossings", {}).get((line, band))
+    if crossing:
+        return crossing
+    for run in bands.get(band, ()):
         for number, item in run:
             if number == line and not isinstance(item, str):
                 return item.gate
@@ -243,48 +304,96 @@ def place(name, subckt, lines, sites=None, widen=(), pitch=GATE_PITCH):
         for line in widen:
             extra[line] = extra.get(line, 0) + share
         xs, split = positions(lines, bands, pitch, extra)
-    cell = template.new_cell(name, sites or least)
+    names = bands.names
+    rows = 2 if names == TWO_ROWS else 1
+    cell = template.new_cell(name, sites or least, rows=rows)
     if any(x > cell.width - SIDE_CONTACT for x in xs):
         raise DeviceError(f"{name}: the columns do not fit {sites} sites")
     template.body_ports(cell)
     template.npc_band(cell)
 
-    runs, terminals, poly = [], [], {}
-    for band in ("n", "p"):
+    runs, terminals, poly, crossing = [], [], {}, set()
+    for band in names:
+        upper = band_row(band) == 1
+        kind_band = band_kind(band)
         for number, run in enumerate(bands[band]):
             gates = [Gate(xs[line], item.gate, item.l) for line, item in run[1::2]]
             nets = [None if item.startswith(UNCONTACTED) else item for _, item in run[0::2]]
             width = run[1][1].w
-            kind = "sky130_fd_pr__pfet_01v8" if band == "p" else (
+            kind = "sky130_fd_pr__pfet_01v8" if kind_band == "p" else (
                 "sky130_fd_pr__nfet_01v8" if width >= tech.rule("difftap.2") else "sky130_fd_pr__special_nfet_01v8")
-            drawn = devices.diffusion_run(band, kind, width, gates, nets, f"{band.upper()}{number}",
+            label = f"{kind_band.upper()}U{number}" if upper else f"{kind_band.upper()}{number}"
+            drawn = devices.diffusion_run(kind_band, kind, width, gates, nets, label,
                                           ends=(xs[run[0][0]], xs[run[-1][0]]))
+            if upper:
+                drawn = flipped(drawn)
             cell.add(*drawn.shapes)
             runs.append(drawn)
             terminals += drawn.terminals
             for (line, _), rect in zip(run[1::2], drawn.poly):
                 poly[line, band] = rect
+    for (line, band), net in bands.crossings.items():
+        rect = crossing_poly(xs[line], net)
+        poly[line, band] = template.flip(rect) if band_row(band) == 1 else rect
+        crossing.add((line, band))
+        check_crossing(poly[line, band], cell.on("diff"))
+        cell.add(poly[line, band])
 
     gates = []
+    widths = {l: max(r.width for (other, _), r in poly.items() if other == l) for l, _ in poly}
     for line in sorted({line for line, _ in poly}):
-        n_gate, p_gate = poly.get((line, "n")), poly.get((line, "p"))
-        if line in split:
-            widths = {l: max(r.width for (other, _), r in poly.items() if other == l) for l, _ in poly}
-            contacts = [xs[other] for other in (line - 1, line + 1)
-                        if any(other == l and isinstance(item, str) and not item.startswith(UNCONTACTED)
-                               for band in bands.values() for run in band for l, item in run)]
-            check_split(xs[line], max(n_gate.width, p_gate.width),
-                        [(xs[other], widths[other]) for other in (line - 2, line + 2) if other in widths], contacts)
-        if n_gate is not None and p_gate is not None and n_gate.net == p_gate.net:
-            joined = devices.gate_column(xs[line], n_gate.net, n_gate, p_gate)
-            cell.add(*joined)
-            gates.append(GateGroup(n_gate.net, (n_gate, p_gate, *joined), f"column {line + 1}"))
-        else:
-            for rect in (n_gate, p_gate):
-                if rect is not None:
-                    gates.append(GateGroup(rect.net, (rect,), f"column {line + 1}"))
+        # the p bands' poly of one net continues under the middle rail
+        lower, upper = poly.get((line, "p")), poly.get((line, "p2"))
+        tied = rows == 2 and lower is not None and upper is not None and lower.net == upper.net
+        if tied:
+            cell.add(Rect("poly", max(lower.x0, upper.x0), lower.y1 - tech.GRID_NM, min(lower.x1, upper.x1),
+                          upper.y0 + tech.GRID_NM, lower.net))
+        for row, (n_band, p_band) in enumerate((("n", "p"), ("n2", "p2"))[:rows]):
+            n_gate, p_gate = poly.get((line, n_band)), poly.get((line, p_band))
+            if n_gate is not None and p_gate is not None and n_gate.net != p_gate.net:
+                contacts = [xs[other] for other in (line - 1, line + 1)
+                            if any(other == l and isinstance(item, str) and not item.startswith(UNCONTACTED)
+                                   for band in bands.values() for run in band for l, item in run)]
+                check_split(xs[line], max(n_gate.width, p_gate.width),
+                            [(xs[other], widths[other]) for other in (line - 2, line + 2) if other in widths], contacts)
+            if n_gate is not None and p_gate is not None and n_gate.net == p_gate.net:
+                joined = devices.gate_column(xs[line], n_gate.net, n_gate, p_gate)
+                cell.add(*joined)
+                found = [((n_band, p_band), (n_gate, p_gate, *joined))]
+            else:
+                found = [((band, ), (rect, )) for band, rect in ((n_band, n_gate), (p_band, p_gate)) if rect is not None]
+            label = f"column {line + 1}" + (f", row {row + 1}" if rows == 2 else "")
+            for members, polys in found:
+                # a group of crossings alone joins the rows but is no terminal of its net
+                gates.append(GateGroup(polys[0].net, polys, label,
+                                       terminal=any((line, band) not in crossing for band in members),
+                                       tie=f"column {line + 1}" if tied and p_band in members else None))
     devices.check_spacing(cell.shapes, cell.width)
     return Placement(cell, runs, terminals, gates, xs, split)
+
+
+def check_crossing(rect, diffusion):
+    """Refuse field poly of a crossing that meets diffusion or stands closer to it than poly.4,
+    because poly over diffusion is a gate."""
+    for other in diffusion:
+        if rect.overlaps(other) or rect.distance(other) < tech.rule("poly.4"):
+            raise DeviceError(f"the crossing of {rect.net} at x = {tech.um((rect.x0 + rect.x1) // 2)} um stands "
+                              f"{tech.um(rect.distance(other))} um from diffusion, under poly.4")
+
+
+def crossing_poly(x, net):
+    """Field poly over the lower p band, from the channel's side to the middle rail's, as a gate would be."""
+    half, endcap = tech.rule("poly.1a") // 2, tech.rule("poly.8")
+    return Rect("poly", x - half, template.PBAND[0] - endcap, x + half, template.PBAND[1] + endcap, net)
+
+
+def flipped(run):
+    """A run drawn in the lower row, moved into the flipped upper row."""
+    run.shapes = [template.flip(r) for r in run.shapes]
+    run.diffusion = template.flip(run.diffusion)
+    run.poly = [template.flip(r) for r in run.poly]
+    run.terminals = [devices.Terminal(t.net, template.flip(t.li), t.x) for t in run.terminals]
+    return run
 
 
 def load(cdl, order, name=None):

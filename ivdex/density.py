@@ -17,6 +17,7 @@ class Column:
     poly: list = field(default_factory=list)      # nets crossing in a poly strap
     joined: bool = False                          # one net contacted in both bands
     supplies: list = field(default_factory=list)  # bands holding the other band's rail
+    row: int = 0                                  # the row of a two-row order, from the bottom
 
     @property
     def capacity(self):
@@ -57,26 +58,49 @@ def channel_tracks(n_width=None, p_width=None):
     return (room - tech.rule("li.1")) // (tech.rule("li.1") + tech.rule("li.3")) + 1
 
 
-def terminals(bands):
-    """Lines at which each net has a terminal, and the items of every line by band."""
+@dataclass(frozen=True)
+class Crossing:
+    """Poly of a net over a p band with no device, contacted in the row's channel like a gate."""
+    gate: str
+    w: int = None
+
+
+def terminals(bands, row=None):
+    """Lines at which each net has a terminal, and the items of every line by band kind (n or p),
+    in every band or in one row's bands. A crossing under the middle rail is a terminal of its net
+    in the row that it enters."""
     found, items = {}, {}
     for band, runs in bands.items():
+        if row is not None and columns.band_row(band) != row:
+            continue
+        kind = columns.band_kind(band)
         for run in runs:
             for line, item in run:
-                items[line, band] = item
+                items[line, kind] = item
                 if isinstance(item, str):
                     if not item.startswith(columns.UNCONTACTED):
                         found.setdefault(item, set()).add(line)
                 else:
                     found.setdefault(item.gate, set()).add(line)
+    for (line, band), net in getattr(bands, "crossings", {}).items():
+        if row is None or columns.band_row(band) == row:
+            items[line, columns.band_kind(band)] = Crossing(net)
+            found.setdefault(net, set()).add(line)
     return found, items
 
 
 def count(subckt, lines, off_grid=False, straps=()):
-    """Density and capacity of every line of a column order. straps holds (net, first, last) for a
-    gate net joined in poly from gate line first to gate line last."""
+    """Density and capacity of every line of a column order, row by row. straps holds (net, first,
+    last) for a gate net joined in poly from gate line first to gate line last in the lower row."""
     bands = columns.runs_of(lines, subckt)
-    found, items = terminals(bands)
+    result = []
+    for row in range(len(bands.names) // 2):
+        result += count_row(bands, lines, row, off_grid, straps if row == 0 else ())
+    return result
+
+
+def count_row(bands, lines, row, off_grid, straps):
+    found, items = terminals(bands, row)
     rows = met1_rows(off_grid)
     for net, first, last in straps:
         if not {first, last} <= found.get(net, set()) or first % 2 == 0 or last % 2 == 0:
@@ -99,7 +123,7 @@ def count(subckt, lines, off_grid=False, straps=()):
         widths = {}
         for band in "np":
             near = [items.get((other, band)) for other in (line - 1, line, line + 1)]
-            sizes = [item.w for item in near if item is not None and not isinstance(item, str)]
+            sizes = [item.w for item in near if item is not None and not isinstance(item, str) and item.w]
             widths[band] = max(sizes) if sizes else None
         li1 = channel_tracks(widths["n"], widths["p"])
         met1 = rows
@@ -118,7 +142,7 @@ def count(subckt, lines, off_grid=False, straps=()):
             if not joined:
                 met1 -= len({item for item in contacted.values() if item not in SUPPLIES and found[item] - {line}})
         result.append(Column(line, gate, len(crossing), max(met1, 0), max(li1, 0), crossing, poly,
-                             joined, supplies))
+                             joined, supplies, row))
     return result
 
 
@@ -137,6 +161,25 @@ def joins(counted):
 def crossings(counted):
     """Supply contacts in the band opposite their own rail, two on a line that holds both."""
     return sum(len(column.supplies) for column in counted)
+
+
+def rail_crossings(bands):
+    """Gate lines at which a net passes under the middle rail: (line, net, kind), where kind is gate
+    for a gate line that continues into the other row and diffusion for a net that crosses on poly
+    over a break in both p bands."""
+    found = []
+    for line in sorted({line for line, _ in bands.crossings} | {line for band in ("p", "p2") if band in bands
+                                                                for run in bands[band] for line, _ in run[1::2]}):
+        lower, upper = columns.gate_net(bands, line, "p"), columns.gate_net(bands, line, "p2")
+        if lower is not None and lower == upper:
+            crossing = (line, "p") in bands.crossings and (line, "p2") in bands.crossings
+            found.append((line, lower, "diffusion" if crossing else "gate"))
+    return found
+
+
+def crossing_breaks(bands):
+    """Breaks in the p bands that the crossings take: one for each crossing item."""
+    return len(bands.crossings)
 
 
 def tightest(counted):

@@ -192,8 +192,9 @@ def gate_column(x, net, n_gate=None, p_gate=None):
         if n_gate.net != p_gate.net:
             raise DeviceError(f"gates at x = {tech.um(x)} um are on {n_gate.net} and {p_gate.net}; a split column "
                               "is not joined")
-        shapes.append(Rect("poly", max(n_gate.x0, p_gate.x0), n_gate.y1 - tech.GRID_NM, min(n_gate.x1, p_gate.x1),
-                           p_gate.y0 + tech.GRID_NM, net))
+        lower, upper = sorted((n_gate, p_gate), key=lambda rect: rect.y0)
+        shapes.append(Rect("poly", max(n_gate.x0, p_gate.x0), lower.y1 - tech.GRID_NM, min(n_gate.x1, p_gate.x1),
+                           upper.y0 + tech.GRID_NM, net))
     return shapes
 
 

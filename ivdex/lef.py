@@ -41,7 +41,10 @@ def tracks():
 
 
 def _well_rects(cell):
-    return cell.on("nwell"), [Rect("pwell", 0, 0, cell.width, template.NWELL_Y0)]
+    pwell = [Rect("pwell", 0, 0, cell.width, template.NWELL_Y0)]
+    if cell.height > template.ROW_HEIGHT:
+        pwell.append(Rect("pwell", 0, cell.height - template.NWELL_Y0, cell.width, cell.height))
+    return cell.on("nwell"), pwell
 
 
 def macro(cell, welltap=False):

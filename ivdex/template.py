@@ -56,17 +56,40 @@ if ROW_HEIGHT % 340:
     raise TemplateError("row height is not a whole number of met1 tracks")
 
 
-def new_cell(name, sites, kind="logic"):
+def new_cell(name, sites, kind="logic", rows=1):
+    """A cell one row high, or two with the upper row flipped so that both share the VPWR rail
+    and one n-well."""
     if sites < 1 or int(sites) != sites:
         raise TemplateError(f"{name}: width must be a whole number of sites, not {sites}")
+    if rows not in (1, 2):
+        raise TemplateError(f"{name}: a cell is one or two rows high, not {rows}")
+    if rows == 2 and kind != "logic":
+        raise TemplateError(f"{name}: only logic cells are two rows high")
     width = sites * SITE_WIDTH
-    cell = Cell(name, width, ROW_HEIGHT)
+    cell = Cell(name, width, rows * ROW_HEIGHT)
     _rails(cell)
     _wells(cell)
     _implants(cell, kind)
-    cell.add(Rect("areaid.standardc", 0, 0, width, ROW_HEIGHT),
-             Rect("prBoundary", 0, 0, width, ROW_HEIGHT))
+    cell.add(Rect("areaid.standardc", 0, 0, width, cell.height),
+             Rect("prBoundary", 0, 0, width, cell.height))
     return cell
+
+
+def rows_of(cell):
+    return cell.height // ROW_HEIGHT
+
+
+def flip(rect):
+    """A shape of the lower row moved into the upper row of a two-row cell, mirrored about the middle rail."""
+    top = 2 * ROW_HEIGHT
+    return Rect(rect.layer, rect.x0, top - rect.y1, rect.x1, top - rect.y0, rect.net)
+
+
+def met1_tracks(height=ROW_HEIGHT):
+    """The block's met1 rows inside a cell one or two rows high."""
+    if height == ROW_HEIGHT:
+        return MET1_TRACKS
+    return MET1_TRACKS + tuple(2 * ROW_HEIGHT - y for y in reversed(MET1_TRACKS))
 
 
 def track_xs(width):
@@ -80,7 +103,8 @@ def access_xs(width):
 
 def _rails(cell):
     width, top = cell.width, cell.height
-    for net, y in (("VGND", 0), ("VPWR", top)):
+    rails = (("VGND", 0), ("VPWR", ROW_HEIGHT), ("VGND", 2 * ROW_HEIGHT))[:top // ROW_HEIGHT + 1]
+    for net, y in rails:
         cell.add(Rect("met1", 0, y - RAIL_HALF, width, y + RAIL_HALF, net),
                  Rect("li1", 0, y - LI_RAIL_HALF, width, y + LI_RAIL_HALF, net),
                  Rect("met1.pin", 0, y - RAIL_HALF, width, y + RAIL_HALF, net))
@@ -88,16 +112,22 @@ def _rails(cell):
         for x in track_xs(width):
             cell.add(Rect("mcon", x - half, y - half, x + half, y + half, net))
         cell.labels.append(Label("met1.label", width // 2, y, net))
+    # one port each, although a two-row cell has two VGND rails that the block joins
     cell.ports += [Port("VGND", "INOUT", "GROUND"), Port("VPWR", "INOUT", "POWER")]
 
 
 def _wells(cell):
-    cell.add(Rect("nwell", -WELL_OVERHANG, NWELL_Y0, cell.width + WELL_OVERHANG, cell.height + WELL_OVERHANG, "VPB"))
+    top = cell.height + WELL_OVERHANG if cell.height == ROW_HEIGHT else cell.height - NWELL_Y0
+    cell.add(Rect("nwell", -WELL_OVERHANG, NWELL_Y0, cell.width + WELL_OVERHANG, top, "VPB"))
 
 
 def _implants(cell, kind):
     width, top = cell.width, cell.height
-    if kind == "logic":
+    if kind == "logic" and top == 2 * ROW_HEIGHT:
+        cell.add(Rect("nsdm", 0, -RAIL_IMPLANT_HALF, width, NSDM_TOP),
+                 Rect("psdm", 0, PSDM_BOTTOM, width, top - PSDM_BOTTOM),
+                 Rect("nsdm", 0, top - NSDM_TOP, width, top + RAIL_IMPLANT_HALF))
+    elif kind == "logic":
         cell.add(Rect("nsdm", 0, -RAIL_IMPLANT_HALF, width, NSDM_TOP),
                  Rect("psdm", 0, PSDM_BOTTOM, width, top + RAIL_IMPLANT_HALF))
     elif kind == "tap":
@@ -112,12 +142,16 @@ def _implants(cell, kind):
 def body_ports(cell):
     """Label the well and substrate as VPB and VNB, as the kit's cells do."""
     x = TRACK_X0
-    cell.labels += [Label("nwell.label", x, cell.height, "VPB"), Label("pwell.label", x, 0, "VNB")]
+    well = ROW_HEIGHT                   # the n-well's rail, the top or the middle one
+    cell.labels += [Label("nwell.label", x, well, "VPB"), Label("pwell.label", x, 0, "VNB")]
     half = tech.rule("ct.1") // 2
-    cell.add(Rect("nwell.pin", x - half, cell.height - half, x + half, cell.height + half, "VPB"),
+    cell.add(Rect("nwell.pin", x - half, well - half, x + half, well + half, "VPB"),
              Rect("pwell.pin", x - half, -half, x + half, half, "VNB"))
     cell.ports += [Port("VNB", "INOUT", "GROUND"), Port("VPB", "INOUT", "POWER")]
 
 
 def npc_band(cell):
-    cell.add(Rect("npc", 0, NPC_BAND[0], cell.width, NPC_BAND[1]))
+    band = Rect("npc", 0, NPC_BAND[0], cell.width, NPC_BAND[1])
+    cell.add(band)
+    if rows_of(cell) == 2:
+        cell.add(flip(band))

@@ -62,5 +62,5 @@ def test_order_counts_of_the_split_case(capsys, monkeypatch):
     assert not router_study.orders(["split", "chain3"], ["rows"])
     rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| split") or
             line.startswith("| chain3")]
-    assert [row.split(" | ")[:6] for row in rows] == [["| split", "rows", "6", "3", "1", "8"],
-                                                       ["| chain3", "rows", "6", "3", "0", "6"]]
+    assert [row.split(" | ")[:7] for row in rows] == [["| split", "rows", "-", "6", "3", "1", "8"],
+                                                       ["| chain3", "rows", "-", "6", "3", "0", "6"]]

@@ -79,8 +79,9 @@ def test_every_order_is_counted(capsys):
         row = rows_of(out, case)
         assert len(row) == 1
         cells = row[0].strip("|").split("|")
-        assert len(cells) == 13
-        assert cells[4].strip() == "0"                  # no split column
+        assert len(cells) == 16
+        assert cells[2].strip() == "-"                  # one row
+        assert cells[5].strip() == "0"                  # no split column
 
 
 @pytest.mark.parametrize("case, fault", [("de_nomodel", "drain, gate, source, body and model"),
@@ -104,3 +105,14 @@ def test_a_missing_order_fails(capsys):
 def test_a_missing_cases_folder_fails(tmp_path, capsys):
     assert router_study.main(["--cases-dir", str(tmp_path / "none"), "--orders"]) == 1
     assert "no folder" in capsys.readouterr().err
+
+
+def test_two_row_orders_are_counted_row_by_row(capsys):
+    assert router_study.main(["--cases-dir", str(CASES), "--orders", "--grid", "rows", "iv_dedfxtp_1_2r_c"]) == 0
+    rows = rows_of(capsys.readouterr().out, "iv_dedfxtp_1_2r_c")
+    assert [row.split("|")[3].strip() for row in rows] == ["lower", "upper"]
+    for row in rows:
+        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        assert cells[3] == "34"                                        # the cell's own netlist
+        assert cells[14] == "D (diffusion, line 6), CKB (gate, line 12), CK (gate, line 14), Z (gate, line 26)"
+        assert cells[15] == "3"

@@ -53,7 +53,7 @@ def route(cell, terminals, ports, gates=(), off_grid=False, passes=search.PASSES
         if net not in nets:
             raise RoutingError(f"port {net} has no terminal in the layout")
     counts = {}
-    for item in list(terminals) + list(gates):
+    for item in list(terminals) + [g for g in gates if g.terminal]:
         counts[item.net] = counts.get(item.net, 0) + 1
     for net, count in sorted(counts.items()):
         if count == 1 and net not in ports and net not in ("VGND", "VPWR"):
@@ -166,7 +166,7 @@ def access_points(cell, net):
     shapes = cell.on("li1", net)
     points = []
     for x in template.access_xs(cell.width):
-        for y in template.MET1_TRACKS:
+        for y in template.met1_tracks(cell.height):
             cut = (x - half, y - half, x + half, y + half)
             if not draw.covered(cut, shapes):
                 continue

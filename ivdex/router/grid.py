@@ -44,10 +44,13 @@ class GridError(ValueError):
 
 @dataclass(frozen=True)
 class GateGroup:
-    """Gates of one net that one poly contact serves; the router picks where the contact sits."""
+    """Gates of one net that one poly contact serves; the router picks where the contact sits.
+    Groups with one tie are joined in poly already, through the middle rail of a two-row cell."""
     net: str
     polys: tuple
     name: str = ""
+    terminal: bool = True       # False for poly over no device, which a net may pass through
+    tie: str = None
 
 
 @dataclass
@@ -70,6 +73,7 @@ class Grid:
     edges: list = field(default_factory=list)
     conflicts: list = field(default_factory=list)
     foes: list = field(default_factory=list)
+    rows: list = field(default_factory=lambda: [template.MET1_TRACKS])     # met1 rows of each cell row
     terminals: dict = field(default_factory=dict)       # net: list of frozensets of node indices
     access: dict = field(default_factory=dict)          # net: access node indices
 
@@ -140,10 +144,11 @@ def owner(shapes, fixed, width):
 
 # CONTACT CANDIDATES
 
-def contact_heights():
+def contact_heights(rows=1):
     """Bottom edges of the poly licons that the router may try: the template's contact row and every
     height whose licon is centred on an li1 row, from licon.14 over the n band to licon.14 under the
-    p band's top (narrow devices leave the channel taller than the bands)."""
+    p band's top (narrow devices leave the channel taller than the bands). The upper row of a
+    two-row cell has the same heights mirrored."""
     size = tech.rule("licon.1")
     low = template.NBAND[0] + tech.rule("difftap.2.sc") + tech.rule("licon.14")
     high = template.PBAND[1] - tech.rule("difftap.2") - tech.rule("licon.14") - size
@@ -151,7 +156,15 @@ def contact_heights():
     for centre in range(0, template.ROW_HEIGHT, Y_STEP):
         if low <= centre - size // 2 <= high:
             found.add(centre - size // 2)
+    if rows == 2:
+        found |= {2 * template.ROW_HEIGHT - y0 - size for y0 in found}
     return sorted(found)
+
+
+def template_heights(rows=1):
+    """The template's contact row in each row."""
+    y0 = template.GATE_CONTACT_Y0
+    return {y0} if rows == 1 else {y0, 2 * template.ROW_HEIGHT - y0 - tech.rule("licon.1")}
 
 
 @dataclass
@@ -202,8 +215,14 @@ def implants(licon, near):
             return None
         extra.append(ring)
     keep = tech.rule("licon.9")
-    if any(licon.overlaps(p) or licon.distance(p) < keep for p in near.psdm):
-        cut = Rect("psdm.cut", licon.x0 - keep, min(p.y0 for p in near.psdm), licon.x1 + keep, licon.y1 + keep)
+    close = [p for p in near.psdm if licon.overlaps(p) or licon.distance(p) < keep]
+    if close:
+        # the cut opens the psdm from its edge nearer the licon: the bottom one under the p band of a
+        # lower row, the top one over the p band of a flipped upper row
+        if all(licon.y0 + licon.y1 <= p.y0 + p.y1 for p in close):
+            cut = Rect("psdm.cut", licon.x0 - keep, min(p.y0 for p in near.psdm), licon.x1 + keep, licon.y1 + keep)
+        else:
+            cut = Rect("psdm.cut", licon.x0 - keep, licon.y0 - keep, licon.x1 + keep, max(p.y1 for p in near.psdm))
         if cut.width < tech.rule("psdm.1"):
             grow = (tech.rule("psdm.1") - cut.width + 2 * tech.GRID_NM - 1) // (2 * tech.GRID_NM) * tech.GRID_NM
             cut = Rect(cut.layer, cut.x0 - grow, cut.y0, cut.x1 + grow, cut.y1)
@@ -417,10 +436,15 @@ def build(cell, terminals, gates, ports, off_grid=False):
             filled.append(filled[-1] + ((x - filled[-1]) // 2 // tech.GRID_NM) * tech.GRID_NM)
         filled.append(x)
     xs = filled
-    heights = contact_heights()
-    li_ys = sorted(set(range(0, template.ROW_HEIGHT + 1, Y_STEP)) | {y0 + tech.rule("licon.1") // 2 for y0 in heights})
-    m1_ys = list(range(2 * Y_STEP, template.ROW_HEIGHT - 2 * Y_STEP + 1, Y_STEP))
-    rows = set(template.MET1_TRACKS)
+    rows_high = template.rows_of(cell)
+    heights = contact_heights(rows_high)
+    usual = template_heights(rows_high)
+    li_ys = sorted(set(range(0, cell.height + 1, Y_STEP)) | {y0 + tech.rule("licon.1") // 2 for y0 in heights})
+    m1_ys = list(range(2 * Y_STEP, cell.height - 2 * Y_STEP + 1, Y_STEP))
+    tracks = template.met1_tracks(cell.height)
+    rows = set(tracks)
+    outer = {tracks[0], tracks[len(template.MET1_TRACKS) - 1], tracks[-len(template.MET1_TRACKS)], tracks[-1]}
+    grid.rows = [tracks[i:i + len(template.MET1_TRACKS)] for i in range(0, len(tracks), len(template.MET1_TRACKS))]
 
     # LI1 AND MET1
     li, met = {}, {}
@@ -435,7 +459,7 @@ def build(cell, terminals, gates, ports, off_grid=False):
             net = owner([shape], fixed, width)
             if net is not False:
                 cost = MET1_COST
-                if y in rows and y not in (template.MET1_TRACKS[0], template.MET1_TRACKS[-1]):
+                if y in rows and y not in outer:
                     cost = MIDDLE_ROW_COST
                 met[x, y] = grid.add(Node("met1", x, y, (shape,), cost, net))
     for (x, y), index in li.items():
@@ -473,9 +497,16 @@ def build(cell, terminals, gates, ports, off_grid=False):
     # GATE CONTACTS
     columns = set(xs)
     hubs = []
+    ties = {}
     for number, group in enumerate(gates):
         hubs.append(grid.add(Node("group", group.polys[0].x0, group.polys[0].y0, (), 0.0, group.net, number)))
-        grid.terminals.setdefault(group.net, []).append(frozenset([hubs[-1]]))
+        if group.terminal:
+            grid.terminals.setdefault(group.net, []).append(frozenset([hubs[-1]]))
+        if group.tie is not None:
+            ties.setdefault((group.tie, group.net), []).append(hubs[-1])
+    for tied in ties.values():
+        for first, second in zip(tied, tied[1:]):
+            grid.join(first, second)
     served = [(number,) for number in range(len(gates))]
     for first, second in combinations(range(len(gates)), 2):
         # one pad may serve neighbouring gates of one net
@@ -515,7 +546,7 @@ def build(cell, terminals, gates, ports, off_grid=False):
                     # pads off their gates and off the template's row cost a little more, so that
                     # the alternatives of one gate are never all equal
                     offset = min(abs(x - (p.x0 + p.x1) // 2) for p in polys)
-                    cost = CONTACT_COST + offset / OFFSET_COST_NM + (0 if y0 == template.GATE_CONTACT_Y0 else HEIGHT_COST)
+                    cost = CONTACT_COST + offset / OFFSET_COST_NM + (0 if y0 in usual else HEIGHT_COST)
                     contact = grid.add(Node("contact", x, y0, shapes, cost, net, numbers))
                     for index in inside:
                         grid.join(contact, index)
@@ -548,7 +579,7 @@ def build(cell, terminals, gates, ports, off_grid=False):
     # PIN ACCESS
     for net in ports:
         for x in template.access_xs(width):
-            for y in template.MET1_TRACKS:
+            for y in tracks:
                 if (x, y) not in li or not compatible(grid.nodes[li[x, y]].net, net):
                     continue
                 shapes = (square("mcon", x, y, CUT_HALF), square("met1", x, y, PAD_LONG, PAD_SHORT))

@@ -41,14 +41,18 @@ class Outcome:
 def tracks(grid, names, rows=template.MET1_TRACKS):
     """A horizontal track for each net whose terminals lie on both sides of some column, by a
     left-edge pass over the nets' spans: {net: (y, x0, x1)}. The tracks are the block's met1 rows,
-    taken from the middle of the cell outward."""
+    taken from the middle of the cell outward. Only the terminals in the cell row of those tracks
+    count."""
     middle = (min(rows) + max(rows)) / 2
     ys = sorted(rows, key=lambda y: (abs(y - middle), y))
+    low = min(rows) // template.ROW_HEIGHT * template.ROW_HEIGHT
     spans = []
     for net in names:
         if net in SUPPLIES:
             continue
-        ends = [(min(grid.nodes[n].x for n in item), max(grid.nodes[n].x for n in item)) for item in grid.terminals[net]]
+        items = [item for item in grid.terminals[net]
+                 if low <= min(grid.nodes[n].y for n in item) < low + template.ROW_HEIGHT]
+        ends = [(min(grid.nodes[n].x for n in item), max(grid.nodes[n].x for n in item)) for item in items]
         if len(ends) > 1 and max(left for left, _ in ends) > min(right for _, right in ends):
             spans.append((min(left for left, _ in ends), max(right for _, right in ends), net))
     spans.sort()
@@ -101,11 +105,11 @@ class PathFinder:
         self.blocked = {}
         self.routes = {}
         self.bias = {}
-        for net, (y, x0, x1) in tracks(grid, sorted(grid.terminals)).items():
-            factor = numpy.ones(count)
-            on = numpy.array([n.kind in ("met1", "li1") and n.y == y and x0 <= n.x <= x1 for n in grid.nodes])
-            factor[on] = TRACK_BIAS
-            self.bias[net] = factor
+        for rows in grid.rows:
+            for net, (y, x0, x1) in tracks(grid, sorted(grid.terminals), rows).items():
+                factor = self.bias.setdefault(net, numpy.ones(count))
+                on = numpy.array([n.kind in ("met1", "li1") and n.y == y and x0 <= n.x <= x1 for n in grid.nodes])
+                factor[on] = TRACK_BIAS
 
     @staticmethod
     def pairs(lists, count, with_self=False):

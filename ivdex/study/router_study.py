@@ -12,6 +12,7 @@ from ..router import search
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "router"
+CELLS = ROOT / "cells"
 GRIDS = {"rows": False, "offgrid": True}
 GRID_NAMES = {off_grid: name for name, off_grid in GRIDS.items()}
 WIDEN = 12                      # sites added, one at a time, before a case is given up
@@ -50,18 +51,25 @@ def attempt(case, subckt, lines, extra, off_grid, passes):
                    result.nets_on_met1, 0, cell)
 
 
+def netlist_paths(folder):
+    """The library's cell netlists and the folder's, the folder's taken where both hold a name."""
+    return {p.stem: p for p in [*sorted(CELLS.glob("*.cdl")), *sorted(folder.glob("*.cdl"))]}
+
+
 def netlist_of(case, folder=None):
-    """The study netlist that a column order is for: the longest CDL name that begins the order's name."""
+    """The netlist that a column order is for: the longest CDL name, in the folder or among the library's
+    cells, that begins the order's name."""
     folder = folder or CASES
-    names = sorted((p.stem for p in folder.glob("*.cdl") if case == p.stem or case.startswith(p.stem + "_")), key=len)
+    names = sorted((name for name in netlist_paths(folder) if case == name or case.startswith(name + "_")), key=len)
     if not names:
-        raise columns.OrderError(f"no netlist in {folder} for the column order {case}")
+        raise columns.OrderError(f"no netlist in {folder} or {CELLS} for the column order {case}")
     return names[-1]
 
 
 def load(case, folder=None):
     folder = folder or CASES
-    return columns.load(folder / f"{netlist_of(case, folder)}.cdl", folder / f"{case}.cols")
+    name = netlist_of(case, folder)
+    return columns.load(netlist_paths(folder)[name], folder / f"{case}.cols", name)
 
 
 def study(case, off_grid, passes=search.PASSES, widen=WIDEN, first=0, sites=None, folder=None):
@@ -120,16 +128,25 @@ def drawn(names):
 
 
 def counts(case, off_grid, folder=None):
+    """The counted lines of an order and its tightest ones, for each row: {row: (counted, tightest)}."""
     subckt, lines = load(case, folder)
     counted = density.count(subckt, lines, off_grid)
-    return counted, density.tightest(counted)
+    rows = {}
+    for row in sorted({column.row for column in counted}):
+        mine = [column for column in counted if column.row == row]
+        rows[row] = (mine, density.tightest(mine))
+    return rows
+
+
+def row_name(row, rows):
+    return "-" if rows == 1 else ("lower", "upper")[row]
 
 
 def orders(cases, grids=None, per_column=False, folder=None):
     """What each column order asks of the router before it runs. Returns whether an order failed."""
-    print("| order | grid | transistors | gate columns | split columns | least sites | density | capacity | margin "
-          "| tightest columns | long nets | joins | supply crossings |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    print("| order | grid | row | transistors | gate columns | split columns | least sites | density | capacity | margin "
+          "| tightest columns | long nets | joins | supply crossings | rail crossings | breaks |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     failed = False
     notes = []
     for case in cases:
@@ -142,15 +159,21 @@ def orders(cases, grids=None, per_column=False, folder=None):
             failed = True
             continue
         gate_lines = [line for line in range(1, len(lines), 2) if any(item != columns.EMPTY for item in lines[line])]
-        for grid, (counted, tight) in found.items():
-            lines_named = ", ".join(str(c.line + 1) for c in sorted(tight, key=lambda c: c.line))
-            print(f"| {case} | {grid} | {len(subckt.devices)} | {len(gate_lines)} | {len(placed.split)} | "
-                  f"{placed.cell.width // template.SITE_WIDTH} | {tight[0].density} | {tight[0].capacity} | "
-                  f"{tight[0].margin} | {lines_named} | {density.long_nets(counted)} | {density.joins(counted)} | "
-                  f"{density.crossings(counted)} |")
-            if per_column:
-                notes.append(f"{case} {grid} density  " + " ".join(f"{c.density:2d}" for c in counted))
-                notes.append(f"{case} {grid} capacity " + " ".join(f"{c.capacity:2d}" for c in counted))
+        bands = columns.runs_of(lines, subckt)
+        rail = [f"{net} ({kind}, line {line + 1})" for line, net, kind in density.rail_crossings(bands)] \
+            if bands.names == columns.TWO_ROWS else []
+        for grid, rows in found.items():
+            for row, (counted, tight) in rows.items():
+                lines_named = ", ".join(str(c.line + 1) for c in sorted(tight, key=lambda c: c.line))
+                print(f"| {case} | {grid} | {row_name(row, len(rows))} | {len(subckt.devices)} | {len(gate_lines)} | "
+                      f"{len(placed.split)} | {placed.cell.width // template.SITE_WIDTH} | {tight[0].density} | "
+                      f"{tight[0].capacity} | {tight[0].margin} | {lines_named} | {density.long_nets(counted)} | "
+                      f"{density.joins(counted)} | {density.crossings(counted)} | {', '.join(rail) or '-'} | "
+                      f"{density.crossing_breaks(bands)} |")
+                if per_column:
+                    label = f"{case} {grid}" + (f" {row_name(row, len(rows))}" if len(rows) > 1 else "")
+                    notes.append(f"{label} density  " + " ".join(f"{c.density:2d}" for c in counted))
+                    notes.append(f"{label} capacity " + " ".join(f"{c.capacity:2d}" for c in counted))
     if notes:
         print()
         print("\n".join(notes))
@@ -180,7 +203,8 @@ def report(results, folder=None):
         if error:
             print(f"| {case} | {grid} | - | - | error | - | - | - | - |")
             continue
-        tight = counts(case, GRIDS[grid], folder)[1][0]
+        rows = counts(case, GRIDS[grid], folder)
+        tight = min((tightest[0] for _, tightest in rows.values()), key=lambda c: (c.margin, -c.density))
         done = [item for item in tried if item.converged]
         spent = f"{sum(i.grid_seconds for i in tried):.1f} | {sum(i.search_seconds for i in tried):.1f}"
         if done:
