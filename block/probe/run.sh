@@ -2,13 +2,18 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-out=${PROBE_OUT:-$root/build/probe}
+name=${1:-probe}
+case $name in
+  probe | probe_dbl) ;;
+  *) echo "probe: unknown probe '$name' (probe or probe_dbl)" >&2; exit 1 ;;
+esac
+out=${PROBE_OUT:-$root/build/$name}
 mkdir -p "$out"
-rm -f "$out/drt.rpt" "$out/probe.log"
+rm -f "$out/drt.rpt" "$out/$name.log"
 
 # PLACE AND ROUTE
 cd "$out"
-PROBE_OUT=$out openroad -exit -no_init "$root/block/probe/probe.tcl" 2>&1 | tee "$out/probe.log"
+PROBE_OUT=$out openroad -exit -no_init "$root/block/probe/$name.tcl" 2>&1 | tee "$out/$name.log"
 
 # VIOLATIONS
 # The count is taken from the report itself, so a run that stopped before
@@ -18,7 +23,7 @@ if [[ ! -f $out/drt.rpt ]]; then
   exit 1
 fi
 reported=$(grep -c '^violation type:' "$out/drt.rpt" || true)
-printed=$(sed -n 's/^probe: drt violations \([0-9][0-9]*\)$/\1/p' "$out/probe.log" | tail -n 1)
+printed=$(sed -n 's/^probe: drt violations \([0-9][0-9]*\)$/\1/p' "$out/$name.log" | tail -n 1)
 if [[ -z $printed || $printed != "$reported" ]]; then
   echo "probe: violation count unreadable (log '${printed}', report '${reported}')" >&2
   exit 1

@@ -1,0 +1,84 @@
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set out [expr {[info exists ::env(PROBE_OUT)] ? $::env(PROBE_OUT) : "$root/build/probe_dbl"}]
+file mkdir $out
+set_thread_count 2
+set double_lef $root/build/probe_stub/rt_dbl.lef    ;# stand-in until iv_dedfxtp_1 is drawn
+
+# LIBRARY
+read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef $root/lef/unitiv.lef
+foreach cell {iv_inv_1 iv_schmitt_1 iv_tap_1} {
+  read_lef $root/lef/$cell.lef
+}
+read_lef $double_lef
+
+# TWO-ROW MACRO
+set double_cell {}
+foreach lib [[ord::get_db] getLibs] {
+  foreach master [$lib getMasters] {
+    set site [$master getSite]
+    if {$site ne "NULL" && [$site getName] eq "unitivdbl"} {
+      lappend double_cell [$master getName]
+    }
+  }
+}
+if {[llength $double_cell] != 1} {
+  puts "probe: expected one macro on unitivdbl, found '$double_cell'"
+  exit 1
+}
+
+# NETLIST
+# The netlist's dual_edge_ff is renamed to the macro found above, so that
+# the stub and the drawn cell differ only in double_lef.
+set source [open $root/block/probe/probe_dbl.v r]
+set netlist [read $source]
+close $source
+regsub -all {\mdual_edge_ff\M} $netlist $double_cell netlist
+set target [open $out/probe_dbl.v w]
+puts -nonewline $target $netlist
+close $target
+read_verilog $out/probe_dbl.v
+link_design probe_dbl
+
+# FLOORPLAN
+# Core of 65 sites by 14 rows, offset by whole sites and rows so that the
+# met1 tracks at 0.34 um stay on the rows.
+set site_width 0.46
+set row_height 2.38
+set core_x [expr {10 * $site_width}]
+set core_y [expr {2 * $row_height}]
+set core_top_x [expr {$core_x + 65 * $site_width}]
+set core_top_y [expr {$core_y + 14 * $row_height}]
+initialize_floorplan -site unitiv -additional_sites unitivdbl \
+  -die_area [list 0 0 [expr {$core_top_x + $core_x}] [expr {$core_top_y + $core_y}]] \
+  -core_area [list $core_x $core_y $core_top_x $core_top_y]
+
+# RAILS OF THE TWO-ROW SITE
+# Every unitivdbl row must start on an R0 unitiv row, whose bottom rail is
+# VGND. Neither initialize_floorplan nor check_placement compares the two
+# sites, and -flip_sites unitiv would flip only the unitiv rows.
+set vgnd_rows {}
+foreach row [[ord::get_db_block] getRows] {
+  if {[[$row getSite] getName] eq "unitiv" && [$row getOrient] eq "R0"} {
+    lappend vgnd_rows [$row getOrigin]
+  }
+}
+foreach row [[ord::get_db_block] getRows] {
+  if {[[$row getSite] getName] eq "unitivdbl"} {
+    puts "probe: [$row getName] unitivdbl [$row getOrient] at [$row getOrigin]"
+    if {[$row getOrigin] ni $vgnd_rows} {
+      puts "probe: [$row getName] does not start on a VGND rail"
+      exit 1
+    }
+  }
+}
+
+# PLACE AND ROUTE
+source $root/block/probe/place_route.tcl
+
+# TWO-ROW PLACEMENT
+foreach inst [[ord::get_db_block] getInsts] {
+  if {[[$inst getMaster] getName] eq $double_cell} {
+    puts "probe: $double_cell [$inst getName] [$inst getOrient] at [$inst getLocation]"
+  }
+}

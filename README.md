@@ -17,7 +17,7 @@ The Liberty files are `lib/ivdex__tt_025C_1v80.lib` and `lib/ivdex__ss_100C_1v60
 
 `doc/schmitt_study.md` ports the node equations of the reference thesis to a solver (`ivdex/study/schmitt.py`), compares it with the thesis's tables and closed forms, extracts the SKY130 device parameters by the thesis's gm/ID method (`ivdex/study/devices_gmid.py`) and sizes `iv_schmitt_1` (`ivdex/study/schmitt_sizing.py`). `python3 -m ivdex.study.schmitt_study` and `python3 -m ivdex.study.schmitt_sizing` print its tables again.
 
-Every cell is wired by our negotiated-congestion router (`ivdex/router/`), described in `doc/layout.md` with the widths at which it wires a latch, a master-slave flip-flop and three dual-edge cores. `python -m ivdex.study.router_study` routes those study cases again (`--orders` counts the density and capacity of each column order first), and `signoff run signoff/router_study.toml --only drc,lvs,abutment` and `signoff/router_cases.toml` check what it wrote. `block/probe/run.sh` places and routes a small block of the drawn cells on `unitiv` rows in OpenROAD and fails unless detailed routing ends with no violation.
+Every cell is wired by our negotiated-congestion router (`ivdex/router/`), described in `doc/layout.md` with the widths at which it wires a latch, a master-slave flip-flop and three dual-edge cores. `python -m ivdex.study.router_study` routes those study cases again (`--orders` counts the density and capacity of each column order first), and `signoff run signoff/router_study.toml --only drc,lvs,abutment` and `signoff/router_cases.toml` check what it wrote. `block/probe/run.sh` places and routes a small block of the drawn cells on `unitiv` rows in OpenROAD and fails unless detailed routing ends with no violation. `block/probe/run.sh probe_dbl` does the same with a two-row cell on `unitivdbl` rows among them.
 
 `doc/dual_edge_study.md` compares three dual-edge topologies on the schematic at tt and ss, with their area counts and routing, picks the circuit of `iv_dedfxtp_1` (`cells/iv_dedfxtp_1.cdl`) and sizes it to hold its state at a steady sagged supply. `python -m ivdex.study.dual_edge -j N` runs its figure table and pick again (`iv_dedfxtp_1` as a name runs the cell's own netlist, `--cell-loop` its loop thresholds), `python -m ivdex.study.retention_currents` the current balances of the held state at 0.15 and 0.3 V, and `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge` the orders and routing.
 
@@ -54,6 +54,6 @@ The specification in `signoff/ivdex.limits.toml` is a locked copy of the shared 
 | `verilog/` | generated functional models with `specify` delays |
 | `benches/` | ngspice decks for the specification rows |
 | `signoff/` | `ivdex.toml`, the locked limits, the pending list, `router_study.toml` and `router_cases.toml` |
-| `block/probe/` | a small OpenROAD place-and-route run of the drawn cells |
+| `block/probe/` | small OpenROAD place-and-route runs of the drawn cells, one-row and with a two-row cell |
 | `tests/` | unit tests, with inputs in `tests/cases/` |
 | `doc/` | design notes and the design review table |
