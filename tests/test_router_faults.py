@@ -7,7 +7,7 @@ from ivdex import columns, devices, router, tech, template
 from ivdex.cells import common
 from ivdex.devices import Gate
 from ivdex.layout import Rect
-from ivdex.router import GateGroup, draw, grid
+from ivdex.router import GateGroup, draw, grid, search
 
 NFET = "sky130_fd_pr__nfet_01v8"
 SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
@@ -235,3 +235,21 @@ def test_a_wider_cell_works_out_again_only_the_columns_whose_surroundings_change
     latch_grid(12)
     assert views & set(grid.CONTACT_CACHE)
     assert 0 < len(checked) < cold
+
+
+def test_psdm_left_between_two_nets_cuts_is_blamed_on_both_cuts():
+    cell = blank(8)
+    layout = grid.Grid()
+    top = template.PSDM_BOTTOM + 200
+    for net, x0 in (("A", 1000), ("B", 1600)):
+        layout.add(grid.Node("contact", x0, top, (Rect("psdm.cut", x0, template.PSDM_BOTTOM - 100, x0 + 400, top),),
+                             net=net))
+    fixed = [r for r in cell.shapes if r.layer in draw.CHECKED]
+    routes = {"A": search.Route([0]), "B": search.Route([1])}
+    found = router.blame(layout, routes, fixed, "t")
+    assert found and all(sides == ([0, 1], [0, 1]) for sides in found), found
+
+    # cuts apart by psdm.2 leave no narrow psdm
+    layout.nodes[1] = grid.Node("contact", 1780, top, (Rect("psdm.cut", 1780, template.PSDM_BOTTOM - 100, 2180, top),),
+                                net="B")
+    assert router.blame(layout, routes, fixed, "t") == []

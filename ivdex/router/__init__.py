@@ -70,33 +70,7 @@ def route(cell, terminals, ports, gates=(), off_grid=False, passes=search.PASSES
         raise RoutingError("the placed cell already breaks a rule: " + describe(before[0]))
 
     def judge(routes):
-        """The positions to blame for each rule that the drawing breaks, as two sets, one for each
-        of the two pieces that break it."""
-        drawn, shapes = drawing(layout, routes, fixed)
-        owners = {id(rect): node for node, rect in drawn}
-        found = []
-        for problem in draw.problems(draw.with_cuts(fixed + shapes)):
-            layer, first, second, reason = problem
-            sides = (set(), set())
-            for side, (rect, other) in zip(sides, ((first, second), (second, first))):
-                if id(rect) in owners:
-                    side.add(owners[id(rect)])
-                # every routed position of the net that stands near the other piece shares the blame
-                for number in routes.get(rect.net, search.Route()).nodes:
-                    node = layout.nodes[number]
-                    if any(checked(shape.layer) == other.layer and shape.distance(other) < draw.RULE_SPACING[other.layer]
-                           for shape in node.shapes):
-                        side.add(number)
-            if not any(sides):
-                # a filled gap: the positions of its net around it take the blame
-                for side, rect in zip(sides, (first, second)):
-                    for number in routes.get(rect.net, search.Route()).nodes:
-                        if any(shape.distance(rect) < BLAME_REACH for shape in layout.nodes[number].shapes):
-                            side.add(number)
-            if not any(sides):
-                raise RoutingError(f"{cell.name}: a rule breaks where no wire of the router stands: " + describe(problem))
-            found.append((sorted(sides[0]), sorted(sides[1])))
-        return found
+        return blame(layout, routes, fixed, cell.name)
 
     start = time.perf_counter()
     finder = search.PathFinder(layout, ports, passes)
@@ -125,6 +99,42 @@ def route(cell, terminals, ports, gates=(), off_grid=False, passes=search.PASSES
                       f"passes; met1 carries {', '.join(result.nets_on_met1) or 'no net'}")
     cell.log += result.log
     return result
+
+
+def blame(layout, routes, fixed, name):
+    """The positions to blame for each rule that the drawing breaks, as two sets, one for each
+    of the two pieces that break it."""
+    drawn, shapes = drawing(layout, routes, fixed)
+    owners = {id(rect): node for node, rect in drawn}
+    found = []
+    for problem in draw.problems(draw.with_cuts(fixed + shapes)):
+        layer, first, second, reason = problem
+        sides = (set(), set())
+        for side, (rect, other) in zip(sides, ((first, second), (second, first))):
+            if id(rect) in owners:
+                side.add(owners[id(rect)])
+            # every routed position of the net that stands near the other piece shares the blame
+            for number in routes.get(rect.net, search.Route()).nodes:
+                node = layout.nodes[number]
+                if any(checked(shape.layer) == other.layer and shape.distance(other) < draw.RULE_SPACING[other.layer]
+                       for shape in node.shapes):
+                    side.add(number)
+        if not any(sides):
+            # a filled gap: the positions of its net around it take the blame
+            for side, rect in zip(sides, (first, second)):
+                for number in routes.get(rect.net, search.Route()).nodes:
+                    if any(shape.distance(rect) < BLAME_REACH for shape in layout.nodes[number].shapes):
+                        side.add(number)
+        if not any(sides) and layer == "psdm":
+            # psdm left between the cuts of several contacts: every cut near it takes the blame
+            cuts = {number for route in routes.values() for number in route.nodes
+                    if any(shape.layer == "psdm.cut" and min(shape.distance(first), shape.distance(second))
+                           < draw.RULE_SPACING["psdm"] for shape in layout.nodes[number].shapes)}
+            sides = (cuts, set(cuts))
+        if not any(sides):
+            raise RoutingError(f"{name}: a rule breaks where no wire of the router stands: " + describe(problem))
+        found.append((sorted(sides[0]), sorted(sides[1])))
+    return found
 
 
 def checked(layer):

@@ -510,7 +510,8 @@ def build(cell, terminals, gates, ports, off_grid=False):
     served = [(number,) for number in range(len(gates))]
     for first, second in combinations(range(len(gates)), 2):
         # one pad may serve neighbouring gates of one net
-        if gates[first].net == gates[second].net and reach(gates[first], gates[second]) <= SHARED_PAD_REACH:
+        if gates[first].net == gates[second].net and reach(gates[first], gates[second]) <= SHARED_PAD_REACH \
+                and row_of(gates[first]) == row_of(gates[second]):
             served.append((first, second))
     found = {number: 0 for number in range(len(gates))}
     slivers = {}
@@ -522,8 +523,10 @@ def build(cell, terminals, gates, ports, off_grid=False):
         # the sweep starts at the gates, so that a column moved by widening keeps its views
         sweep = set(range(left, right + 1, CONTACT_STEP))
         view = ColumnView(polys, net, left, right, fixed_poly, near)
+        # a pad sits in the channel of its gates' own row
+        own_heights = [y0 for y0 in heights if y0 // template.ROW_HEIGHT == row_of(gates[numbers[0]])]
         for x in sorted(sweep | {x for x in xs if left <= x <= right}):
-            for y0 in heights:
+            for y0 in own_heights:
                 # a tall li1 pad needs an li1 column at its own x; a wide one reaches the nearest
                 for tall_poly, tall_li in product((True, False), (True, False) if x in columns else (False,)):
                     option = view.contact(x, y0, tall_poly, tall_li)
@@ -599,6 +602,10 @@ def add_straps(layout, gates, hubs, fixed, near, fixed_poly, width):
         node = layout.add(Node("strap", rects[0].x0, rects[0].y0, rects, cost, gates[left].net))
         layout.join(node, hubs[left])
         layout.join(node, hubs[right])
+
+
+def row_of(group):
+    return min(p.y0 for p in group.polys) // template.ROW_HEIGHT
 
 
 def reach(first, second):

@@ -24,6 +24,31 @@ Diffusion, poly and li1 keep half their spacing rule from the cell's sides, so t
 
 `columns.place` draws a cell from a netlist and a column order, one line for each column with its n-band and p-band item (a net, a device, an uncontacted inner node or nothing). It checks that every device sits between its own source and drain, places each column as far left as licon.11, poly.2, difftap.3 and the gate pitch of 0.46 um allow, and gives a split column (n and p gates on different nets) room for a pad on each side. `iv_schmitt_1` and the router study cases are drawn this way.
 
+## Two rows high
+
+A cell may be two rows high (`template.new_cell(..., rows=2)`). The lower row is the template above, and the upper row is its mirror about y = 2.38 um, so the rails run VGND, VPWR, VGND and the two p bands face each other across the shared VPWR rail.
+
+| item | y (um) |
+|---|---|
+| VGND rails | 0 and 4.76 |
+| VPWR rail, shared | 2.38 |
+| n-well, one piece | 1.19 to 3.57 |
+| lower p band, upper p band | 1.39 to 2.145, 2.615 to 3.37 |
+| upper channel, poly contacts at 3.61 to 3.78 | 3.37 to 3.97 |
+| upper n band | 3.97 to 4.525 |
+| met1 tracks of the upper row | 2.89, 3.23, 3.57, 3.91, 4.25 |
+
+psdm runs in one piece from 1.265 to 3.495 um, and each row has its own npc strip. The LEF names the site `unitivdbl` (0.46 by 4.76 um) for such a cell, beside `unitiv` in `lef/unitiv.lef`, and gives the upper pwell as a second VNB rectangle. The cell fits only a row pair whose lower row is unflipped, because its bottom edge is VGND.
+
+A two-row column order has four items on each line, `N P | P N`: the lower row's n and p items, then the upper row's p and n items, bottom to top as they sit. Both rows share the line positions, so a line that is a gate line in one row is one in the other, and each line's x is the largest that any of the four bands needs. A line of one row may stay empty.
+
+No li1 or met1 may cross the middle rail, so nets pass between the rows only in poly, in one of two ways (both drawn in `tests/test_two_row.py` and clean in the kit's KLayout deck):
+
+- A gate line whose p gates carry one net in both rows is drawn as one poly line through the 0.47 um gap under the rail. The two rows' gate groups of that net are tied, so one contact in either channel serves all four gates.
+- An item `=NET` in a p band of a gate line is poly of that net over a break in the band, with no device. It meets the other row's p band at the same line, which holds either another crossing of the net (a diffusion net such as D crosses this way, contacted in each row's channel) or a gate on the net (a gate line that continues into the other row). The crossing keeps poly.4 from the diffusion on both sides, so it stands at least 0.275 um from the contacts beside it, against 0.215 um for a gate of 0.15 um. `columns.check_crossing` refuses one that stands closer, and Magic's full rules find poly.4 at 5 nm less (the kit's KLayout deck has no poly.4 rule).
+
+No poly contact fits under the rail, because it needs 0.17 um plus 0.235 um on each side (licon.9 with psdm.5a) where the gap is 0.47 um, and poly over diffusion is a gate, so these are the only crossings. A group made of crossings alone is no terminal of its net: the router may pass through it, with a contact in each channel, or leave it unused. Poly straps are offered in the lower row only.
+
 ## Router
 
 The router wires every net of a cell together. It has four parts.
@@ -53,6 +78,8 @@ Every order keeps each transmission gate's nfet in one column with a clocked fee
 
 - Density at a line is the number of nets with terminals on both sides of it and none on the line itself. A net with a terminal on the line enters and leaves through its own contact or pad, so it is left out. A net joined across the line in a poly strap is counted as crossing in poly, apart from the density.
 - Capacity at a line is the number of horizontal tracks that can pass it. These are the met1 rows (the block's five, or six off-grid, as many as m1.1 and m1.2 fit between the rails), less one for each drop on the line, plus the li1 tracks of the channel. A drop is a signal net contacted on a diffusion line that also has a terminal elsewhere and is not joined across the bands there. The channel holds li1 wires at li.1 width and li.3 spacing between the li1 of the n and p diffusion contacts beside it (two beside 0.42 um devices, one beside full-width devices, and none counted where a band is empty). Each gate net on a gate line takes one channel track for its contact, so a split column takes two. A diffusion line with one net contacted in both bands (an n-to-p join in li1) or a supply contacted in the band opposite its rail leaves no channel track.
+
+A two-row order is counted row by row, each row with its own five met1 rows and channel. A crossing under the middle rail is a terminal of its net in each row that it enters, because it is contacted in that row's channel (or is a gate there), and it takes a channel track like a gate. `density.rail_crossings` lists the crossings with their kind (gate or diffusion) and `density.crossing_breaks` the p-band breaks that they take. `tests/test_two_row.py` holds a count of `rt_row2` by hand, with one crossing of each kind.
 
 The margin is capacity less density, and the tightest lines are those with the least margin, the densest first. The counts rank orders and never declare a cell unroutable, because the router's model is not every layout. `python -m ivdex.study.router_study --orders` (`--columns` adds every line) gave, at this change:
 
