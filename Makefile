@@ -52,13 +52,27 @@ unit: build/extracted/.done $(VENV)/.done
 
 # Study cases routed at the width where the router study first wired them, on the library's grid,
 # then judged on drc, lvs and abutment. rt_core22 has no such width yet, so its items stand in signoff/pending.
+# The two-row dual-edge layout's clock crossings are then timed on its rc extraction against the hand
+# estimate, and OpenROAD places it among the one-row cells.
 ROUTER_GRID := rows
 FLOP_ORDER := a
 FLOP_SITES := 24
+DUAL_ORDER := 2r_d
+DUAL_SITES := 29
+ROW2_SITES := 7
 
 router: cells
 	$(PYTHON) -m ivdex.study.router_study rt_flop24 --grid $(ROUTER_GRID) --sites $(FLOP_SITES)
-	signoff run signoff/router_study.toml --only drc,lvs,abutment -D grid=$(ROUTER_GRID) -D flop=$(FLOP_ORDER)
+	$(PYTHON) -m ivdex.study.router_study iv_dedfxtp_1_$(DUAL_ORDER) --cases-dir tests/cases/dual_edge \
+		--grid $(ROUTER_GRID) --sites $(DUAL_SITES)
+	$(PYTHON) -m ivdex.study.router_study rt_row2 --cases-dir tests/cases/two_row --grid $(ROUTER_GRID) \
+		--sites $(ROW2_SITES)
+	signoff run signoff/router_study.toml --only drc,lvs,abutment -D grid=$(ROUTER_GRID) -D flop=$(FLOP_ORDER) \
+		-D dual=$(DUAL_ORDER)
+	signoff extract signoff/router_study.toml iv_dedfxtp_1 -D grid=$(ROUTER_GRID) -D dual=$(DUAL_ORDER) \
+		--to build/router_study/extracted --out build/signoff/router_study_extract
+	$(PYTHON) -m ivdex.study.floorplan build/router_study/extracted/iv_dedfxtp_1.spice
+	PROBE_DOUBLE_LEF=$(CURDIR)/build/router_study/$(ROUTER_GRID)/$(DUAL_ORDER)/iv_dedfxtp_1.lef bash block/probe/run.sh probe_dbl
 
 signoff: cells lib
 	@echo "Open items (signoff/pending):"

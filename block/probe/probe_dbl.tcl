@@ -2,7 +2,9 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set out [expr {[info exists ::env(PROBE_OUT)] ? $::env(PROBE_OUT) : "$root/build/probe_dbl"}]
 file mkdir $out
 set_thread_count 2
-set double_lef $root/build/probe_stub/rt_dbl.lef    ;# stand-in until iv_dedfxtp_1 is drawn
+# the routed study layout that make router writes, unless another two-row LEF is given
+set double_lef [expr {[info exists ::env(PROBE_DOUBLE_LEF)] ? [file normalize $::env(PROBE_DOUBLE_LEF)] \
+  : "$root/build/router_study/rows/2r_d/iv_dedfxtp_1.lef"}]
 
 # LIBRARY
 read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
