@@ -413,3 +413,77 @@ row was met on charge. The figures come from ``signoff run signoff/ivdex.toml --
        twenty).
      - ``.ci/run`` timed on a clean clone with all cores and under ``taskset -c 0,1``, with the
        sampled row's own time (``doc/dual_edge_study.md``, In signoff). Closed.
+
+Floorplan review
+----------------
+
+These rows come from the fifth turn of the plan's design review, on the floorplan of the dual-edge
+cells. The figures come from the runs that ``doc/dual_edge_study.md`` (Floorplan) names: the
+router study on fc846c7 and ``make router`` at 5e06dc7, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, status
+   * - W1
+     - Under a shared VPWR rail the two p bands are 0.47 um apart, where no poly contact fits
+       (0.64 um with licon.9 and psdm.5a), and poly over diffusion is a gate, so a diffusion net
+       such as D cannot cross on a plain poly strap.
+     - medium
+     - A two-row order crosses a gate net on a gate line whose p gates carry it in both rows, or
+       on a crossing item ``=NET`` that continues a gate line into the other row's channel, and a
+       diffusion net on crossing items in both p bands at one gate line, each over a break and
+       contacted in each row's channel. ``columns.check_crossing`` holds the crossing poly.4 from
+       the diffusion beside it, and ``ivdex.density`` counts the crossings and their breaks.
+     - ``tests/test_two_row.py``: a crossing at poly.4 clean in the kit's KLayout deck and in
+       Magic's full rules, and 5 nm closer refused by the generator and flagged poly.4 by Magic
+       (the KLayout deck has no poly.4 rule); ``rt_row2`` with one crossing of each kind routed
+       clean in the KLayout deck; in ``make router`` ``rt_row2`` and the two-row
+       ``iv_dedfxtp_1`` pass drc and lvs. Closed.
+   * - W2
+     - The 30 um2 area row is out of reach of the 34-transistor circuit in both floorplans.
+     - medium
+     - The floorplans were ranked without the area row. One row high the orders need 30 sites,
+       with local clock stages 37 sites (40.51 um2), and two rows high 19 ``unitivdbl`` sites
+       (41.60 um2), routed at 27 to 33 (59.12 to 72.26 um2). The bound stands.
+     - The study's floorplan table with the area of each order. Open: ``plan:study:area`` and
+       ``ivdex:spec:area_iv_dedfxtp_1`` in ``signoff/pending`` with the figures, and what a
+       smaller circuit would need.
+   * - W3
+     - About 0.8 kohm of poly between the rows' channels with about 2.5 fF of gates behind it adds
+       about 2 ps to one clock phase, which could take the 8.6 ps at ss over the 10 ps row.
+     - medium
+     - Both phases cross alike in every two-row order (at the latches' two clock columns, and in
+       ``_2r_d`` at the multiplexer's too). ``python -m ivdex.study.floorplan`` reads each
+       phase's delay across its multiplexer crossing from the skew bench on the routed layout's
+       rc extraction and holds it to a hand estimate: 0.7 kohm by the squares of the drawn
+       line, 0.77 ps for CKB and at most 2.24 ps for CK.
+     - ``make router``: CKB 0.76 and 0.95 ps, CK 0.07 and 0.04 ps (fed from both ends) at tt;
+       an earlier 30-site routing read 2.1 and 2.4 ps for CK. Closed for the crossings. The skew
+       on the routed study layout's rc extraction is 8.6 ps at tt and 43 ps at ss, mostly from
+       the wiring capacitance of CK and CKB, so the skew row stays open for the layout issue
+       (``ivdex:spec:cq_skew_iv_dedfxtp_1``).
+   * - W4
+     - OpenROAD must place a two-row cell among one-row cells on ``unitiv`` rows with taps and
+       fill, and only a row pair whose lower row starts on VGND fits it.
+     - medium
+     - ``lef/unitiv.lef`` has a second site ``unitivdbl`` (0.46 by 4.76 um), and
+       ``block/probe/probe_dbl.tcl`` adds its rows with ``initialize_floorplan
+       -additional_sites`` and fails if one starts on a VPWR rail, which OpenROAD does not check.
+     - ``block/probe/run.sh probe_dbl`` in ``make router``: six copies of the routed two-row
+       layout among 26 one-row cells, taps and fill, 0 detailed-routing violations. Closed.
+   * - W5
+     - An exact model of the router's grid cannot be the router, and a coarser grid loses
+       wirings.
+     - low
+     - The router keeps its grid and search. The floorplan brings the density under the
+       capacity first: three of the four two-row orders have a track to spare at every line of
+       both rows, against two tracks short for the one-row orders.
+     - The floorplan routing table: three of the four two-row orders routed, 8 to 11 sites over
+       their least width, with the positions still shared at the least width and four sites
+       over it. Closed; the gap between least and routed width stays in ``plan:study:area``.

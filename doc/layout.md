@@ -192,4 +192,4 @@ In `signoff run`, the cell passes drc, abutment, lvs, pex, lef, original, logic,
 
 `block/probe/run.sh probe_dbl` runs the same steps (`block/probe/place_route.tcl`, shared by both probes) on a block with two-row cells. Six copies of the two-row macro form a shift register among 20 `iv_inv_1` and 6 `iv_schmitt_1` (`block/probe/probe_dbl.v`) on 65 sites by 14 rows. `initialize_floorplan -additional_sites unitivdbl` adds seven `unitivdbl` rows, one on every R0 `unitiv` row, alternately R0 and MX. The two-row cell has VGND on its outer rails and VPWR in the middle in either orientation, so both are correct. No OpenROAD step compares the rails of the two sites. With `-flip_sites unitiv` only the `unitiv` rows flip, and placement and its check still pass, so the probe fails if a `unitivdbl` row does not start on an R0 `unitiv` row. `tapcell` puts `iv_tap_1` on the `unitiv` rows only, and `detailed_placement`, `filler_placement` and `check_placement` take the two-row cell without a message. `check_placement` reports a two-row cell moved off the `unitivdbl` rows (DPL-0004).
 
-The probe reads the LEF named by `double_lef` in `probe_dbl.tcl`, takes the one macro on `unitivdbl` from it and puts that name in place of `dual_edge_ff` in the netlist, so the drawn `iv_dedfxtp_1` needs only a new path. Until that cell is drawn the path is a hand-written stand-in under `build/` (`build/probe_stub/rt_dbl.lef`, 16 sites, CLK and Q as li1 pins in the upper row and D in the lower row, all on the li1 and met1 tracks). It is not kept in the repository, so the probe fails in a fresh clone. On the stand-in it reported 0 violations in under 3 s.
+The probe reads the two-row LEF named by `PROBE_DOUBLE_LEF`, by default the routed study layout of `iv_dedfxtp_1` that `make router` writes (order `_2r_d`, 29 sites), takes the one macro on `unitivdbl` from it and puts that name in place of `dual_edge_ff` in the netlist. On the layout that `make router` wrote at 5e06dc7 it reported 0 violations in about 4 s. During development it ran on a hand-written stand-in of 16 sites, also with 0 violations, which is not kept.
