@@ -7,7 +7,7 @@ from ivdex.study import router_study
 
 CASES = Path(__file__).resolve().parent / "cases" / "dual_edge"
 BAD = CASES / "bad"
-ORDERS = ("de_pulse", "de_pulse_b", "de_tgmux", "de_tgmux_b", "de_weak", "de_weak_b")
+ORDERS = ("de_local", "de_local_b", "de_pulse", "de_pulse_b", "de_tgmux", "de_tgmux_b", "de_weak", "de_weak_b")
 
 
 def rows_of(text, case):
