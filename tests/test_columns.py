@@ -64,3 +64,15 @@ def test_order_counts_of_the_split_case(capsys, monkeypatch):
             line.startswith("| chain3")]
     assert [row.split(" | ")[:7] for row in rows] == [["| split", "rows", "-", "6", "3", "1", "8"],
                                                        ["| chain3", "rows", "-", "6", "3", "0", "6"]]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="positions() bounds a line only by the contacts and gates of its own bands, so "
+                   "a diffusion line with an uncontacted node beside a widened gate line of the other band stays "
+                   "left of it, and the room that widening gives that gate line is not passed on (de_local at four "
+                   "sites over its least width: line 11 at 2.89 um after line 10 at 3.135 um)")
+def test_a_widened_order_keeps_its_lines_in_order():
+    folder = UNIT.parents[1] / "dual_edge"
+    subckt, lines = router_study.load("de_local", folder)
+    placed = columns.place(subckt.name, subckt, lines, columns.least_sites(subckt, lines) + 4)
+    drawn = [x for x, items in zip(placed.xs, lines) if any(item != columns.EMPTY for item in items)]
+    assert drawn == sorted(drawn)

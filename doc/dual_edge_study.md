@@ -1,6 +1,6 @@
 # Dual-edge topology study
 
-We chose the circuit of `iv_dedfxtp_1` on the schematic by running three candidate topologies through the same benches at tt and ss, counting their area in gate columns and sites, and routing each with the cell router. `de_tgmux` was picked. Its latches then turned out to keep their state through a sag only on charge, so the cell was resized for a steady sagged supply (Static retention below), and `cells/iv_dedfxtp_1.cdl` is `de_tgmux`'s circuit with that sizing. No candidate meets every binding row: all miss the clock-energy row on a like-for-like schematic comparison and the area bound by their column counts, the first sizings miss the static retention rows, and none was wired by the router. The misses are listed at the end and stay on the pending list.
+We chose the circuit of `iv_dedfxtp_1` on the schematic by running three candidate topologies through the same benches at tt and ss, counting their area in gate columns and sites, and routing each with the cell router. `de_tgmux` was picked. Its latches then turned out to keep their state through a sag only on charge, so the cell was resized for a steady sagged supply (Static retention below), and `cells/iv_dedfxtp_1.cdl` is `de_tgmux`'s circuit with that sizing. No candidate meets every binding row: all miss the clock-energy row on a like-for-like schematic comparison and the area bound by their column counts, the first sizings miss the static retention rows, and no one-row order was wired by the router. Two rows high, the cell's own netlist routes (Floorplan). The misses are listed at the end and stay on the pending list.
 
 The topology figures come from these runs on commit 28316c7:
 
@@ -258,6 +258,96 @@ The pick now weighs the static retention row as well. In the run on 7c325d7 the 
 
 Only `de_tgmux` was resized, so this does not show that its circuit is still the best one for a sagged supply. `de_weak`'s long unclocked keeper and `de_pulse`'s single latch were not sized for the static rows.
 
+## Floorplan
+
+On one seven-track row the chosen circuit has more nets over its tightest line than tracks, so no width wires it (Area and routability). Two floorplans were compared on the cell's own sizing:
+
+- Local clock stages (`de_local`, one row, 38 transistors). Each latch, with the multiplexer half that it feeds, makes its own CK and CKB from CLK with a copy of the cell's clock stage, so only CLK, D and Z run the length of the cell.
+- Two rows high (the orders `iv_dedfxtp_1_2r*` on `cells/iv_dedfxtp_1.cdl`, 34 transistors). Latch P and the multiplexer half that passes it sit in the lower row, and latch N with the other half in the upper row, which is flipped under a shared VPWR rail (`doc/layout.md`, Two rows high). D crosses between the rows on a diffusion crossing, Z on the output inverter's gate line, and CK and CKB on continued gate lines.
+
+In every two-row order each latch keeps its Schmitt stack in two short runs joined at XN and XP, and the upper latch is mirrored about its clock columns, so that CKB and CK fall on the same two columns in both rows and cross there. The orders differ in where the clock stage and the output inverter sit:
+
+| order | clock stage | output inverter | clock crossings |
+|---|---|---|---|
+| `iv_dedfxtp_1_2r` | lower row, right end | lower row | the latches' clock columns |
+| `iv_dedfxtp_1_2r_b` | lower row, left end | upper row | the latches' clock columns |
+| `iv_dedfxtp_1_2r_c` | upper row, right end | lower row, across a break of the stage's p band | the latches' clock columns |
+| `iv_dedfxtp_1_2r_d` | as `_c` | as `_c` | the latches' clock columns and the multiplexer's, so the lower row needs no clock wire |
+
+### Counts and routing
+
+The counts come from `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge --orders --grid rows` and the routing from `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge --grid rows --widen 12 -j 4 iv_dedfxtp_1_2r iv_dedfxtp_1_2r_b iv_dedfxtp_1_2r_c iv_dedfxtp_1_2r_d` (the longest order took 1,740 s of grid build and search, on eight cores shared with other runs), both on fc846c7, and for the local stages from the same commands on `de_local` and `de_local_b` on 94e6672 (merged here as 8a3a966), one width to a run. The drc, lvs and abutment verdicts are those of `signoff run signoff/router_study.toml --only drc,lvs,abutment` in `make router` at 5e06dc7, which routes `_d` again at its routed width.
+
+| floorplan | order | row | density | capacity | margin | least sites | routed at | nets on met1 | drc, lvs, abutment |
+|---|---|---|---|---|---|---|---|---|---|
+| local stages | `de_local` | - | 4 | 5 | 1 | 40 | none up to 52 | - | - |
+| local stages | `de_local_b` | - | 5 | 5 | 0 | 37 | none up to 49 | - | - |
+| two rows | `_2r` | lower, upper | 4, 4 | 5, 5 | 1, 1 | 22 | 33 (76 passes) | 13 | not run |
+| two rows | `_2r_b` | lower, upper | 6, 4 | 5, 5 | -1, 1 | 22 | none up to 34 | - | - |
+| two rows | `_2r_c` | lower, upper | 4, 4 | 5, 5 | 1, 1 | 19 | 27 (65 passes) | 16 | not run |
+| two rows | `_2r_d` | lower, upper | 4, 4 | 5, 5 | 1, 1 | 20 | 29 (55 passes) | 14 | pass, pass, pass |
+| one row, one stage | `de_tgmux` | - | 7 | 5 | -2 | 30 | none | - | - |
+
+The sites of a two-row order are `unitivdbl` sites (2.19 um2 each), so `_2r_c` at 27 sites takes 59.12 um2 and `_2r_d` at 29 sites 63.50 um2. The one-row `de_tgmux` row is the single-stage order of the topology study, on its first sizing. Each two-row order has four crossings under the rail: D (diffusion), CKB and CK (gate) and Z (gate), and `_2r_d` two more for CKB and CK. Each crossing item takes one p-band break.
+
+Orders `_2r`, `_2r_c` and `_2r_d` keep a track to spare at every line of both rows and still need 8 to 11 sites over their least width. The positions still shared at the least width and four sites over it (scratch runs of the router on each width, fc846c7) show why:
+
+| order | sites | shared | where |
+|---|---|---|---|
+| `_2r` | 22 | 292 | CK and Z on the lower channel's li1 at x = 5.9 to 6.6 um, over the multiplexer |
+| `_2r` | 26 | 114 | CK and CKB on met1 by the clock stage (x = 8.6 um), and D against M_P and Y_P by the D crossing (x = 2.2 to 2.7 um) |
+| `_2r_c` | 19 | 336 | CK and CKB in the upper channel between the latch's clock columns and the multiplexer (x = 4.0 to 5.5 um), and CK against the contacts of Y_P and Y_N |
+| `_2r_c` | 23 | 85 | CK, CKB and Y_N on the upper channel's li1 at x = 5.3 to 6.2 um, over the multiplexer |
+| `_2r_d` | 20 | 211 | as `_2r_c` at 19 sites, at x = 4.2 to 5.2 um |
+| `_2r_d` | 24 | 80 | D against M_P on the lower channel's li1 at x = 2.3 to 2.9 um |
+| `de_local` | 40 | 402 | along the whole row: both supplies leaving line 5 through the channel, CLK against VGND and D against Z at stage P, CK_N, CLK, D and Z at stage N, CK_N and CKB_N against Y_N in latch N |
+| `de_local` | 44 | 316 | the latch heads (supplies against Y_P and XN_P), CK_P against Y_P and D against Z at multiplexer P, and D, Z, CLK, CK_N and CKB_N at stage N |
+| `de_local_b` | 37 | 541 | mostly at the two stages in the middle: CK_P, CLK, D and Z against the supplies, CK_N and CKB_N against CLK |
+| `de_local_b` | 41 | 520 | stage P still, and Z against Y_N across latch N on its way to the output at the end |
+
+In the local-stage orders CLK, D and Z pass over each stage where its CK and CKB drop from their contacts, and the shared positions fall slowly and unevenly with width (`de_local` 57 at 51 sites, 116 at 52). In the two-row orders two places stay shared. In the row that holds the clock stage, CK and CKB run from the stage over the multiplexer half to the latch's clock columns, where Y_N (or Z) also runs from the latch to the multiplexer, and the met1 rows above are broken by the drops of the multiplexer's nets, so three nets meet one or two channel tracks. In the lower row D runs from its crossing between the two Schmitt halves to its contacts past the XN0 and XP0 column, whose M_P contact needs the same stretch of channel. The density count sees a spare track at both places, because it counts a drop as one met1 row lost, while a pad at one height blocks its neighbour too on the router's grid.
+
+### Figures
+
+The schematic figures come from `python -m ivdex.study.dual_edge iv_dedfxtp_1 de_local -j 1` on 94e6672 (1,571 s). The two-row floorplan keeps the cell's circuit, so its schematic figures are those of `iv_dedfxtp_1`; its area is that of its orders.
+
+| figure | two rows high, tt | two rows high, ss | local stages, tt | local stages, ss |
+|---|---|---|---|---|
+| worst skew (ps) | 8.88 | 8.50 | 8.76 | 7.39 |
+| clock energy, ratio to the kit flop | 0.860 | 0.868 | 1.224 | 1.241 |
+| CLK pin (fF) | 7.24 | 7.14 | 11.40 | 11.26 |
+| setup and hold, rising edge (ps) | 410.7, -11.5 | 590.4, 2.0 | 424.2, -2.5 | 608.4, 2.0 |
+| setup and hold, falling edge (ps) | 388.3, -2.5 | 559.0, 2.0 | 419.7, -16.0 | 603.9, -11.5 |
+| least high and low pulse (ps) | 180.9, 223.0 | 272.3, 318.0 | 170.3, 202.0 | 265.2, 289.8 |
+| lowest retained, transient (V) | 0.05 | 0.05 | 0.05 | 0.05 |
+| lowest statically held (V) | 0.10 | 0.13 | 0.10 | 0.13 |
+| area | 19 `unitivdbl` sites (41.60 um2) placed, 27 (59.12 um2) routed | | 37 sites (40.51 um2) placed, not routed | |
+
+The local stages cost clock energy and pin load, as expected. The second stage adds its gate and drain load to CLK (11.4 fF against 7.2 fF) and a second set of clock drains, which takes the ratio from 0.86 to 1.22 of the kit flop's clock energy per bit. Its skew stays under 10 ps (8.8 ps at tt, 7.4 ps at ss).
+
+### Clock crossings and skew on the layout
+
+Both phases cross the rail alike in every order, at two adjacent clock columns of the latches, and in `_2r_d` at the two multiplexer columns too. `python -m ivdex.study.floorplan` runs the skew bench on the rc extraction of the routed `_2r_d` layout (`signoff extract`, `parasitics = "rc"`) and reads the delay from each phase's upper multiplexer gate to its lower one, which one poly line joins. By hand that line is about 14.5 squares of poly, mostly 0.15 um wide, at 48.2 ohm a square (0.7 kohm). Behind CKB's lower end hangs the multiplexer nfet alone (1.1 fF at 8.4 fF/um2 and 0.2 fF of overlap), which gives 0.77 ps. CK's crossing would carry the lower row's three CK gates and some li1 (3.2 fF, 2.24 ps) if it fed them alone, so its estimate is a bound. On the extraction that `make router` wrote at 5e06dc7:
+
+| corner (2 fF) | CK rise, fall (ps) | CKB rise, fall (ps) | worst skew (ps) | clock-to-Q (ps) |
+|---|---|---|---|---|
+| tt | 0.07, 0.04 | 0.76, 0.95 | 8.63 | 420 to 461 |
+| ss | 0.07, 0.03 | 0.77, 1.00 | 43.4 | 593 to 713 |
+
+The ss row is from the same command with `--corner ss_100C_1v60`. CKB agrees with its estimate within the check's 0.6 to 1.6 times. The router fed the lower row's CK gates from both ends of the crossing, so CK's crossing carries almost nothing, well under its bound. In the 30-site layout of an earlier run of the same order (scratch, fc846c7) CK's crossing carried the three gates and read 2.1 and 2.4 ps against the 2.24 ps estimate. So the crossing adds at most about 2 ps to one phase, as the plan's review estimated, and less where the router feeds both ends.
+
+The wiring adds far more skew than the crossings. The routed study layouts read 8.6 ps (tt) and 43 ps (ss) at 29 sites, and 47 ps at tt at 30 sites, against 8.9 ps on the schematic. In scratch runs on the 30-site layout (fc846c7, tt, 2 fF) the device junctions alone (the extracted netlist with its wiring capacitors taken out) gave 10.1 ps and the clock-to-Q rose by 40 ps. The wiring capacitance of CK alone (3.2 fF) gave 55.8 ps and that of CKB alone (3.0 fF) 61.9 ps, because the always-on gate and the clock inverter are matched for the schematic's loads only, and Y_P's alone gave 38.4 ps. Together they partly cancel (38.5 ps with every capacitor, 47 ps with the resistors too). The cell's layout must keep CK and CKB short and matched, and the drawn cell is judged on its own extraction.
+
+### Block probe
+
+`block/probe/run.sh probe_dbl` places six copies of the routed `_2r_d` layout among 20 `iv_inv_1`, 6 `iv_schmitt_1`, taps and fill on a core of 65 sites by 14 rows, with `unitivdbl` rows added beside the `unitiv` rows (`initialize_floorplan -additional_sites`). Detailed placement put every flop on a `unitivdbl` row that starts on a VGND rail (R0 or MX), and detailed routing ended with 0 violations on the layout that `make router` wrote at 5e06dc7 (about 4 s). The probe fails if a `unitivdbl` row starts on a VPWR rail, which OpenROAD itself does not check: with `-flip_sites unitiv` only the `unitiv` rows flip, and placement, fill and `check_placement` all pass on the wrong rails.
+
+### Pick
+
+We pick two rows high. It is the only floorplan that the router wires: three of its four orders route, `_2r_c` at 27 sites the narrowest, and the routed `_2r_d` is clean in drc, lvs and abutment in CI and is placed among one-row cells by OpenROAD with no violation. It keeps the cell's circuit, so the schematic figures that `signoff` holds today stand. The local clock stages match its skew on the schematic but take 1.22 to 1.24 of the kit flop's clock energy per bit against 0.86 to 0.87, and 11.4 fF on CLK against 7.2 fF, and neither of their orders routed up to 12 sites over its least width. Their least area (40.51 um2) is close to the two-row one (41.60 um2), so area does not separate them.
+
+The area row is out of reach of both floorplans, as the plan's review expected (row W2 of `doc/design_review.rst`). 30 um2 is 13.7 two-row sites. Each row of this circuit holds 16 or 18 transistors in 14 gate lines with three breaks, at device lengths of 0.25 and 0.30 um, and needs 19 to 22 sites before routing and 8 to 11 more to route. A cell that fits would need about 13 transistors in each row with no break, for example a circuit of about 26 transistors at 0.15 um lengths, and a router that wires within a site or two of the least width.
+
 ## In signoff
 
 `signoff/ivdex.toml` lists `iv_dedfxtp_1` with no layout, so its rows hold the schematic (items `ROW/schematic`). The skew bench's post step (`python3 -m ivdex.bench_figures skew`) reads the four delays from the run's log and prints `worst_ps`, and the static retention bench's (`retention_dc`) prints `lowest_v`. The static rows run on their own deck, so the 30 mismatch samples of `retention_dc_iv_dedfxtp_1_mismatch` rerun only that deck.
@@ -297,7 +387,8 @@ The retention figure and the static figure are also run at gmin 1e-18 S, where e
 
 - Clock energy: no candidate meets 0.60 schematic against schematic. The R7 clock inverter (0.20 um devices) raised `de_weak` from 0.58 to 0.64 in scratch sweeps, and no sizing of the clock stage tried kept both its skew under 10 ps and its energy under 0.60. The static-retention sizing raised the cell's ratio from 0.74 to 0.86.
 - Area: every candidate's least width is over 27 sites (30 um2), and the resized cell's is 30 sites.
-- Routing: no order was wired at any width tried (see the routing table), so no candidate has a routed width, a drc or an lvs figure.
+- Routing: no one-row order of any candidate was wired at any width tried, with one clock stage or with local stages. Two rows high the cell's netlist routes at 27 to 33 sites, 8 to 11 over its least width (Floorplan).
+- Skew on a layout: the routed two-row study layout reads 8.6 ps at tt but 43 ps at ss on its rc extraction, mostly from the wiring capacitance of CK and CKB (Floorplan).
 - Static retention of the other candidates: only `de_tgmux` was resized for the static rows.
 - Stretch skew (4 ps): the cell reads 8.9 ps. Stretch static retention (0.10 V): the cell reads 0.13 V at ss, where a stored 0 is lost first.
 - The sizing was tuned on the benches that judge it, in scratch runs.
