@@ -43,17 +43,8 @@ read_verilog $out/probe_dbl.v
 link_design probe_dbl
 
 # FLOORPLAN
-# Core of 65 sites by 14 rows, offset by whole sites and rows so that the
-# met1 tracks at 0.34 um stay on the rows.
-set site_width 0.46
-set row_height 2.38
-set core_x [expr {10 * $site_width}]
-set core_y [expr {2 * $row_height}]
-set core_top_x [expr {$core_x + 65 * $site_width}]
-set core_top_y [expr {$core_y + 14 * $row_height}]
-initialize_floorplan -site unitiv -additional_sites unitivdbl \
-  -die_area [list 0 0 [expr {$core_top_x + $core_x}] [expr {$core_top_y + $core_y}]] \
-  -core_area [list $core_x $core_y $core_top_x $core_top_y]
+source $root/block/probe/floorplan.tcl
+probe_floorplan 65 14 -additional_sites unitivdbl
 
 # RAILS OF THE TWO-ROW SITE
 # Every unitivdbl row must start on an R0 unitiv row, whose bottom rail is
