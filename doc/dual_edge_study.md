@@ -276,15 +276,15 @@ In every two-row order each latch keeps its Schmitt stack in two short runs join
 
 ### Counts and routing
 
-The counts come from `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge --orders --grid rows` and the routing from `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge --grid rows --widen 12 -j 4 iv_dedfxtp_1_2r iv_dedfxtp_1_2r_b iv_dedfxtp_1_2r_c iv_dedfxtp_1_2r_d` (the longest order took 1,740 s of grid build and search, on eight cores shared with other runs), both on fc846c7, and for the local stages from the same commands on `de_local` and `de_local_b` on 94e6672 (merged here as 8a3a966), one width to a run. The drc, lvs and abutment verdicts are those of `signoff run signoff/router_study.toml --only drc,lvs,abutment` in `make router` at 5e06dc7, which routes `_d` again at its routed width.
+The counts come from `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge --orders --grid rows` and the routing from `python -m ivdex.study.router_study --cases-dir tests/cases/dual_edge --grid rows --widen 12 -j 4 iv_dedfxtp_1_2r iv_dedfxtp_1_2r_b iv_dedfxtp_1_2r_c iv_dedfxtp_1_2r_d` (the longest order took 1,740 s of grid build and search, on eight cores shared with other runs), both on fc846c7, and for the local stages from the same commands on `de_local` and `de_local_b` on 94e6672 (merged here as 8a3a966), one width to a run. The drc, lvs and abutment verdicts are those of `signoff run signoff/router_study.toml --only drc,lvs,abutment`: for `_2r_d` in `make router` at 5e06dc7, which routes it again at its routed width, and for `_2r` and `_2r_c` with `-D dual=2r` and `-D dual=2r_c` on the study's layouts at e76e90d. The abutment check sets each two-row layout beside itself and under and over the one-row cells of the configuration.
 
 | floorplan | order | row | density | capacity | margin | least sites | routed at | nets on met1 | drc, lvs, abutment |
 |---|---|---|---|---|---|---|---|---|---|
 | local stages | `de_local` | - | 4 | 5 | 1 | 40 | none up to 52 | - | - |
 | local stages | `de_local_b` | - | 5 | 5 | 0 | 37 | none up to 49 | - | - |
-| two rows | `_2r` | lower, upper | 4, 4 | 5, 5 | 1, 1 | 22 | 33 (76 passes) | 13 | not run |
+| two rows | `_2r` | lower, upper | 4, 4 | 5, 5 | 1, 1 | 22 | 33 (76 passes) | 13 | pass, pass, pass |
 | two rows | `_2r_b` | lower, upper | 6, 4 | 5, 5 | -1, 1 | 22 | none up to 34 | - | - |
-| two rows | `_2r_c` | lower, upper | 4, 4 | 5, 5 | 1, 1 | 19 | 27 (65 passes) | 16 | not run |
+| two rows | `_2r_c` | lower, upper | 4, 4 | 5, 5 | 1, 1 | 19 | 27 (65 passes) | 16 | pass, pass, pass |
 | two rows | `_2r_d` | lower, upper | 4, 4 | 5, 5 | 1, 1 | 20 | 29 (55 passes) | 14 | pass, pass, pass |
 | one row, one stage | `de_tgmux` | - | 7 | 5 | -2 | 30 | none | - | - |
 
