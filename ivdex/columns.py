@@ -216,8 +216,7 @@ def runs_of(lines, subckt):
 
 def positions(lines, bands, pitch=GATE_PITCH, extra=None):
     """x of every line, each as far left as the rules allow."""
-    names = getattr(bands, "names", ONE_ROW)
-    crossings = getattr(bands, "crossings", {})
+    names, crossings = bands.names, bands.crossings
     length = {key: tech.rule("poly.1a") for key in crossings}
     contacted = {}
     for band, runs in bands.items():
@@ -274,7 +273,7 @@ def positions(lines, bands, pitch=GATE_PITCH, extra=None):
 
 def gate_net(bands, line, band):
     """The net of the poly at a gate line in one band: a device's gate or a crossing."""
-    crossing = getattr(bands, "crossings", {}).get((line, band))
+    crossing = bands.crossings.get((line, band))
     if crossing:
         return crossing
     for run in bands.get(band, ()):
@@ -282,6 +281,12 @@ def gate_net(bands, line, band):
             if number == line and not isinstance(item, str):
                 return item.gate
     return None
+
+
+def rail_net(bands, line):
+    """The net whose poly continues under the middle rail at a gate line of a two-row order, or None."""
+    lower, upper = gate_net(bands, line, "p"), gate_net(bands, line, "p2")
+    return lower if lower is not None and lower == upper else None
 
 
 # DRAWING
@@ -343,9 +348,9 @@ def place(name, subckt, lines, sites=None, widen=(), pitch=GATE_PITCH):
     widths = {l: max(r.width for (other, _), r in poly.items() if other == l) for l, _ in poly}
     for line in sorted({line for line, _ in poly}):
         # the p bands' poly of one net continues under the middle rail
-        lower, upper = poly.get((line, "p")), poly.get((line, "p2"))
-        tied = rows == 2 and lower is not None and upper is not None and lower.net == upper.net
+        tied = rows == 2 and rail_net(bands, line) is not None
         if tied:
+            lower, upper = poly[line, "p"], poly[line, "p2"]
             cell.add(Rect("poly", max(lower.x0, upper.x0), lower.y1 - tech.GRID_NM, min(lower.x1, upper.x1),
                           upper.y0 + tech.GRID_NM, lower.net))
         for row, (n_band, p_band) in enumerate((("n", "p"), ("n2", "p2"))[:rows]):

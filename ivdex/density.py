@@ -82,7 +82,7 @@ def terminals(bands, row=None):
                         found.setdefault(item, set()).add(line)
                 else:
                     found.setdefault(item.gate, set()).add(line)
-    for (line, band), net in getattr(bands, "crossings", {}).items():
+    for (line, band), net in bands.crossings.items():
         if row is None or columns.band_row(band) == row:
             items[line, columns.band_kind(band)] = Crossing(net)
             found.setdefault(net, set()).add(line)
@@ -170,10 +170,10 @@ def rail_crossings(bands):
     found = []
     for line in sorted({line for line, _ in bands.crossings} | {line for band in ("p", "p2") if band in bands
                                                                 for run in bands[band] for line, _ in run[1::2]}):
-        lower, upper = columns.gate_net(bands, line, "p"), columns.gate_net(bands, line, "p2")
-        if lower is not None and lower == upper:
+        net = columns.rail_net(bands, line)
+        if net is not None:
             crossing = (line, "p") in bands.crossings and (line, "p2") in bands.crossings
-            found.append((line, lower, "diffusion" if crossing else "gate"))
+            found.append((line, net, "diffusion" if crossing else "gate"))
     return found
 
 

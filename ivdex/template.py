@@ -85,11 +85,20 @@ def flip(rect):
     return Rect(rect.layer, rect.x0, top - rect.y1, rect.x1, top - rect.y0, rect.net)
 
 
+def row_at(y):
+    """The cell row, from the bottom, that a height lies in."""
+    return y // ROW_HEIGHT
+
+
+def met1_rows(height=ROW_HEIGHT):
+    """The block's met1 rows inside each row of a cell one or two rows high, bottom to top."""
+    rows = [MET1_TRACKS, tuple(2 * ROW_HEIGHT - y for y in reversed(MET1_TRACKS))]
+    return rows[:height // ROW_HEIGHT]
+
+
 def met1_tracks(height=ROW_HEIGHT):
-    """The block's met1 rows inside a cell one or two rows high."""
-    if height == ROW_HEIGHT:
-        return MET1_TRACKS
-    return MET1_TRACKS + tuple(2 * ROW_HEIGHT - y for y in reversed(MET1_TRACKS))
+    """The block's met1 rows inside a cell, bottom to top."""
+    return tuple(y for row in met1_rows(height) for y in row)
 
 
 def track_xs(width):

@@ -73,7 +73,7 @@ class Grid:
     edges: list = field(default_factory=list)
     conflicts: list = field(default_factory=list)
     foes: list = field(default_factory=list)
-    rows: list = field(default_factory=lambda: [template.MET1_TRACKS])     # met1 rows of each cell row
+    rows: list = field(default_factory=template.met1_rows)      # met1 rows of each cell row
     terminals: dict = field(default_factory=dict)       # net: list of frozensets of node indices
     access: dict = field(default_factory=dict)          # net: access node indices
 
@@ -441,10 +441,10 @@ def build(cell, terminals, gates, ports, off_grid=False):
     usual = template_heights(rows_high)
     li_ys = sorted(set(range(0, cell.height + 1, Y_STEP)) | {y0 + tech.rule("licon.1") // 2 for y0 in heights})
     m1_ys = list(range(2 * Y_STEP, cell.height - 2 * Y_STEP + 1, Y_STEP))
+    grid.rows = template.met1_rows(cell.height)
     tracks = template.met1_tracks(cell.height)
     rows = set(tracks)
-    outer = {tracks[0], tracks[len(template.MET1_TRACKS) - 1], tracks[-len(template.MET1_TRACKS)], tracks[-1]}
-    grid.rows = [tracks[i:i + len(template.MET1_TRACKS)] for i in range(0, len(tracks), len(template.MET1_TRACKS))]
+    outer = {y for row in grid.rows for y in (row[0], row[-1])}
 
     # LI1 AND MET1
     li, met = {}, {}
@@ -524,7 +524,7 @@ def build(cell, terminals, gates, ports, off_grid=False):
         sweep = set(range(left, right + 1, CONTACT_STEP))
         view = ColumnView(polys, net, left, right, fixed_poly, near)
         # a pad sits in the channel of its gates' own row
-        own_heights = [y0 for y0 in heights if y0 // template.ROW_HEIGHT == row_of(gates[numbers[0]])]
+        own_heights = [y0 for y0 in heights if template.row_at(y0) == row_of(gates[numbers[0]])]
         for x in sorted(sweep | {x for x in xs if left <= x <= right}):
             for y0 in own_heights:
                 # a tall li1 pad needs an li1 column at its own x; a wide one reaches the nearest
@@ -605,7 +605,7 @@ def add_straps(layout, gates, hubs, fixed, near, fixed_poly, width):
 
 
 def row_of(group):
-    return min(p.y0 for p in group.polys) // template.ROW_HEIGHT
+    return template.row_at(min(p.y0 for p in group.polys))
 
 
 def reach(first, second):

@@ -45,13 +45,13 @@ def tracks(grid, names, rows=template.MET1_TRACKS):
     count."""
     middle = (min(rows) + max(rows)) / 2
     ys = sorted(rows, key=lambda y: (abs(y - middle), y))
-    low = min(rows) // template.ROW_HEIGHT * template.ROW_HEIGHT
+    row = template.row_at(min(rows))
     spans = []
     for net in names:
         if net in SUPPLIES:
             continue
         items = [item for item in grid.terminals[net]
-                 if low <= min(grid.nodes[n].y for n in item) < low + template.ROW_HEIGHT]
+                 if template.row_at(min(grid.nodes[n].y for n in item)) == row]
         ends = [(min(grid.nodes[n].x for n in item), max(grid.nodes[n].x for n in item)) for item in items]
         if len(ends) > 1 and max(left for left, _ in ends) > min(right for _, right in ends):
             spans.append((min(left for left, _ in ends), max(right for _, right in ends), net))

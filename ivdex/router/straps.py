@@ -45,7 +45,7 @@ def pairs(gates, near):
         if gates[first].net != gates[second].net:
             continue
         # straps are drawn in the lower row only
-        if any(p.y1 > template.ROW_HEIGHT for p in gates[first].polys + gates[second].polys):
+        if any(template.row_at(p.y0) for p in gates[first].polys + gates[second].polys):
             continue
         a, b = column(gates[first]), column(gates[second])
         if a is None or b is None or a == b:
