@@ -1,8 +1,8 @@
 iv_dedfxtp_1 clock-to-Q after rising and falling CLK edges
-* CLK has 100 ps edges every 5 ns and D moves 2.5 ns before the edge that takes it. The first two
-* edges only load 0. Then Q rises at a rising edge (15 ns), falls at a falling edge (20 ns), holds
-* at 25 ns, rises at a falling edge (30 ns) and falls at a rising edge (35 ns). Each delay is
-* read from the 50% points after its own edge.
+* CLK has 100 ps edges, 0% to 100%, every 5 ns and D moves 2.5 ns before the edge that takes it.
+* The first two edges only load 0. Then Q rises at a rising edge (15 ns), falls at a falling
+* edge (20 ns), holds at 25 ns, rises at a falling edge (30 ns) and falls at a rising edge
+* (35 ns). Each delay is read from the 50% points after its own edge.
 .option gmin=1e-15 itl1=100 itl2=50 itl4=10
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0

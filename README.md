@@ -11,7 +11,7 @@ Every cell is drawn by our own Python generators on a 2.38 um row of `unitiv` si
 | `iv_inv_1` | Y = !A | 3 sites, 3.28 um2 (`signoff run` lvs figure) | drawn; DRC, LVS, LEF, logic, Liberty and arcs clean at both corners |
 | `iv_schmitt_1` | Y = !A, with hysteresis | 10 sites, 10.95 um2 (`signoff run` lvs figure) | drawn; DRC, LVS, LEF, logic, Liberty and arcs clean at both corners; hysteresis rows met at both corners |
 | `iv_tap_1` | well and substrate taps | 1 site | drawn; DRC, LVS and LEF clean, held by a rail-current bench in place of logic |
-| `iv_dedfxtp_1` | Q takes D at both CLK edges | not drawn; two rows high, a study layout of its netlist routes at 29 `unitivdbl` sites (63.50 um2, `make router` lvs figure) | schematic chosen and sized for a steady sagged supply; `signoff run` holds it to the skew, transient and static retention (with 30 mismatch samples) and clock-energy rows at both corners; the two-row study layout is clean in drc, lvs and abutment (`make router`) |
+| `iv_dedfxtp_1` | Q takes D at both CLK edges | not drawn; two rows high, a study layout of its netlist routes at 29 `unitivdbl` sites (63.50 um2, `make router` lvs figure) | schematic chosen and sized for a steady sagged supply; `signoff run` holds it to the skew (equal 100 ps CLK edges), transient and static retention (with 30 mismatch samples) and clock-energy rows at both corners; the two-row study layout is clean in drc, lvs and abutment (`make router`) |
 
 The Liberty files are `lib/ivdex__tt_025C_1v80.lib` and `lib/ivdex__ss_100C_1v60.lib`, and the Verilog models in `verilog/` carry `specify` delays from the tt tables. `doc/characterisation.md` describes how they are made and compares `iv_inv_1` with `sky130_fd_sc_hd__inv_1`.
 

@@ -363,6 +363,8 @@ On the schematic items of the new sizing, `signoff run --only spec` at 69b1460 r
 | `retention_dc_iv_dedfxtp_1_stretch` | 0.13 V at ss (missed) | at most 0.10 V |
 | `clock_energy_iv_dedfxtp_1` | 0.37 at both corners | at most 0.60 |
 
+The skew rows are measured with equal CLK rise and fall edges of 100 ps from 0% to 100% (60 ps from 20% to 80%). With unequal edges, such as those of a sky130_fd_sc_hd__clkbuf_1 driving CLK, the skew fails the 10 ps row.
+
 The sampled row costs 141 s on two cores (`taskset -c 2,3 signoff sim signoff/ivdex.toml retention_dc_iv_dedfxtp_1 --corner tt_025C_1v80 --schematic --samples 30` at 59edea0, the nominal run and 30 samples, while another job held cores 0 and 1). `.ci/run` on a clean clone took 567 s with eight cores at b1600dc (`signoff run` 91 s, its spec check 70 s) and 765 s under `taskset -c 0,1` at 59edea0 (`signoff run` 291 s, its spec check 253 s), both green with `SIGNOFF OPEN`.
 
 The clock-energy figure sets our schematic against the kit flop's extracted netlist, which carries its wiring (48.4 fJ per bit at tt against 21.0 fJ for its schematic in the study on 28316c7). It is not a like-for-like comparison, so we hold the cell to the study's schematic ratio. The rows themselves stay pending until the layout exists.
